@@ -1,0 +1,76 @@
+# Wake-up figures from the wrdata table of the wake deck
+
+package require Tcl 8.6
+
+namespace eval wake {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable settle_fraction 0.001
+}
+source [file join $wake::root scripts ngspice_read.tcl]
+source [file join $wake::root scripts measure.tcl]
+
+# Returns wake_us and ready_error_pct for a table and the VDD_CORE level
+proc wake::figures {path vdd_core} {
+    variable settle_fraction
+    if {![string is double -strict $vdd_core] || $vdd_core <= 0} {
+        error "VDD_CORE \"$vdd_core\" is not a positive number"
+    }
+    set table [ngspice::vectors $path {v(vref) v(ready) v(pd)}]
+    set times [dict get $table scale]
+    set vref [dict get $table v(vref)]
+    set ready [dict get $table v(ready)]
+    set pd [dict get $table v(pd)]
+    set level [expr {$vdd_core / 2.0}]
+
+    # PD release, the last time PD falls
+    set releases [measure::crossings $times $pd $level falling]
+    if {[llength $releases] == 0} {
+        error "PD never falls through [format %.3g $level] V in $path"
+    }
+    set release [lindex $releases end]
+
+    set final [lindex $vref end]
+    if {$final <= 0} {
+        error "VREF ends at $final V in $path"
+    }
+    if {[lindex $ready end] <= $level} {
+        error "READY is low at the end of the run in $path"
+    }
+    set ready_since [measure::high_since $times $ready $level]
+    if {$ready_since <= $release} {
+        error "READY never rises after PD release in $path"
+    }
+    set settled [measure::settled_since $times $vref $final [expr {$settle_fraction * $final}]]
+
+    set wake [expr {(max($settled, $ready_since) - $release) * 1e6}]
+    set ready_error [measure::worst_error_while_high $times $vref $ready $level $final]
+    return [dict create wake_us $wake ready_error_pct $ready_error]
+}
+
+proc wake::main {arguments} {
+    if {[llength $arguments] > 1} {
+        error "usage: tclsh benches/wake_post.tcl ?TABLE?"
+    }
+    if {[llength $arguments] == 1} {
+        set path [lindex $arguments 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set path [file join $::env(SIGNOFF_DIR) wake.dat]
+    } else {
+        error "SIGNOFF_DIR is not set and no table was given"
+    }
+    set vdd_core 1.2
+    if {[info exists ::env(SIGNOFF_VDD_CORE)] && $::env(SIGNOFF_VDD_CORE) ne ""} {
+        set vdd_core $::env(SIGNOFF_VDD_CORE)
+    }
+
+    set result [figures $path $vdd_core]
+    puts [format "wake_us = %.4f" [dict get $result wake_us]]
+    puts [format "ready_error_pct = %.4f" [dict get $result ready_error_pct]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {wake::main $argv} message]} {
+        puts stderr "wake_post: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,21 @@
+* Two-stage Miller error amplifier
+.subckt error_amp INP INN OUT NB FLOOR PD_HV PD_HVB VDDA VSS
+* first stage, referenced to VDDA
+XMT TAIL NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1 ; 1 uA PTAT tail
+XMFL TAIL FLOOR VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 m=1 ; wake-up floor, off once running
+XMN1 X INN S1 VSS sg13_hv_nmos w=10u l=2u ng=1 m=1 ; area for offset, small load-node capacitance
+XMN2 A1 INP S2 VSS sg13_hv_nmos w=10u l=2u ng=1 m=1 ; matched to MN1
+* degeneration caps the transconductance when the floor is on
+XRS1 S1 TAIL VSS rppd w=0.5u l=196u b=0 m=1 ; 100 kOhm
+XRS2 S2 TAIL VSS rppd w=0.5u l=196u b=0 m=1 ; matched to RS1
+XMP1 X X VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
+XMP2 A1 X VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
+* output stage
+XMPO OUT A1 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 m=1 ; drives divider, replica and 5 pF
+XMNO OUT NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1 ; 2 uA pull-down
+XRZ A1 AZ VSS rppd w=0.5u l=40u b=0 m=1 ; nulling resistor
+XCC AZ OUT cap_cmim w=40u l=40u m=1 ; Miller capacitor, 2.4 pF for a 0.5 MHz crossover
+* power-down
+XSA1 A1 PD_HVB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; output device off
+XSX X PD_HVB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; mirror gate to its rail
+.ends

@@ -1,0 +1,97 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {error_amp: typed out by scripts/typeout_sch.tcl from cells/error_amp.cir, edit the device list and type it out again} 0 -160 0 0 0.3 0.3 {}
+T {Two-stage Miller error amplifier} 0 -120 0 0 0.25 0.25 {}
+T {first stage, referenced to VDDA} 0 -90 0 0 0.25 0.25 {}
+T {degeneration caps the transconductance when the floor is on} 0 -60 0 0 0.25 0.25 {}
+T {output stage} 0 -30 0 0 0.25 0.25 {}
+T {power-down} 0 0 0 0 0.25 0.25 {}
+C {iopin.sym} -200 0 0 0 {name=p0 lab=INP}
+C {iopin.sym} -200 30 0 0 {name=p1 lab=INN}
+C {iopin.sym} -200 60 0 0 {name=p2 lab=OUT}
+C {iopin.sym} -200 90 0 0 {name=p3 lab=NB}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=FLOOR}
+C {iopin.sym} -200 150 0 0 {name=p5 lab=PD_HV}
+C {iopin.sym} -200 180 0 0 {name=p6 lab=PD_HVB}
+C {iopin.sym} -200 210 0 0 {name=p7 lab=VDDA}
+C {iopin.sym} -200 240 0 0 {name=p8 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 370 0 0 {name=MT model=sg13_hv_nmos spiceprefix=X w=2u l=4u ng=1 m=1}
+C {lab_pin.sym} 20 340 0 0 {name=p9 lab=TAIL}
+C {lab_pin.sym} -20 370 0 0 {name=p10 lab=NB}
+C {lab_pin.sym} 20 400 0 0 {name=p11 lab=VSS}
+C {lab_pin.sym} 20 370 0 0 {name=p12 lab=VSS}
+T {1 uA PTAT tail} 40 415 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 370 0 0 {name=MFL model=sg13_hv_nmos spiceprefix=X w=0.3u l=20u ng=1 m=1}
+C {lab_pin.sym} 440 340 0 0 {name=p13 lab=TAIL}
+C {lab_pin.sym} 400 370 0 0 {name=p14 lab=FLOOR}
+C {lab_pin.sym} 440 400 0 0 {name=p15 lab=VSS}
+C {lab_pin.sym} 440 370 0 0 {name=p16 lab=VSS}
+T {wake-up floor, off once running} 460 415 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 370 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=1 m=1}
+C {lab_pin.sym} 860 340 0 0 {name=p17 lab=X}
+C {lab_pin.sym} 820 370 0 0 {name=p18 lab=INN}
+C {lab_pin.sym} 860 400 0 0 {name=p19 lab=S1}
+C {lab_pin.sym} 860 370 0 0 {name=p20 lab=VSS}
+T {area for offset, small load-node capacitance} 880 415 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 370 0 0 {name=MN2 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=1 m=1}
+C {lab_pin.sym} 1280 340 0 0 {name=p21 lab=A1}
+C {lab_pin.sym} 1240 370 0 0 {name=p22 lab=INP}
+C {lab_pin.sym} 1280 400 0 0 {name=p23 lab=S2}
+C {lab_pin.sym} 1280 370 0 0 {name=p24 lab=VSS}
+T {matched to MN1} 1300 415 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/rppd.sym} 1680 370 0 0 {name=RS1 model=rppd spiceprefix=X w=0.5u l=196u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1680 340 0 0 {name=p25 lab=S1}
+C {lab_pin.sym} 1680 400 0 0 {name=p26 lab=TAIL}
+T {100 kOhm} 1720 415 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/rppd.sym} 2100 370 0 0 {name=RS2 model=rppd spiceprefix=X w=0.5u l=196u b=0 m=1 body=VSS}
+C {lab_pin.sym} 2100 340 0 0 {name=p27 lab=S2}
+C {lab_pin.sym} 2100 400 0 0 {name=p28 lab=TAIL}
+T {matched to RS1} 2140 415 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 570 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=2u l=4u ng=1 m=1}
+C {lab_pin.sym} 20 600 0 0 {name=p29 lab=X}
+C {lab_pin.sym} -20 570 0 0 {name=p30 lab=X}
+C {lab_pin.sym} 20 540 0 0 {name=p31 lab=VDDA}
+C {lab_pin.sym} 20 570 0 0 {name=p32 lab=VDDA}
+T {mirror load} 40 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 570 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X w=2u l=4u ng=1 m=1}
+C {lab_pin.sym} 440 600 0 0 {name=p33 lab=A1}
+C {lab_pin.sym} 400 570 0 0 {name=p34 lab=X}
+C {lab_pin.sym} 440 540 0 0 {name=p35 lab=VDDA}
+C {lab_pin.sym} 440 570 0 0 {name=p36 lab=VDDA}
+T {mirror load} 460 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 570 0 0 {name=MPO model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=2 m=1}
+C {lab_pin.sym} 860 600 0 0 {name=p37 lab=OUT}
+C {lab_pin.sym} 820 570 0 0 {name=p38 lab=A1}
+C {lab_pin.sym} 860 540 0 0 {name=p39 lab=VDDA}
+C {lab_pin.sym} 860 570 0 0 {name=p40 lab=VDDA}
+T {drives divider, replica and 5 pF} 880 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 570 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=4u l=4u ng=1 m=1}
+C {lab_pin.sym} 1280 540 0 0 {name=p41 lab=OUT}
+C {lab_pin.sym} 1240 570 0 0 {name=p42 lab=NB}
+C {lab_pin.sym} 1280 600 0 0 {name=p43 lab=VSS}
+C {lab_pin.sym} 1280 570 0 0 {name=p44 lab=VSS}
+T {2 uA pull-down} 1300 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/rppd.sym} 1680 570 0 0 {name=RZ model=rppd spiceprefix=X w=0.5u l=40u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1680 540 0 0 {name=p45 lab=A1}
+C {lab_pin.sym} 1680 600 0 0 {name=p46 lab=AZ}
+T {nulling resistor} 1720 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 2100 570 0 0 {name=CC model=cap_cmim spiceprefix=X w=40u l=40u m=1}
+C {lab_pin.sym} 2100 540 0 0 {name=p47 lab=AZ}
+C {lab_pin.sym} 2100 600 0 0 {name=p48 lab=OUT}
+T {Miller capacitor, 2.4 pF for a 0.5 MHz crossover} 2140 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 770 0 0 {name=SA1 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 20 800 0 0 {name=p49 lab=A1}
+C {lab_pin.sym} -20 770 0 0 {name=p50 lab=PD_HVB}
+C {lab_pin.sym} 20 740 0 0 {name=p51 lab=VDDA}
+C {lab_pin.sym} 20 770 0 0 {name=p52 lab=VDDA}
+T {output device off} 40 815 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 770 0 0 {name=SX model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 440 800 0 0 {name=p53 lab=X}
+C {lab_pin.sym} 400 770 0 0 {name=p54 lab=PD_HVB}
+C {lab_pin.sym} 440 740 0 0 {name=p55 lab=VDDA}
+C {lab_pin.sym} 440 770 0 0 {name=p56 lab=VDDA}
+T {mirror gate to its rail} 460 815 0 0 0.15 0.15 {layer=8}

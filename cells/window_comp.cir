@@ -1,0 +1,104 @@
+* window_comp: READY window comparator with VREF range and level-down
+.subckt window_comp LOAD1 LOAD2 VREF CORE_OK PBIAS PD_HV WIN VDDA VDD_CORE VSS
+
+* bias
+XCpbias PBIAS VDDA cap_cmim w=10u l=10u m=1 ; 0.15 pF, steadies PBIAS against drain kicks
+XMbias_mirror nbias PBIAS VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 m=1 ; half the bias diode, 0.5 uA
+XMbias_diode nbias nbias VSS VSS sg13_hv_nmos w=1u l=40u ng=2 m=1 ; 0.5u fingers like the sinks, long for matching
+XMbias_off nbias PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; small, only clamps nbias in power-down
+
+* load followers
+XMfollow1 VDDA LOAD1 shift1 VSS sg13_hv_nmos w=10u l=5u ng=1 m=1 ; 50 um2, the most that keeps LOAD1 below 50 fF
+XRwindow1 shift1 window1 VSS rppd w=1u l=12.2u b=0 m=1 ; 3.2 kOhm at 1 uA, 4 mV of Vid after the follower gain of 0.82
+XMsink1 window1 nbias VSS VSS sg13_hv_nmos w=2u l=40u ng=4 m=1 ; 1 uA, twice the diode, long for matching
+XMfollow2 VDDA LOAD2 shift2 VSS sg13_hv_nmos w=10u l=5u ng=1 m=1 ; 50 um2, the most that keeps LOAD2 below 50 fF
+XRwindow2 shift2 window2 VSS rppd w=1u l=12.2u b=0 m=1 ; 3.2 kOhm at 1 uA, 4 mV of Vid after the follower gain of 0.82
+XMsink2 window2 nbias VSS VSS sg13_hv_nmos w=2u l=40u ng=4 m=1 ; 1 uA, twice the diode, long for matching
+
+* upper comparator, Vid above the window
+XMupper_tail upper_tail PBIAS VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA, copy of the bias diode
+XMupper_plus upper_pre_plus shift2 upper_tail upper_tail sg13_hv_pmos w=80u l=2.5u ng=8 m=1 ; 200 um2 for offset, wide for a gm/I near 22
+XMupper_minus upper_pre_minus window1 upper_tail upper_tail sg13_hv_pmos w=80u l=2.5u ng=8 m=1 ; 200 um2 for offset, wide for a gm/I near 22
+XMupper_trim upper_trim_drain window1 upper_tail upper_tail sg13_hv_pmos w=2u l=4.8u ng=1 m=1 ; 1.3 % of the pair W/L, 1 mV of hysteresis
+XMupper_trim_on upper_pre_minus upper_fault upper_trim_drain upper_tail sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 ; minimum, passes only the trim current
+XMupper_trim_dump upper_trim_drain upper_fault VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum, passes only the trim current
+XMupper_load_plus upper_pre_plus upper_pre_plus VSS VSS sg13_hv_nmos w=1.5u l=30u ng=1 m=1 ; long and narrow, low gm/I for a preamp gain near 5
+XMupper_load_minus upper_pre_minus upper_pre_minus VSS VSS sg13_hv_nmos w=1.5u l=30u ng=1 m=1 ; long and narrow, low gm/I for a preamp gain near 5
+XMupper_second_tail upper_second_tail PBIAS VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA, copy of the bias diode
+XMupper_second_plus upper_gain_plus upper_pre_plus upper_second_tail upper_second_tail sg13_hv_pmos w=10u l=1u ng=1 m=1 ; 10 um2 is enough behind the preamp gain
+XMupper_second_minus upper_gain_minus upper_pre_minus upper_second_tail upper_second_tail sg13_hv_pmos w=10u l=1u ng=1 m=1 ; 10 um2 is enough behind the preamp gain
+XMupper_diode_plus upper_gain_plus upper_gain_plus VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1 ; short, keeps this node fast
+XMupper_diode_minus upper_gain_minus upper_gain_minus VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1 ; short, keeps this node fast
+XMupper_cross_plus upper_gain_plus upper_gain_minus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1 ; half the diode, doubles the gain without latching
+XMupper_cross_minus upper_gain_minus upper_gain_plus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1 ; half the diode, doubles the gain without latching
+XMupper_out_plus upper_return upper_gain_plus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1 ; half the diode, output current near 0.3 uA
+XMupper_out_minus upper_stage2 upper_gain_minus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1 ; half the diode, output current near 0.3 uA
+XMupper_return_diode upper_return upper_return VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; small, fast mirror
+XMupper_return_mirror upper_stage2 upper_return VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; small, fast mirror
+XMupper_off upper_stage2 PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; small, only sets a level in power-down
+XMupper_fault_n upper_fault upper_stage2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMupper_fault_p upper_fault upper_stage2 VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+
+* lower comparator, Vid below the window
+XMlower_tail lower_tail PBIAS VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA, copy of the bias diode
+XMlower_plus lower_pre_plus shift1 lower_tail lower_tail sg13_hv_pmos w=80u l=2.5u ng=8 m=1 ; 200 um2 for offset, wide for a gm/I near 22
+XMlower_minus lower_pre_minus window2 lower_tail lower_tail sg13_hv_pmos w=80u l=2.5u ng=8 m=1 ; 200 um2 for offset, wide for a gm/I near 22
+XMlower_trim lower_trim_drain window2 lower_tail lower_tail sg13_hv_pmos w=2u l=4.8u ng=1 m=1 ; 1.3 % of the pair W/L, 1 mV of hysteresis
+XMlower_trim_on lower_pre_minus lower_fault lower_trim_drain lower_tail sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 ; minimum, passes only the trim current
+XMlower_trim_dump lower_trim_drain lower_fault VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum, passes only the trim current
+XMlower_load_plus lower_pre_plus lower_pre_plus VSS VSS sg13_hv_nmos w=1.5u l=30u ng=1 m=1 ; long and narrow, low gm/I for a preamp gain near 5
+XMlower_load_minus lower_pre_minus lower_pre_minus VSS VSS sg13_hv_nmos w=1.5u l=30u ng=1 m=1 ; long and narrow, low gm/I for a preamp gain near 5
+XMlower_second_tail lower_second_tail PBIAS VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA, copy of the bias diode
+XMlower_second_plus lower_gain_plus lower_pre_plus lower_second_tail lower_second_tail sg13_hv_pmos w=10u l=1u ng=1 m=1 ; 10 um2 is enough behind the preamp gain
+XMlower_second_minus lower_gain_minus lower_pre_minus lower_second_tail lower_second_tail sg13_hv_pmos w=10u l=1u ng=1 m=1 ; 10 um2 is enough behind the preamp gain
+XMlower_diode_plus lower_gain_plus lower_gain_plus VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1 ; short, keeps this node fast
+XMlower_diode_minus lower_gain_minus lower_gain_minus VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1 ; short, keeps this node fast
+XMlower_cross_plus lower_gain_plus lower_gain_minus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1 ; half the diode, doubles the gain without latching
+XMlower_cross_minus lower_gain_minus lower_gain_plus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1 ; half the diode, doubles the gain without latching
+XMlower_out_plus lower_return lower_gain_plus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1 ; half the diode, output current near 0.3 uA
+XMlower_out_minus lower_stage2 lower_gain_minus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1 ; half the diode, output current near 0.3 uA
+XMlower_return_diode lower_return lower_return VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; small, fast mirror
+XMlower_return_mirror lower_stage2 lower_return VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; small, fast mirror
+XMlower_off lower_stage2 PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; small, only sets a level in power-down
+XMlower_fault_n lower_fault lower_stage2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMlower_fault_p lower_fault lower_stage2 VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+
+* VREF range
+XMvref_low_pull1 vref_low_stack PBIAS VDDA VDDA sg13_hv_pmos w=0.5u l=4u ng=1 m=1 ; two in series, about 0.15 uA pull-up
+XMvref_low_pull2 vref_low PBIAS vref_low_stack VDDA sg13_hv_pmos w=0.5u l=4u ng=1 m=1 ; two in series, about 0.15 uA pull-up
+XMvref_low_gate vref_low VREF VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1 ; wide, trips near 0.5 V at 0.15 uA
+XMvref_low_off vref_low PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; small, only sets a level in power-down
+XMvref_high_gate vref_high_ok VREF VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; trips near VDDA - 0.7 V at 0.13 uA
+XMvref_high_pull1 vref_high_ok nbias vref_high_stack VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1 ; two in series, about 0.13 uA pull-down
+XMvref_high_pull2 vref_high_stack nbias VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1 ; two in series, about 0.13 uA pull-down
+XMvref_high_off vref_high_ok pd_n VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1 m=1 ; small, only sets a level in power-down
+XMpd_n_n pd_n PD_HV VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMpd_n_p pd_n PD_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+
+* ready logic
+XMlimits_p1 limits_stack1 upper_fault VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMlimits_p2 limits_stack2 lower_fault limits_stack1 VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMlimits_p3 limits_ok vref_low limits_stack2 VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMlimits_n1 limits_ok upper_fault VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMlimits_n2 limits_ok lower_fault VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMlimits_n3 limits_ok vref_low VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMnot_ready_p1 not_ready limits_ok VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMnot_ready_p2 not_ready vref_high_ok VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMnot_ready_p3 not_ready CORE_OK VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMnot_ready_n1 not_ready limits_ok ready_stack1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMnot_ready_n2 ready_stack1 vref_high_ok ready_stack2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMnot_ready_n3 ready_stack2 CORE_OK VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMwin_limit win_stack1 PBIAS VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 m=1 ; 0.5 uA, so WIN_HV can rise only while biased
+XMwin_p1 win_stack2 PD_HV win_stack1 VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMwin_p2 win_hv not_ready win_stack2 VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMwin_n1 win_hv not_ready VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMwin_n2 win_hv PD_HV VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+
+* level-down to VDD_CORE
+XMwin_weak win_hv VDD_CORE VSS VSS sg13_hv_nmos w=0.5u l=50u ng=1 m=1 ; long, about 0.15 uA, holds WIN_HV low without VDDA or bias
+XMwin_n_n win_n win_hv VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; thick oxide takes the VDDA swing at the gate
+XMwin_n_p win_n win_hv VDD_CORE VDD_CORE sg13_hv_pmos w=2u l=0.5u ng=1 m=1 ; thick oxide takes the VDDA swing at the gate
+XMwin_out_n WIN win_n VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; drives the core logic input
+XMwin_out_p WIN win_n VDD_CORE VDD_CORE sg13_hv_pmos w=2u l=0.5u ng=1 m=1 ; drives the core logic input
+
+.ends window_comp

@@ -1,0 +1,64 @@
+* incurveref top level
+*
+* Wire loads are estimated, not extracted: every net that runs between
+* blocks gets 0.2 fF per um of its planned route plus 2 fF for its vias and
+* pins, with the route taken from the block placement around the drawn core
+* (about 50 um for a neighbour, 150 um across the macro, 300 um to a pin on
+* the edge). Load nodes, VB and E are kept short beside the core.
+
+.subckt incurveref VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY
+
+* level shifters into the analog supply
+XLPD PD PD_HV PD_HVB VDD_CORE VDDA VSS level_up
+XLT0 TRIM0 T0 TB0 VDD_CORE VDDA VSS level_up
+XLT1 TRIM1 T1 TB1 VDD_CORE VDDA VSS level_up
+XLT2 TRIM2 T2 TB2 VDD_CORE VDDA VSS level_up
+XLT3 TRIM3 T3 TB3 VDD_CORE VDDA VSS level_up
+XLT4 TRIM4 T4 TB4 VDD_CORE VDDA VSS level_up
+
+* reference core and its frame
+XCORE VDDA VB VREF E C1 C2 C3 C3S C4 N4 LOAD1 LOAD2 VSS bgr_core
+XFRAME VDDA VB VREF C1 C2 C3 C3S C4 N4 LOAD1 LOAD2 SENSE PB NB PCAS VCAS PD_HV PD_HVB VSS core_frame
+XDAC PB PCAS T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 E VDDA VSS trim_dac
+
+* loop, start-up and READY
+XAMP LOAD2 LOAD1 VREF NB FLOOR PD_HV PD_HVB VDDA VSS error_amp
+XSU SENSE PB NB VREF FLOOR CORE_OK PD_HV PD_HVB VDDA VSS startup
+XWIN LOAD1 LOAD2 VREF CORE_OK PB PD_HV WIN VDDA VDD_CORE VSS window_comp
+XSEQ CLK PD WIN READY VDD_CORE VSS sequencer
+
+* estimated wire loads
+CW_VREF VREF VSS 62f
+CW_VB VB VSS 7f
+CW_E E VSS 7f
+CW_LOAD1 LOAD1 VSS 12f
+CW_LOAD2 LOAD2 VSS 12f
+CW_C1 C1 VSS 7f
+CW_C2 C2 VSS 7f
+CW_C3 C3 VSS 7f
+CW_C3S C3S VSS 7f
+CW_C4 C4 VSS 7f
+CW_N4 N4 VSS 7f
+CW_PB PB VSS 32f
+CW_NB NB VSS 32f
+CW_PCAS PCAS VSS 12f
+CW_VCAS VCAS VSS 22f
+CW_SENSE SENSE VSS 12f
+CW_FLOOR FLOOR VSS 12f
+CW_CORE_OK CORE_OK VSS 12f
+CW_WIN WIN VSS 32f
+CW_PD_HV PD_HV VSS 62f
+CW_PD_HVB PD_HVB VSS 62f
+CW_T0 T0 VSS 32f
+CW_T1 T1 VSS 32f
+CW_T2 T2 VSS 32f
+CW_T3 T3 VSS 32f
+CW_T4 T4 VSS 32f
+CW_TB0 TB0 VSS 32f
+CW_TB1 TB1 VSS 32f
+CW_TB2 TB2 VSS 32f
+CW_TB3 TB3 VSS 32f
+CW_TB4 TB4 VSS 32f
+CW_READY READY VSS 62f
+
+.ends incurveref

@@ -1,0 +1,190 @@
+# Tests of the trim and drift command benches, against the stand-in macro
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+source [file join $root benches trim.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+        incurveref_benches_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# What signoff hands a command bench: a corner header and a cells file
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set header [file join $scratch header.spice]
+write_text $header [string map [list @PDK_ROOT@ $pdk_root] [read_text [file join $cases header_tt.spice]]]
+set stand_in_cells [file join $scratch cells_stand_in.spice]
+write_text $stand_in_cells "* cells\n.include \"[file join $cases incurveref_stand_in.spice]\""
+set broken_cells [file join $scratch cells_broken.spice]
+write_text $broken_cells "* cells\n.include \"[file join $cases incurveref_broken.spice]\""
+
+# Runs a bench script with only the given SIGNOFF_ variables set
+proc run_bench {script environment args} {
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    array set ::env $environment
+    set status [catch {exec [info nameofexecutable] [file join $::root benches $script] {*}$args} output options]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return [list failed-to-run $output]
+        }
+        set status [lindex $code 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+proc run_environment {name args} {
+    global header stand_in_cells scratch
+    return [dict merge [dict create \
+            SIGNOFF_HEADER $header \
+            SIGNOFF_NETLIST $stand_in_cells \
+            SIGNOFF_DIR [file join $scratch $name] \
+            SIGNOFF_CORNER tt \
+            SIGNOFF_TEMP 27 \
+            SIGNOFF_VDD 3.3 \
+            SIGNOFF_VDD_CORE 1.2] $args]
+}
+
+proc deck_settings {args} {
+    dict merge [dict create folder . stem trim header /kit/header.spice \
+            netlist {.include "/cells.spice"} temp 27 vdda 3.3 vdd_core 1.08 analysis op] $args
+}
+
+# Source values of the TRIM pins in a deck, TRIM4 first
+proc trim_levels {deck} {
+    set levels {}
+    foreach bit {4 3 2 1 0} {
+        regexp -line "^Vtrim$bit trim${bit}_drive 0 DC (\\S+)$" $deck -> level
+        lappend levels $level
+    }
+    return $levels
+}
+
+# deck
+test deck-1 {code 19 drives TRIM4, TRIM1 and TRIM0 to VDD_CORE} -body {
+    trim_levels [trim::deck [deck_settings] 19]
+} -result {1.08 0 0 1.08 1.08}
+
+test deck-2 {code 6 drives TRIM2 and TRIM1} -body {
+    trim_levels [trim::deck [deck_settings] 6]
+} -result {0 0 1.08 1.08 0}
+
+test deck-3 {codes 0 and 31} -body {
+    list [trim_levels [trim::deck [deck_settings] 0]] [trim_levels [trim::deck [deck_settings] 31]]
+} -result {{0 0 0 0 0} {1.08 1.08 1.08 1.08 1.08}}
+
+test deck-4 {header first, then cells, temperature and supplies} -body {
+    set lines [split [trim::deck [deck_settings temp -40 vdda 3.0] 16] \n]
+    list [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] \
+            [lsearch -inline -glob $lines {Vvdda *}] [lsearch -inline -glob $lines {Vvdd_core *}]
+} -result {{.include "/kit/header.spice"} {.include "/cells.spice"} {.temp -40} {Vvdda VDDA 0 DC 3.0} {Vvdd_core VDD_CORE 0 DC 1.08}}
+
+test deck-5 {the operating point holds PD low} -body {
+    lsearch -inline -glob [split [trim::deck [deck_settings] 16] \n] {Vpd *}
+} -result {Vpd pd_drive 0 DC 0}
+
+test deck-6 {the transient releases PD from VDD_CORE} -body {
+    lsearch -inline -glob [split [trim::deck [deck_settings analysis tran] 16] \n] {Vpd *}
+} -result {Vpd pd_drive 0 PULSE(1.08 0 1u 10n 10n 1 2)}
+
+test deck-7 {a code outside 0 to 31 fails} -body {
+    trim::deck [deck_settings] 32
+} -returnCodes error -result {trim code "32" is outside 0 to 31}
+
+# netlist lines
+test netlist-1 {cells that define incurveref leave the project netlist out} -body {
+    set saved [array get ::env SIGNOFF_NETLIST]
+    set ::env(SIGNOFF_NETLIST) $stand_in_cells
+    set lines [trim::netlist_lines]
+    array unset ::env SIGNOFF_NETLIST
+    array set ::env $saved
+    set lines
+} -result ".include \"$stand_in_cells\""
+
+test netlist-2 {other cells come first, then the project netlist} -body {
+    set saved [array get ::env SIGNOFF_NETLIST]
+    set ::env(SIGNOFF_NETLIST) [file join $cases cells_other.spice]
+    set lines [trim::netlist_lines]
+    array unset ::env SIGNOFF_NETLIST
+    array set ::env $saved
+    set lines
+} -result ".include \"[file join $cases cells_other.spice]\"\n.include \"[file join $root netlist incurveref.spice]\""
+
+test netlist-3 {a missing cells file fails} -body {
+    set saved [array get ::env SIGNOFF_NETLIST]
+    set ::env(SIGNOFF_NETLIST) [file join $scratch no_cells.spice]
+    set status [catch {trim::netlist_lines} message]
+    array unset ::env SIGNOFF_NETLIST
+    array set ::env $saved
+    list $status $message
+} -result [list 1 "SIGNOFF_NETLIST [file join $scratch no_cells.spice] is missing"]
+
+# trim bench, stand-in at 1.210 V for code 16
+test trim-1 {trim finds code 12 in at most 6 operating points} -body {
+    set result [run_bench trim.tcl [run_environment trim_op]]
+    set decks [glob -directory [file join $scratch trim_op trim] *.sp]
+    list {*}$result [expr {[llength $decks] <= 6}]
+} -result {0 {vref = 1.199966
+vref_untrimmed = 1.209966
+code = 12} 1}
+
+test trim-2 {the transient analysis gives the same trim} -body {
+    run_bench trim.tcl [run_environment trim_tran] -analysis tran
+} -match glob -result {0 {vref = 1.1999*
+vref_untrimmed = 1.2099*
+code = 12}}
+
+test trim-3 {a netlist that ngspice cannot read fails the bench} -body {
+    run_bench trim.tcl [run_environment trim_broken SIGNOFF_NETLIST $broken_cells]
+} -match glob -result {1 {trim: ngspice exited with status 1 on *trim_code16.sp*}}
+
+test trim-4 {a bench outside signoff fails} -body {
+    run_bench trim.tcl [dict remove [run_environment trim_no_header] SIGNOFF_HEADER]
+} -result {1 {trim: SIGNOFF_HEADER is not set; the bench runs under signoff}}
+
+test trim-5 {an unknown analysis fails} -body {
+    run_bench trim.tcl [run_environment trim_ac] -analysis ac
+} -result {1 {trim: analysis must be one of op tran, not "ac"}}
+
+# drift bench, stand-in bow of -0.2 uV/C^2 about 40 C
+test drift-1 {3.0 V: 1.445 mV box at the 27 C code} -body {
+    set result [run_bench drift.tcl [run_environment drift_low SIGNOFF_VDD 3.0 SIGNOFF_TEMP -40]]
+    set table [split [string trim [read_text [file join $scratch drift_low drift drift.csv]]] \n]
+    list {*}$result [llength $table] [lindex $table 1] [lindex $table end] [lsearch -inline $table 40,*]
+} -result {0 {tc_ppm = 7.300
+code = 12} 17 -40,1.1984200 125,1.1982550 40,1.1997000}
+
+test drift-2 {3.6 V sweeps at 3.6 V but trims at 3.3 V} -body {
+    set result [run_bench drift.tcl [run_environment drift_high SIGNOFF_VDD 3.6 SIGNOFF_TEMP 125]]
+    set table [split [string trim [read_text [file join $scratch drift_high drift drift.csv]]] \n]
+    list [lindex $result 0] [lindex [split [lindex $result 1] \n] end] [lsearch -inline $table 40,*]
+} -result {0 {code = 12} 40,1.2003000}
+
+test drift-3 {a netlist that ngspice cannot read fails the bench} -body {
+    run_bench drift.tcl [run_environment drift_broken SIGNOFF_NETLIST $broken_cells]
+} -match glob -result {1 {drift: ngspice exited with status 1 on *}}
+
+file delete -force $scratch
+cleanupTests

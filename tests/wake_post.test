@@ -1,0 +1,134 @@
+# Tests of benches/wake_post.tcl
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+set post [file join $root benches wake_post.tcl]
+source $post
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+        incurveref_wake_post_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# The post script as signoff runs it: exit status, stdout and stderr
+proc run_post {table {vdd_core ""}} {
+    global post cases
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    set ::env(SIGNOFF_DIR) $cases
+    if {$vdd_core ne ""} {
+        set ::env(SIGNOFF_VDD_CORE) $vdd_core
+    }
+    set arguments {}
+    if {$table ne ""} {
+        lappend arguments [file join $cases $table]
+    }
+    set status [catch {exec [info nameofexecutable] $post {*}$arguments 2>@1} output options]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return [list failed-to-run $output]
+        }
+        set status [lindex $code 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+proc rounded {result} {
+    list [format %.4f [dict get $result wake_us]] [format %.4f [dict get $result ready_error_pct]]
+}
+
+# known answers
+test wake-1 {PD falls at 1.005 us, VREF settles at 2.976 us, READY rises at 4.005 us} -body {
+    rounded [wake::figures [file join $cases wake_settle.dat] 1.2]
+} -result {3.0000 0.0000}
+
+test wake-2 {READY rising before VREF settles: wake ends when VREF settles} -body {
+    rounded [wake::figures [file join $cases wake_ready_first.dat] 1.2]
+} -result {1.9710 4.1458}
+
+test wake-3 {an early READY glitch: wake ends at the last rise, its error is kept} -body {
+    rounded [wake::figures [file join $cases wake_ready_glitch.dat] 1.2]
+} -result {3.0000 2.1042}
+
+test wake-4 {thresholds follow VDD_CORE} -body {
+    rounded [wake::figures [file join $cases wake_settle.dat] 1.32]
+} -result {3.0010 0.0000}
+
+test wake-5 {a table with vector names gives the same figures} -body {
+    rounded [wake::figures [file join $cases wake_names.dat] 1.2]
+} -result {3.0000 0.0000}
+
+test wake-6 {a table with one shared scale gives the same figures} -body {
+    rounded [wake::figures [file join $cases wake_single_scale.dat] 1.2]
+} -result {3.0000 0.0000}
+
+# failures
+test wake-7 {PD that never falls fails} -body {
+    wake::figures [file join $cases wake_no_release.dat] 1.2
+} -returnCodes error -match glob -result {PD never falls through 0.6 V*}
+
+test wake-8 {READY that never rises fails} -body {
+    wake::figures [file join $cases wake_no_ready.dat] 1.2
+} -returnCodes error -match glob -result {READY is low at the end of the run*}
+
+test wake-9 {READY high through power-down fails} -body {
+    wake::figures [file join $cases wake_ready_stuck.dat] 1.2
+} -returnCodes error -match glob -result {READY never rises after PD release*}
+
+test wake-10 {a VDD_CORE that is not a number fails} -body {
+    wake::figures [file join $cases wake_settle.dat] 1.2V
+} -returnCodes error -result {VDD_CORE "1.2V" is not a positive number}
+
+# the script as signoff runs it
+test script-1 {figures from wake.dat in SIGNOFF_DIR, VDD_CORE from the environment} -body {
+    file copy -force [file join $cases wake_ready_first.dat] [file join $scratch wake.dat]
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $scratch
+    set ::env(SIGNOFF_VDD_CORE) 1.2
+    set status [catch {exec [info nameofexecutable] $post 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list $status $output
+} -result {0 {wake_us = 1.9710
+ready_error_pct = 4.1458}}
+
+test script-2 {VDD_CORE from SIGNOFF_VDD_CORE moves the thresholds} -body {
+    run_post wake_settle.dat 1.32
+} -result {0 {wake_us = 3.0010
+ready_error_pct = 0.0000}}
+
+test script-3 {a missing wake.dat fails with a message} -body {
+    run_post ""
+} -result [list 1 "wake_post: wrdata file [file join $cases wake.dat] is missing"]
+
+test script-4 {an empty table fails} -body {
+    run_post wake_empty.dat
+} -match glob -result {1 {wake_post: wrdata file *wake_empty.dat holds fewer than two rows}}
+
+test script-5 {a garbled table fails} -body {
+    run_post wake_garbled.dat
+} -match glob -result {1 {wake_post: wrdata file *line 5: not a row of numbers}}
+
+test script-6 {a truncated table fails} -body {
+    run_post wake_truncated.dat
+} -match glob -result {1 {wake_post: wrdata file *row 7: 2 columns, expected 6}}
+
+test script-7 {READY that never rises fails} -body {
+    run_post wake_no_ready.dat
+} -match glob -result {1 {wake_post: READY is low at the end of the run*}}
+
+test script-8 {PD that never falls fails} -body {
+    run_post wake_no_release.dat
+} -match glob -result {1 {wake_post: PD never falls*}}
+
+file delete -force $scratch
+cleanupTests
