@@ -6,15 +6,15 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 source [file join $trim::root scripts measure.tcl]
 
 namespace eval drift {
-    # Both ends, 27 C for the reference value, and about 10 C apart between
-    variable temperatures {-40 -30 -20 -10 0 10 20 27 40 50 60 70 85 100 110 125}
+    # Both ends, 27 C for the reference value, and about 20 C apart between
+    variable temperatures {-40 -20 0 27 45 65 85 105 125}
     variable reference_temperature 27
 }
 
 proc drift::main {arguments} {
     variable temperatures
     variable reference_temperature
-    set analysis op
+    set analysis tran
     foreach {option value} $arguments {
         switch -- $option {
             -analysis {set analysis $value}

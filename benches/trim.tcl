@@ -18,11 +18,10 @@ namespace eval trim {
 .include "@HEADER@"
 @NETLIST@
 .temp @TEMP@
-.options method=gear reltol=1e-4
 
 * supplies
-Vvdda VDDA 0 DC @VDDA@
-Vvdd_core VDD_CORE 0 DC @VDD_CORE@
+Vvdda VDDA 0 @VDDA_SOURCE@
+Vvdd_core VDD_CORE 0 @VDD_CORE_SOURCE@
 Vvss VSS 0 DC 0
 
 * controls, each through 1 kOhm
@@ -53,11 +52,14 @@ save v(vref)
 .end
 }
 
-    # Analyses. The transient one releases PD at 1 us with the 20 MHz clock
-    # running and averages VREF over the last microsecond, for a macro whose
-    # operating point is not reliable.
+    # Analyses. The transient one ramps both supplies from zero with PD held
+    # low and the clock stopped, and averages VREF once the start-up is over.
+    # It is the default, because an operating point of the whole macro does
+    # not converge at every code.
     variable analyses {
         op {
+            vdda_source {DC @VDDA@}
+            vdd_core_source {DC @VDD_CORE@}
             pd_source {DC 0}
             clk_source {DC 0}
             control {op
@@ -65,10 +67,12 @@ let vref_sim = v(vref)
 print vref_sim}
         }
         tran {
-            pd_source {PULSE(@VDD_CORE@ 0 1u 10n 10n 1 2)}
-            clk_source {PULSE(0 @VDD_CORE@ 0 2n 2n 23n 50n)}
-            control {tran 10n 12u
-meas tran vref_sim avg v(vref) from=11u to=12u}
+            vdda_source {PWL(0 0 0.3u @VDDA@)}
+            vdd_core_source {PWL(0 0 0.2u @VDD_CORE@)}
+            pd_source {DC 0}
+            clk_source {DC 0}
+            control {tran 20n 7u
+meas tran vref_sim avg v(vref) from=6.5u to=7u}
         }
     }
 }
@@ -156,6 +160,8 @@ proc trim::deck {settings code} {
     }
     set analysis [dict get $analyses [dict get $settings analysis]]
     set map [list \
+            @VDDA_SOURCE@ [dict get $analysis vdda_source] \
+            @VDD_CORE_SOURCE@ [dict get $analysis vdd_core_source] \
             @PD_SOURCE@ [dict get $analysis pd_source] \
             @CLK_SOURCE@ [dict get $analysis clk_source] \
             @ANALYSIS@ [dict get $analysis control] \
@@ -186,7 +192,8 @@ proc trim::simulate {settings code} {
 
 proc trim::search {settings} {
     variable target
-    return [trim_search::closest [list trim::simulate $settings] -target $target -low 0 -high 31]
+    variable centre
+    return [trim_search::two_point [list trim::simulate $settings] -target $target -low 0 -high 31 -centre $centre]
 }
 
 proc trim::write_table {path values} {
@@ -200,7 +207,7 @@ proc trim::write_table {path values} {
 
 proc trim::main {arguments} {
     variable centre
-    set analysis op
+    set analysis tran
     foreach {option value} $arguments {
         switch -- $option {
             -analysis {set analysis $value}

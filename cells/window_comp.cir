@@ -9,19 +9,19 @@ XMbias_off nbias PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; small, only c
 
 * load followers
 XMfollow1 VDDA LOAD1 shift1 VSS sg13_hv_nmos w=10u l=5u ng=1 m=1 ; 50 um2, the most that keeps LOAD1 below 50 fF
-XRwindow1 shift1 window1 VSS rppd w=1u l=12.2u b=0 m=1 ; 3.2 kOhm at 1 uA, 4 mV of Vid after the follower gain of 0.82
+XRwindow1 shift1 window1 VSS rppd w=1u l=12.8u b=0 m=1 ; 3.4 kOhm at 1 uA centres the edges near 4.5 mV of Vid, follower gain 0.82
 XMsink1 window1 nbias VSS VSS sg13_hv_nmos w=2u l=40u ng=4 m=1 ; 1 uA, twice the diode, long for matching
 XMfollow2 VDDA LOAD2 shift2 VSS sg13_hv_nmos w=10u l=5u ng=1 m=1 ; 50 um2, the most that keeps LOAD2 below 50 fF
-XRwindow2 shift2 window2 VSS rppd w=1u l=12.2u b=0 m=1 ; 3.2 kOhm at 1 uA, 4 mV of Vid after the follower gain of 0.82
+XRwindow2 shift2 window2 VSS rppd w=1u l=12.8u b=0 m=1 ; 3.4 kOhm at 1 uA centres the edges near 4.5 mV of Vid, follower gain 0.82
 XMsink2 window2 nbias VSS VSS sg13_hv_nmos w=2u l=40u ng=4 m=1 ; 1 uA, twice the diode, long for matching
 
 * upper comparator, Vid above the window
 XMupper_tail upper_tail PBIAS VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA, copy of the bias diode
 XMupper_plus upper_pre_plus shift2 upper_tail upper_tail sg13_hv_pmos w=80u l=2.5u ng=8 m=1 ; 200 um2 for offset, wide for a gm/I near 22
 XMupper_minus upper_pre_minus window1 upper_tail upper_tail sg13_hv_pmos w=80u l=2.5u ng=8 m=1 ; 200 um2 for offset, wide for a gm/I near 22
-XMupper_trim upper_trim_drain window1 upper_tail upper_tail sg13_hv_pmos w=2u l=4.8u ng=1 m=1 ; 1.3 % of the pair W/L, 1 mV of hysteresis
+XMupper_trim upper_trim_drain window1 upper_tail upper_tail sg13_hv_pmos w=2u l=8.2u ng=1 m=1 ; 0.75 % of the pair W/L, steered across the pair for 1 mV of hysteresis
 XMupper_trim_on upper_pre_minus upper_fault upper_trim_drain upper_tail sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 ; minimum, passes only the trim current
-XMupper_trim_dump upper_trim_drain upper_fault VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum, passes only the trim current
+XMupper_trim_off upper_pre_plus upper_fault upper_trim_drain VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum, passes only the trim current
 XMupper_load_plus upper_pre_plus upper_pre_plus VSS VSS sg13_hv_nmos w=1.5u l=30u ng=1 m=1 ; long and narrow, low gm/I for a preamp gain near 5
 XMupper_load_minus upper_pre_minus upper_pre_minus VSS VSS sg13_hv_nmos w=1.5u l=30u ng=1 m=1 ; long and narrow, low gm/I for a preamp gain near 5
 XMupper_second_tail upper_second_tail PBIAS VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA, copy of the bias diode
@@ -43,9 +43,9 @@ XMupper_fault_p upper_fault upper_stage2 VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1
 XMlower_tail lower_tail PBIAS VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA, copy of the bias diode
 XMlower_plus lower_pre_plus shift1 lower_tail lower_tail sg13_hv_pmos w=80u l=2.5u ng=8 m=1 ; 200 um2 for offset, wide for a gm/I near 22
 XMlower_minus lower_pre_minus window2 lower_tail lower_tail sg13_hv_pmos w=80u l=2.5u ng=8 m=1 ; 200 um2 for offset, wide for a gm/I near 22
-XMlower_trim lower_trim_drain window2 lower_tail lower_tail sg13_hv_pmos w=2u l=4.8u ng=1 m=1 ; 1.3 % of the pair W/L, 1 mV of hysteresis
+XMlower_trim lower_trim_drain window2 lower_tail lower_tail sg13_hv_pmos w=2u l=8.2u ng=1 m=1 ; 0.75 % of the pair W/L, steered across the pair for 1 mV of hysteresis
 XMlower_trim_on lower_pre_minus lower_fault lower_trim_drain lower_tail sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 ; minimum, passes only the trim current
-XMlower_trim_dump lower_trim_drain lower_fault VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum, passes only the trim current
+XMlower_trim_off lower_pre_plus lower_fault lower_trim_drain VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum, passes only the trim current
 XMlower_load_plus lower_pre_plus lower_pre_plus VSS VSS sg13_hv_nmos w=1.5u l=30u ng=1 m=1 ; long and narrow, low gm/I for a preamp gain near 5
 XMlower_load_minus lower_pre_minus lower_pre_minus VSS VSS sg13_hv_nmos w=1.5u l=30u ng=1 m=1 ; long and narrow, low gm/I for a preamp gain near 5
 XMlower_second_tail lower_second_tail PBIAS VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA, copy of the bias diode

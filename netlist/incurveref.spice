@@ -6,7 +6,7 @@
 * (about 50 um for a neighbour, 150 um across the macro, 300 um to a pin on
 * the edge). Load nodes, VB and E are kept short beside the core.
 
-.subckt incurveref VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY
+.subckt incurveref VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY params: rw_vref=2
 
 * level shifters into the analog supply
 XLPD PD PD_HV PD_HVB VDD_CORE VDDA VSS level_up
@@ -22,13 +22,18 @@ XFRAME VDDA VB VREF C1 C2 C3 C3S C4 N4 LOAD1 LOAD2 SENSE PB NB PCAS VCAS PD_HV P
 XDAC PB PCAS T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 E VDDA VSS trim_dac
 
 * loop, start-up and READY
-XAMP LOAD2 LOAD1 VREF NB FLOOR PD_HV PD_HVB VDDA VSS error_amp
+XAMP LOAD2 LOAD1 AMP_OUT NB FLOOR PD_HV PD_HVB VDDA VSS error_amp
+
+* Metal from the output stage to the VREF net, about 2 Ohm. The loop bench
+* opens it (rw_vref) and closes the loop through its injection sources.
+RW_VREF AMP_OUT VREF {rw_vref}
 XSU SENSE PB NB VREF FLOOR CORE_OK PD_HV PD_HVB VDDA VSS startup
 XWIN LOAD1 LOAD2 VREF CORE_OK PB PD_HV WIN VDDA VDD_CORE VSS window_comp
 XSEQ CLK PD WIN READY VDD_CORE VSS sequencer
 
 * estimated wire loads
 CW_VREF VREF VSS 62f
+CW_AMP_OUT AMP_OUT VSS 7f
 CW_VB VB VSS 7f
 CW_E E VSS 7f
 CW_LOAD1 LOAD1 VSS 12f

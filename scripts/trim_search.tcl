@@ -73,3 +73,59 @@ proc trim_search::Evaluate {simulate code valuesName} {
     dict set values $code $value
     return $value
 }
+
+# Two-point search for slow simulations. The code-to-value map of a current
+# DAC is close to a straight line, so we simulate the centre and the end on
+# the target's side, step to the code the line predicts, and walk one code at
+# a time while that brings the value closer. A straight map costs 3
+# simulations.
+#
+# Returns the same dict as closest.
+proc trim_search::two_point {simulate args} {
+    set options [dict merge {-target 1.2 -low 0 -high 31 -centre 16} $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-target -low -high -centre}} {
+            error "unknown option \"$key\""
+        }
+    }
+    dict with options {}
+    set target ${-target}
+    set low ${-low}
+    set high ${-high}
+    set centre ${-centre}
+    if {![string is double -strict $target]} {
+        error "target \"$target\" is not a number"
+    }
+    if {![string is integer -strict $low] || ![string is integer -strict $high] || $high <= $low
+            || ![string is integer -strict $centre] || $centre <= $low || $centre >= $high} {
+        error "code range $low to $high with centre $centre is not valid"
+    }
+
+    set values [dict create]
+    set middle [Evaluate $simulate $centre values]
+    set end [expr {$middle < $target ? $high : $low}]
+    set far [Evaluate $simulate $end values]
+    if {$far == $middle} {
+        error "codes $centre and $end give the same value, so the trim has no effect"
+    }
+    set step [expr {double($far - $middle) / ($end - $centre)}]
+    set code [expr {int(round($centre + ($target - $middle) / $step))}]
+    set code [expr {max($low, min($high, $code))}]
+    set value [Evaluate $simulate $code values]
+
+    if {abs($target - $value) <= abs($step) / 4} {
+        return [dict create code $code value $value count [dict size $values] values $values]
+    }
+
+    # walk towards the target while it helps
+    set direction [expr {($target - $value) / $step > 0 ? 1 : -1}]
+    while {1} {
+        set next [expr {$code + $direction}]
+        if {$next < $low || $next > $high} break
+        set next_value [Evaluate $simulate $next values]
+        if {abs($next_value - $target) >= abs($value - $target)} break
+        set code $next
+        set value $next_value
+    }
+    return [dict create code $code value $value count [dict size $values] values $values]
+}

@@ -105,9 +105,10 @@ test deck-5 {the operating point holds PD low} -body {
     lsearch -inline -glob [split [trim::deck [deck_settings] 16] \n] {Vpd *}
 } -result {Vpd pd_drive 0 DC 0}
 
-test deck-6 {the transient releases PD from VDD_CORE} -body {
-    lsearch -inline -glob [split [trim::deck [deck_settings analysis tran] 16] \n] {Vpd *}
-} -result {Vpd pd_drive 0 PULSE(1.08 0 1u 10n 10n 1 2)}
+test deck-6 {the transient holds PD low and ramps VDDA from zero} -body {
+    set lines [split [trim::deck [deck_settings analysis tran] 16] \n]
+    list [lsearch -inline -glob $lines {Vpd *}] [lsearch -inline -glob $lines {Vvdda *}]
+} -result {{Vpd pd_drive 0 DC 0} {Vvdda VDDA 0 PWL(0 0 0.3u 3.3)}}
 
 test deck-7 {a code outside 0 to 31 fails} -body {
     trim::deck [deck_settings] 32
@@ -169,18 +170,18 @@ test trim-5 {an unknown analysis fails} -body {
 } -result {1 {trim: analysis must be one of op tran, not "ac"}}
 
 # drift bench, stand-in bow of -0.2 uV/C^2 about 40 C
-test drift-1 {3.0 V: 1.445 mV box at the 27 C code} -body {
+test drift-1 {3.0 V: 1.440 mV box at the 27 C code} -body {
     set result [run_bench drift.tcl [run_environment drift_low SIGNOFF_VDD 3.0 SIGNOFF_TEMP -40]]
     set table [split [string trim [read_text [file join $scratch drift_low drift drift.csv]]] \n]
-    list {*}$result [llength $table] [lindex $table 1] [lindex $table end] [lsearch -inline $table 40,*]
-} -result {0 {tc_ppm = 7.300
-code = 12} 17 -40,1.1984200 125,1.1982550 40,1.1997000}
+    list {*}$result [llength $table] [lindex $table 1] [lindex $table end] [lsearch -inline $table 45,*]
+} -result {0 {tc_ppm = 7.275
+code = 12} 10 -40,1.1984200 125,1.1982550 45,1.1996950}
 
 test drift-2 {3.6 V sweeps at 3.6 V but trims at 3.3 V} -body {
     set result [run_bench drift.tcl [run_environment drift_high SIGNOFF_VDD 3.6 SIGNOFF_TEMP 125]]
     set table [split [string trim [read_text [file join $scratch drift_high drift drift.csv]]] \n]
-    list [lindex $result 0] [lindex [split [lindex $result 1] \n] end] [lsearch -inline $table 40,*]
-} -result {0 {code = 12} 40,1.2003000}
+    list [lindex $result 0] [lindex [split [lindex $result 1] \n] end] [lsearch -inline $table 45,*]
+} -result {0 {code = 12} 45,1.2002950}
 
 test drift-3 {a netlist that ngspice cannot read fails the bench} -body {
     run_bench drift.tcl [run_environment drift_broken SIGNOFF_NETLIST $broken_cells]

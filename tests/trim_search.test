@@ -166,4 +166,73 @@ test closest-21 {empty code range fails} -body {
     trim_search::closest {fake::linear 0.0} -low 5 -high 5
 } -returnCodes error -result {code range 5 to 5 is not valid}
 
+# two-point search
+proc search_two {simulate args} {
+    set fake::calls 0
+    set result [trim_search::two_point $simulate {*}$args]
+    return [list [dict get $result code] [dict get $result count] $fake::calls]
+}
+
+test two-1 {centred macro keeps code 16 in 2 runs} -body {
+    search_two {fake::linear 0.0}
+} -result {16 2 2}
+
+test two-2 {macro 10 mV high trims down to code 12} -body {
+    lindex [search_two {fake::linear 0.010}] 0
+} -result 12
+
+test two-3 {macro 10 mV low trims up to code 20} -body {
+    lindex [search_two {fake::linear -0.010}] 0
+} -result 20
+
+test two-4 {every offset across the span: brute-force answer, at most 5 runs} -body {
+    set misses {}
+    for {set step -200} {$step <= 200} {incr step} {
+        set offset [expr {$step * 0.00023}]
+        set expected [brute_force [list fake::linear $offset] 1.2]
+        lassign [search_two [list fake::linear $offset]] code count calls
+        if {$code != $expected || $count > 5 || $calls != $count} {
+            lappend misses [list $offset $code $expected $count $calls]
+        }
+    }
+    set misses
+} -result {}
+
+test two-5 {uneven monotonic steps: brute-force answer} -body {
+    set misses {}
+    for {set step -100} {$step <= 100} {incr step} {
+        set offset [expr {$step * 0.00047}]
+        set expected [brute_force [list fake::uneven $offset] 1.2]
+        lassign [search_two [list fake::uneven $offset]] code count calls
+        if {$code != $expected} {
+            lappend misses [list $offset $code $expected $count]
+        }
+    }
+    set misses
+} -result {}
+
+test two-6 {falling map: a high macro needs a higher code} -body {
+    lindex [search_two {fake::falling 0.010}] 0
+} -result 20
+
+test two-7 {best code at 0 and at 31 at the ends of the span} -body {
+    list [lindex [search_two {fake::linear 0.060}] 0] [lindex [search_two {fake::linear -0.060}] 0]
+} -result {0 31}
+
+test two-8 {a trim with no effect fails} -body {
+    trim_search::two_point {fake::table {1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21 1.21}}
+} -returnCodes error -result {codes 16 and 0 give the same value, so the trim has no effect}
+
+test two-9 {a garbled simulation result fails} -body {
+    trim_search::two_point fake::garbled
+} -returnCodes error -result {simulation at code 16 gave "vref_sim = ?", not a number}
+
+test two-10 {a failed simulation fails the search} -body {
+    trim_search::two_point fake::failing
+} -returnCodes error -result {ngspice exited with status 1}
+
+test two-11 {a centre outside the range fails} -body {
+    trim_search::two_point {fake::linear 0.0} -centre 31
+} -returnCodes error -result {code range 0 to 31 with centre 31 is not valid}
+
 cleanupTests

@@ -17,7 +17,10 @@
 .csparam vcore_value={vcore_value}
 
 .include ../../cells/window_comp.cir
-.options method=gear reltol=1e-4
+* With the default chgtol of 10 fC some comparator transitions of this cell
+* stop with "timestep too small" at pbias (seen in mismatch runs), so it is
+* set to 0.1 fC.
+.options method=gear reltol=1e-4 chgtol=1e-16
 
 * supplies, VDDA current of the cell alone through vsense
 vdda vdda 0 {vdda_value}

@@ -1,0 +1,33 @@
+* incurveref wake-up: supply ramp with PD high, then PD release, 5 pF
+.include "netlist/incurveref.spice"
+
+* VDDA ramps with the core supply, PD is released 1 us after the ramp ends,
+* and the clock starts 1 us before the release with the sequencer in reset.
+.param t_on = 0
+.param t_release = {t_on + ramp + 1u}
+
+VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})
+VVDDA VDDA 0 PWL(0 0 {t_on + ramp} {vdd})
+VPD pd_drive 0 PWL(0 0 0.2u {vdd_core} {t_release} {vdd_core} {t_release + 2n} 0)
+RPD pd_drive PD 1k
+VCLK clk_drive 0 PULSE(0 {vdd_core} {t_release - 1u} 2n 2n 23n 50n)
+RCLK clk_drive CLK 1k
+VT4 t4_drive 0 {vdd_core}
+RT4 t4_drive TRIM4 1k
+RT3 TRIM3 0 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
+
+XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
+CLOAD VREF 0 5p
+
+.tran 10n {t_release + 9u}
+
+.control
+set num_threads=1
+save v(vref) v(ready) v(pd)
+run
+wrdata wake.dat v(vref) v(ready) v(pd)
+.endc
+.end
