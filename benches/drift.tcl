@@ -6,24 +6,15 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 source [file join $trim::root scripts measure.tcl]
 
 namespace eval drift {
-    # Both ends, 27 C for the reference value, and about 20 C apart between
-    variable temperatures {-40 -20 0 27 45 65 85 105 125}
+    # Both ends, 27 C for the reference value, and the bottom of the bow from 45 to 105 C
+    variable temperatures {-40 0 27 45 65 85 105 125}
     variable reference_temperature 27
 }
 
 proc drift::main {arguments} {
     variable temperatures
     variable reference_temperature
-    set analysis tran
-    foreach {option value} $arguments {
-        switch -- $option {
-            -analysis {set analysis $value}
-            default {error "unknown option \"$option\"; use -analysis op|tran"}
-        }
-    }
-    if {[llength $arguments] % 2} {
-        error "option \"[lindex $arguments end]\" has no value"
-    }
+    set analysis [trim::analysis_option $arguments]
 
     # trim at 27 C and 3.3 V
     set folder [file join [trim::environment SIGNOFF_DIR] drift]

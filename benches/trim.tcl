@@ -205,8 +205,8 @@ proc trim::write_table {path values} {
     close $channel
 }
 
-proc trim::main {arguments} {
-    variable centre
+# The -analysis option of the trim and drift benches
+proc trim::analysis_option {arguments} {
     set analysis tran
     foreach {option value} $arguments {
         switch -- $option {
@@ -217,6 +217,12 @@ proc trim::main {arguments} {
     if {[llength $arguments] % 2} {
         error "option \"[lindex $arguments end]\" has no value"
     }
+    return $analysis
+}
+
+proc trim::main {arguments} {
+    variable centre
+    set analysis [trim::analysis_option $arguments]
 
     set folder [file join [environment SIGNOFF_DIR] trim]
     set settings [settings $folder analysis $analysis]

@@ -2,7 +2,7 @@
 .include "netlist/incurveref.spice"
 
 * VDDA ramps with the core supply, PD is released 1 us after the ramp ends,
-* and the clock starts 1 us before the release with the sequencer in reset.
+* and the clock starts 0.2 us before the release with the sequencer in reset.
 .param t_on = 0
 .param t_release = {t_on + ramp + 1u}
 
@@ -10,7 +10,7 @@ VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})
 VVDDA VDDA 0 PWL(0 0 {t_on + ramp} {vdd})
 VPD pd_drive 0 PWL(0 0 0.2u {vdd_core} {t_release} {vdd_core} {t_release + 2n} 0)
 RPD pd_drive PD 1k
-VCLK clk_drive 0 PULSE(0 {vdd_core} {t_release - 1u} 2n 2n 23n 50n)
+VCLK clk_drive 0 PULSE(0 {vdd_core} {t_release - 0.2u} 2n 2n 23n 50n)
 RCLK clk_drive CLK 1k
 VT4 t4_drive 0 {vdd_core}
 RT4 t4_drive TRIM4 1k

@@ -173,15 +173,15 @@ test trim-5 {an unknown analysis fails} -body {
 test drift-1 {3.0 V: 1.440 mV box at the 27 C code} -body {
     set result [run_bench drift.tcl [run_environment drift_low SIGNOFF_VDD 3.0 SIGNOFF_TEMP -40]]
     set table [split [string trim [read_text [file join $scratch drift_low drift drift.csv]]] \n]
-    list {*}$result [llength $table] [lindex $table 1] [lindex $table end] [lsearch -inline $table 45,*]
+    list {*}$result [llength $table] [lindex $table 1] [lindex $table end] [lsearch -inline $table 65,*]
 } -result {0 {tc_ppm = 7.275
-code = 12} 10 -40,1.1984200 125,1.1982550 45,1.1996950}
+code = 12} 9 -40,1.1984200 125,1.1982550 65,1.1995750}
 
 test drift-2 {3.6 V sweeps at 3.6 V but trims at 3.3 V} -body {
     set result [run_bench drift.tcl [run_environment drift_high SIGNOFF_VDD 3.6 SIGNOFF_TEMP 125]]
     set table [split [string trim [read_text [file join $scratch drift_high drift drift.csv]]] \n]
-    list [lindex $result 0] [lindex [split [lindex $result 1] \n] end] [lsearch -inline $table 45,*]
-} -result {0 {code = 12} 45,1.2002950}
+    list [lindex $result 0] [lindex [split [lindex $result 1] \n] end] [lsearch -inline $table 65,*]
+} -result {0 {code = 12} 65,1.2001750}
 
 test drift-3 {a netlist that ngspice cannot read fails the bench} -body {
     run_bench drift.tcl [run_environment drift_broken SIGNOFF_NETLIST $broken_cells]

@@ -1,0 +1,124 @@
+Design notes
+============
+
+These notes keep the failures met while the first cut of the macro was
+built, each with its cause and its fix, and every recorded attempt at a limit
+that is still missed. Runs named "analog bench" were made outside the
+repository on the five analog cells (bgr_core, core_frame, trim_dac,
+error_amp, startup) with PD and the trim levels driven by ideal sources, at
+tt, code 16, 3.3 V, with a 5 pF load; they are design runs, not CI rows.
+
+Curvature correction
+--------------------
+
+The correction current (VBE(Q3) - VBE(Q4)) / Rnl enters R1's top node. Q3
+shares base and emitter with Q2, so VBE(Q3) is VBE(Q2), and Q4 is fed with
+VB / R4 (near zero TC) at the density Q3 has at 27 C. Q4's emitter is held
+by a flipped follower (XMF), because a plain diode-fed Q4 would put about
+26 kOhm in series with Rnl.
+
+Adding the correction moves the zero-TC base voltage down, so R1 was
+shortened from 151 um to 124 um of rppd once Rnl was in. VB then sits at
+0.980 V and VREF at 1.2004 V with the divider unchanged.
+
+Sweeps of VREF over 13 temperatures from -40 to 125 C, each point a 8 us
+transient settled from power-down (analog bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - version
+     - box, -40 to 110 C
+     - slope
+     - bow after the best straight line
+   * - first order, Rnl open, R1 151 um
+     - 2.13 mV
+     - +3.3 uV/C
+     - 2.23 mV, concave
+   * - corrected, Rnl 50 um (12.9 kOhm), R1 124 um
+     - 3.37 mV
+     - -19.8 uV/C
+     - 1.52 mV, convex
+
+The bow shrinks from 2.23 mV to 1.52 mV and changes sign, so the correction
+is somewhat too strong, and the corrected box is dominated by a slope that
+R1 has not yet been retuned for. Between 110 and 125 C VREF rises by another
+1.2 mV, which is not curvature and has not been traced yet. Over the whole
+range the corrected box is 3.37 mV, about 17 ppm/C at 1.2 V. The same design
+with Rnl open and R1 at 124 um does not start at -40 to -10 C within 8 us and
+falls by 36 mV from 20 to 125 C, which shows how much of the slope the
+correction carries.
+
+Attempts at the drift rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. Rnl 50 um, R1 124 um: box 3.37 mV over -40 to 125 C at tt (analog bench),
+   about 17 ppm/C, with a convex bow.
+2. Rnl 65 um, R1 125.5 um, to weaken the correction and add slope: box
+   9.8 mV (1.2108 V at -40 C, 1.2010 V at 110 C), because the weaker
+   correction also removed part of the positive slope. The first version was
+   kept.
+
+Failures met on the way
+-----------------------
+
+Self-heating at zero current
+    The npn13G2 model with self-heating on stopped with "temperature limiting
+    function received NaN" at zero collector current. At the currents of this
+    macro the temperature rise is far below 0.1 K, so every npn instance sets
+    selft=0, which the schematic carries in its own format string.
+
+Zero-current state with the kick released at -40 C
+    The release sink was a copy of the bias diode current alone, so once the
+    kick had been released and the loop collapsed, the sink was zero too and
+    OKN floated, leaving VREF at 0.66 V with no collector current. A fixed
+    floor of about 0.2 uA (four long NMOS in series) now keeps OKN low while
+    the core is dead, so the kick always comes back.
+
+Second stable state with the kick on
+    With a fixed 1.8 uA sink the Q3S copy could never win, the kick stayed on
+    and held VB at 1.28 V. The sink is now 0.2 of the bias diode current
+    (which includes the kick current) plus the fixed floor, and the Q3S copy
+    is doubled.
+
+Loop oscillation during the kick
+    At -40 C the floor current raised the input pair transconductance and
+    the loop oscillated between 1.08 and 1.41 V, so the release never came.
+    The input pair got 100 kOhm of source degeneration, which caps the
+    transconductance near 10 uS whatever the tail current, and the Miller
+    capacitor went to 2.4 pF.
+
+Slow climb after release
+    With a 1 uA kick into VREF the core sat at VREF near 0.45 V for 1.5 us,
+    where Vid is too small for the degenerated pair. The kick source was
+    raised to about 6 uA, so VREF reaches the conducting range through the
+    divider within the kick.
+
+Operating point of the whole macro
+    The operating point of the whole macro (level shifters, comparator and
+    sequencer included) fails in ngspice at most codes and corners, although
+    the analog cells alone converge. The transient benches therefore ramp the
+    supplies from zero, and trim and drift take VREF from transients. The AC
+    benches (loop and psrr) add a 100 GOhm shunt on every node (rshunt),
+    which lets the operating point converge at code 16; it moves VREF by
+    about 0.8 mV at tt, measured as the difference between the trim
+    transient with and without the shunt (1.2012 V against 1.2004 V).
+
+DC temperature sweeps
+    A DC sweep of temperature gave values that alternate by several mV from
+    point to point with the real amplifier, although each device is smooth,
+    and jumped into other states at some points. Temperature points are
+    therefore separate transient runs.
+
+Timestep too small
+    Transients with the sequencer clocked stopped with "timestep too small"
+    at the PD node or at an npn unit, at random times. The charge tolerance
+    chgtol was lowered from 1e-14 to 1e-16 C for every run, which let the
+    first 1.5 us of the failing wake case run through.
+
+Cost of clocked transients
+    The sequencer's 26 cells on the kit's transistor models need about four
+    Newton iterations a timepoint at 20 MHz, and the whole macro costs about
+    4 ms an iteration, so 3 us with the clock took about two minutes against
+    7 s without the sequencer. The clock therefore runs only where READY is
+    judged (sim and wake), and trim, drift, startup and psrr hold it low.
