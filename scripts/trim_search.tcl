@@ -75,10 +75,10 @@ proc trim_search::Evaluate {simulate code valuesName} {
 }
 
 # Two-point search for slow simulations. The code-to-value map of a current
-# DAC is close to a straight line, so we simulate the centre and the end on
-# the target's side, step to the code the line predicts, and walk one code at
-# a time while that brings the value closer. A straight map costs 3
-# simulations.
+# DAC is close to a straight line, so we simulate the centre and one end,
+# step to the code the line predicts, and walk one code at a time while that
+# brings the value closer. The walk is skipped when the predicted code lies
+# within a quarter step of the target, so a straight map costs 3 simulations.
 #
 # Returns the same dict as closest.
 proc trim_search::two_point {simulate args} {
@@ -113,19 +113,17 @@ proc trim_search::two_point {simulate args} {
     set code [expr {max($low, min($high, $code))}]
     set value [Evaluate $simulate $code values]
 
-    if {abs($target - $value) <= abs($step) / 4} {
-        return [dict create code $code value $value count [dict size $values] values $values]
-    }
-
     # walk towards the target while it helps
-    set direction [expr {($target - $value) / $step > 0 ? 1 : -1}]
-    while {1} {
-        set next [expr {$code + $direction}]
-        if {$next < $low || $next > $high} break
-        set next_value [Evaluate $simulate $next values]
-        if {abs($next_value - $target) >= abs($value - $target)} break
-        set code $next
-        set value $next_value
+    if {abs($target - $value) > abs($step) / 4} {
+        set direction [expr {($target - $value) / $step > 0 ? 1 : -1}]
+        while {1} {
+            set next [expr {$code + $direction}]
+            if {$next < $low || $next > $high} break
+            set next_value [Evaluate $simulate $next values]
+            if {abs($next_value - $target) >= abs($value - $target)} break
+            set code $next
+            set value $next_value
+        }
     }
     return [dict create code $code value $value count [dict size $values] values $values]
 }
