@@ -39,7 +39,7 @@ $(SEQUENCER): rtl/sequencer.sv synth/synth.tcl scripts/spice_from_yosys.tcl
 
 # Whole macro at one corner, supply and temperature
 sim: netlists
-	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD),temp=$(TEMP)
+	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
 # Production trim at 27 C and 3.3 V, nominal devices at each corner
 trim: netlists
@@ -65,7 +65,9 @@ test: netlists
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-layout pex model:
+include layout/layout.mk
+
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

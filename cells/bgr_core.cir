@@ -16,6 +16,4 @@ XRL1 VDDA LOAD1 VSS rppd w=0.5u l=492u b=0 m=1 ; 1 V drop at 4 uA
 XRL2 VDDA LOAD2 VSS rppd w=0.5u l=492u b=0 m=1 ; matched to RL1
 XRA VREF VB VSS rppd w=0.5u l=86u b=0 m=1 ; gain 1.22 with RB
 XRB VB VSS VSS rppd w=0.5u l=385u b=0 m=1 ; 5 uA divider current
-* array dummies
-XQD*8 VSS VSS VSS VSS npn13G2 Nx=1 selft=0 ; edge dummies of the common-centroid array
 .ends
