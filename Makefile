@@ -12,12 +12,14 @@ CELLS := bgr_core core_frame trim_dac error_amp startup window_comp level_up
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 SEQUENCER := build/rtl/sequencer.spice
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+COSIM_TOP := build/netlist/incurveref_cosim.spice
 
 .PHONY: all netlists schematics sim trim tc wake test layout pex model clean
 
 all: netlists
 
-netlists: $(NETLISTS) $(SEQUENCER)
+netlists: $(NETLISTS) $(SEQUENCER) $(COSIM_TOP)
 
 # Schematics are typed out from the device lists; run after editing a .cir
 schematics: $(CELLS:%=cells/%.sch)
@@ -36,6 +38,22 @@ build/cells/%.spice: cells/%.sch
 
 $(SEQUENCER): rtl/sequencer.sv synth/synth.tcl scripts/spice_from_yosys.tcl
 	TMPDIR=/tmp yosys -q -c synth/synth.tcl
+
+# The gate netlist for d_cosim. Icarus cannot model the cells' edge-sensitive
+# ifnone paths and says so once for each; those delays are zero anyway.
+build/rtl/sequencer.vvp: rtl/sequencer_cosim.sv $(SEQUENCER)
+	@rm -f $@
+	iverilog -g2012 -o $@ rtl/sequencer_cosim.sv build/rtl/sequencer_synth.v \
+	    $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v \
+	    2> build/rtl/iverilog.log || { cat build/rtl/iverilog.log >&2; exit 1; }
+	@grep -v 'sorry: ifnone with an edge-sensitive path' build/rtl/iverilog.log >&2 || true
+
+# Top level with the sequencer in Icarus, for the clocked benches
+$(COSIM_TOP): netlist/incurveref.spice netlist/sequencer_cosim.spice build/rtl/sequencer.vvp
+	@mkdir -p build/netlist
+	sed 's/^\(XSEQ .*\) sequencer$$/\1 sequencer_cosim/' netlist/incurveref.spice > $@
+	sed 's#@VVP@#$(CURDIR)/build/rtl/sequencer.vvp#' netlist/sequencer_cosim.spice >> $@
+	@grep -q '^XSEQ .* sequencer_cosim$$' $@ || { echo "no cosim sequencer in $@" >&2; exit 1; }
 
 # Whole macro at one corner, supply and temperature
 sim: netlists

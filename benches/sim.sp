@@ -1,7 +1,6 @@
 * incurveref whole macro, PD release at 1 us, centre code
-.include "netlist/incurveref.spice"
+.include "build/netlist/incurveref_cosim.spice"
 
-* supplies
 * supplies ramp up from zero, so the operating point is the trivial one
 VVDDA VDDA 0 PWL(0 0 0.5u {vdd})
 VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})

@@ -6,9 +6,11 @@ namespace eval trim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable target 1.200
     variable centre 16
+    variable hints [file join $root benches op_hints_tt.txt]
 }
 source [file join $trim::root scripts ngspice_read.tcl]
 source [file join $trim::root scripts trim_search.tcl]
+source [file join $trim::root scripts operating_point.tcl]
 
 namespace eval trim {
     # Testbench deck. Every @NAME@ token is filled in for each simulation,
@@ -44,18 +46,21 @@ Rtrim0 trim0_drive TRIM0 1k
 XDUT VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
 Cload VREF VSS 5p
 
+@HINTS@
+
 .control
 set num_threads=1
-save v(vref)
 @ANALYSIS@
 .endc
 .end
 }
 
-    # Analyses. The transient one ramps both supplies from zero with PD held
-    # low and the clock stopped, and averages VREF once the start-up is over.
-    # It is the default, because an operating point of the whole macro does
-    # not converge at every code.
+    # Analyses. The operating point starts from nodesets (see
+    # scripts/operating_point.tcl), dumps every node for the next point of a
+    # chain, and prints the load drop, which is about 1 V in the working
+    # state and near zero in the dead one. The transient ramps both supplies
+    # from zero with PD held low and the clock stopped, and averages VREF
+    # once the start-up is over.
     variable analyses {
         op {
             vdda_source {DC @VDDA@}
@@ -63,16 +68,27 @@ save v(vref)
             pd_source {DC 0}
             clk_source {DC 0}
             control {op
+print all > @NODES@
 let vref_sim = v(vref)
-print vref_sim}
+let drop_v = v(vdda) - v(xdut.load1)
+let iq_ua = -i(vvdda) * 1e6
+print vref_sim drop_v iq_ua}
+        }
+        ac {
+            vdda_source {DC @VDDA@ AC 1}
+            vdd_core_source {DC @VDD_CORE@}
+            pd_source {DC 0}
+            clk_source {DC 0}
+            control {op}
         }
         tran {
             vdda_source {PWL(0 0 0.3u @VDDA@)}
             vdd_core_source {PWL(0 0 0.2u @VDD_CORE@)}
             pd_source {DC 0}
             clk_source {DC 0}
-            control {tran 20n 7u
-meas tran vref_sim avg v(vref) from=6.5u to=7u}
+            control {save v(vref)
+tran 20n 12u
+meas tran vref_sim avg v(vref) from=11u to=12u}
         }
     }
 }
@@ -114,6 +130,8 @@ proc trim::defines_subckt {path name {depth 0}} {
 # Netlist lines of the deck. ngspice keeps the first definition of a
 # subcircuit without a word, so the project netlist is left out whenever the
 # netlist from signoff (which may be extracted) already defines incurveref.
+# The project netlist is the one with the sequencer in Icarus, because the
+# transistor flip-flops hold no defined state at an operating point.
 proc trim::netlist_lines {} {
     variable root
     set lines {}
@@ -127,14 +145,21 @@ proc trim::netlist_lines {} {
         set defined [defines_subckt $path incurveref]
     }
     if {!$defined} {
-        lappend lines ".include \"[file join $root netlist incurveref.spice]\""
+        set top [file join $root build netlist incurveref_cosim.spice]
+        if {![file isfile $top]} {
+            error "$top is missing; run make netlists"
+        }
+        lappend lines ".include \"$top\""
     }
     return [join $lines \n]
 }
 
-# Settings shared by every simulation of a run
+# Settings shared by every simulation of a run. The node table and the
+# temperature and supply it was taken at seed the nodesets of the next
+# operating point.
 proc trim::settings {folder args} {
     variable analyses
+    variable hints
     set settings [dict merge [dict create \
             folder $folder \
             stem trim \
@@ -143,28 +168,41 @@ proc trim::settings {folder args} {
             temp [environment SIGNOFF_TEMP 27] \
             vdda [environment SIGNOFF_VDD 3.3] \
             vdd_core [environment SIGNOFF_VDD_CORE 1.2] \
-            analysis op] $args]
+            analysis op \
+            hints $hints \
+            table_temp 27 \
+            table_vdd 3.3] $args]
     if {![dict exists $analyses [dict get $settings analysis]]} {
         error "analysis must be one of [dict keys $analyses], not \"[dict get $settings analysis]\""
+    }
+    if {![dict exists $settings table]} {
+        dict set settings table [operating_point::read_table [dict get $settings hints]]
     }
     file mkdir $folder
     ngspice::write_spiceinit $folder [environment PDK_ROOT /opt/pdk]
     return $settings
 }
 
-proc trim::deck {settings code} {
+proc trim::deck {settings code {nodes nodes.txt}} {
     variable deck_template
     variable analyses
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "trim code \"$code\" is outside 0 to 31"
     }
     set analysis [dict get $analyses [dict get $settings analysis]]
+    set hints ""
+    if {[dict get $settings analysis] in {op ac}} {
+        set hints [operating_point::hints [dict get $settings table] -code $code \
+                -vdd [dict get $settings vdda] -vdd_core [dict get $settings vdd_core] \
+                -table_vdd [dict get $settings table_vdd]]
+    }
     set map [list \
             @VDDA_SOURCE@ [dict get $analysis vdda_source] \
             @VDD_CORE_SOURCE@ [dict get $analysis vdd_core_source] \
             @PD_SOURCE@ [dict get $analysis pd_source] \
             @CLK_SOURCE@ [dict get $analysis clk_source] \
-            @ANALYSIS@ [dict get $analysis control] \
+            @ANALYSIS@ [expr {[dict exists $settings control] ? [dict get $settings control] : [dict get $analysis control]}] \
+            @HINTS@ $hints \
             @HEADER@ [dict get $settings header] \
             @NETLIST@ [dict get $settings netlist]]
     set text [string map $map $deck_template]
@@ -172,7 +210,8 @@ proc trim::deck {settings code} {
     set map [list \
             @TEMP@ [dict get $settings temp] \
             @VDDA@ [dict get $settings vdda] \
-            @VDD_CORE@ [dict get $settings vdd_core]]
+            @VDD_CORE@ [dict get $settings vdd_core] \
+            @NODES@ $nodes]
     foreach bit {4 3 2 1 0} {
         set level [expr {($code >> $bit) & 1 ? [dict get $settings vdd_core] : 0}]
         lappend map @TRIM$bit@ $level
@@ -180,14 +219,118 @@ proc trim::deck {settings code} {
     return [string map $map $text]
 }
 
-# VREF at one code, in its own ngspice run
-proc trim::simulate {settings code} {
-    set path [file join [dict get $settings folder] [format "%s_code%02d.sp" [dict get $settings stem] $code]]
+# One ngspice run at one code, its deck and log named after the stem
+proc trim::run_deck {settings code} {
+    set stem [format "%s_code%02d" [dict get $settings stem] $code]
+    set path [file join [dict get $settings folder] $stem.sp]
     set channel [open $path w]
-    puts -nonewline $channel [deck $settings $code]
+    puts -nonewline $channel [deck $settings $code $stem.nodes]
     close $channel
-    set output [ngspice::run $path]
-    return [ngspice::figure [ngspice::figures $output] vref_sim]
+    return [dict create output [ngspice::run $path] deck $path nodes [file rootname $path].nodes]
+}
+
+# Options tried in turn where Newton does not converge from the nodesets
+# alone (at 125 C it often does not). Each is a DC method: smaller gmin
+# steps, or gmin stepping without the first direct iteration. ngspice's
+# transient fallback is cut to 1 ps so that a failed try ends at once, and
+# the log check of ngspice::run rejects any run that used it.
+namespace eval trim {
+    variable op_tries {
+        {}
+        {option gminfactor=2}
+        {option gminfactor=1.5 noopiter}
+        {option noopiter}
+        {option gminfactor=1.2 noopiter}
+    }
+}
+
+# run_deck with the operating point tried in each of those ways in turn
+proc trim::run_tried {settings code} {
+    variable op_tries
+    set control [expr {[dict exists $settings control] ? [dict get $settings control]
+            : [dict get $trim::analyses [dict get $settings analysis] control]}]
+    set failures {}
+    set index 0
+    foreach try $op_tries {
+        incr index
+        set lines [list "optran 1 1 1 1p 1p 0"]
+        if {$try ne ""} {
+            lappend lines $try
+        }
+        set attempt [dict merge $settings [dict create control [join [concat $lines [list $control]] \n] \
+                stem [format "%s_try%d" [dict get $settings stem] $index]]]
+        if {![catch {run_deck $attempt $code} run]} {
+            return $run
+        }
+        if {![string match "*Transient op started*" $run]} {
+            error $run
+        }
+        lappend failures $run
+    }
+    error "no operating point converged in [llength $op_tries] tries; the last: [lindex $failures end]"
+}
+
+# One point at one code. An operating point must be the working one and
+# comes back with its node table.
+proc trim::run_point {settings code} {
+    set run [run_deck $settings $code]
+    set figures [ngspice::figures [dict get $run output]]
+    set result [dict create vref [ngspice::figure $figures vref_sim]]
+    if {[dict get $settings analysis] eq "op"} {
+        set drop [ngspice::figure $figures drop_v]
+        set vref [dict get $result vref]
+        if {$drop < 0.4 || $drop > 1.8 || $vref < 1.0 || $vref > 1.4} {
+            error [format "operating point in %s is not the working one: VREF %.4f V, load drop %.3f V" \
+                    [dict get $run deck] $vref $drop]
+        }
+        dict set result table [operating_point::read_table [dict get $run nodes]]
+    }
+    return $result
+}
+
+proc trim::simulate {settings code} {
+    return [dict get [run_point $settings $code] vref]
+}
+
+# Moves the operating point from the settings' table to another supply or
+# temperature by a DC sweep, every point starting from its neighbour, and
+# returns the settings there with the node table of the sweep's last point
+proc trim::sweep {settings code quantity target} {
+    switch -- $quantity {
+        vdda {set variable vvdda; set from [dict get $settings table_vdd]; set increment 0.05}
+        temp {set variable temp; set from [dict get $settings table_temp]; set increment 5.0}
+        default {error "sweep quantity must be vdda or temp, not \"$quantity\""}
+    }
+    if {![string is double -strict $target]} {
+        error "sweep target \"$target\" is not a number"
+    }
+    if {abs($target - $from) < 1e-9} {
+        return [dict replace $settings $quantity $target]
+    }
+
+    set count [expr {int(ceil(abs($target - $from) / $increment))}]
+    set step [expr {($target - $from) / double($count)}]
+    set stop [expr {$target + 1e-3 * $step}]
+    set names [lsort [dict keys [dict get $settings table]]]
+    set vectors [lmap name $names {format v(%s) $name}]
+    set stem [format "%s_%s" [dict get $settings stem] $quantity]
+    set control [join [list "dc $variable $from $stop $step" "wrdata $stem.dat [join $vectors]"] \n]
+    set start [dict merge $settings [dict create vdda [dict get $settings table_vdd] \
+            temp [dict get $settings table_temp] control $control stem $stem]]
+    set run [run_deck $start $code]
+
+    set table [ngspice::vectors [file join [dict get $settings folder] $stem.dat] $vectors]
+    set last [lindex [dict get $table scale] end]
+    if {abs($last - $target) > 1e-3 * abs($target - $from) + 1e-9} {
+        error "the sweep in [dict get $run deck] ends at $last, not $target"
+    }
+    set result [dict create]
+    foreach name $names {
+        dict set result $name [lindex [dict get $table v($name)] end]
+    }
+    set settings [dict merge $settings [dict create table $result $quantity $target]]
+    dict set settings [expr {$quantity eq "vdda" ? "table_vdd" : "table_temp"}] $target
+    return $settings
 }
 
 proc trim::search {settings} {
@@ -205,27 +348,32 @@ proc trim::write_table {path values} {
     close $channel
 }
 
-# The -analysis option of the trim and drift benches
-proc trim::analysis_option {arguments} {
-    set analysis tran
-    foreach {option value} $arguments {
-        switch -- $option {
-            -analysis {set analysis $value}
-            default {error "unknown option \"$option\"; use -analysis op|tran"}
-        }
-    }
+# Options of the trim and drift benches: -analysis op|tran and -hints TABLE
+proc trim::options {arguments} {
+    variable hints
     if {[llength $arguments] % 2} {
         error "option \"[lindex $arguments end]\" has no value"
     }
-    return $analysis
+    set result [dict create analysis op hints $hints]
+    foreach {option value} $arguments {
+        switch -- $option {
+            -analysis {dict set result analysis $value}
+            -hints {dict set result hints $value}
+            default {error "unknown option \"$option\"; use -analysis op|tran or -hints TABLE"}
+        }
+    }
+    if {[dict get $result analysis] ni {op tran}} {
+        error "analysis must be one of op tran, not \"[dict get $result analysis]\""
+    }
+    return $result
 }
 
 proc trim::main {arguments} {
     variable centre
-    set analysis [trim::analysis_option $arguments]
+    set options [options $arguments]
 
     set folder [file join [environment SIGNOFF_DIR] trim]
-    set settings [settings $folder analysis $analysis]
+    set settings [settings $folder {*}$options temp 27 vdda 3.3]
     set result [search $settings]
     set values [dict get $result values]
     if {![dict exists $values $centre]} {

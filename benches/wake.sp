@@ -1,8 +1,9 @@
 * incurveref wake-up: supply ramp with PD high, then PD release, 5 pF
-.include "netlist/incurveref.spice"
+.include "build/netlist/incurveref_cosim.spice"
 
 * VDDA ramps with the core supply, PD is released 1 us after the ramp ends,
 * and the clock starts 0.2 us before the release with the sequencer in reset.
+* The sequencer runs as its gate netlist in Icarus.
 .param t_on = 0
 .param t_release = {t_on + ramp + 1u}
 
@@ -26,8 +27,9 @@ CLOAD VREF 0 5p
 
 .control
 set num_threads=1
-save v(vref) v(ready) v(pd)
+save v(vref) v(ready) v(pd) v(xdut.core_ok) v(xdut.win)
 run
 wrdata wake.dat v(vref) v(ready) v(pd)
+wrdata wake_parts.dat v(xdut.core_ok) v(xdut.win)
 .endc
 .end

@@ -44,7 +44,38 @@ proc wake::figures {path vdd_core} {
 
     set wake [expr {(max($settled, $ready_since) - $release) * 1e6}]
     set ready_error [measure::worst_error_while_high $times $vref $ready $level $final]
-    return [dict create wake_us $wake ready_error_pct $ready_error]
+    return [dict create wake_us $wake ready_error_pct $ready_error \
+            release $release settled $settled ready_since $ready_since]
+}
+
+# Where the wake-up time goes, from the parts table beside the main one:
+# the start-up kick released (CORE_OK high for good), VREF within 0.1 %,
+# WIN high for good, and the count from WIN to READY
+proc wake::parts {path figures} {
+    set table [ngspice::vectors $path {v(xdut.core_ok) v(xdut.win)}]
+    set times [dict get $table scale]
+    set release [dict get $figures release]
+    set result [dict create]
+    foreach {name vector} {kick v(xdut.core_ok) win v(xdut.win)} {
+        set values [dict get $table $vector]
+        set level [expr {[lindex $values end] / 2.0}]
+        if {$level <= 0} {
+            error "$vector ends low in $path"
+        }
+        set since [measure::high_since $times $values $level]
+        if {$since <= $release} {
+            error "$vector never rises after PD release in $path"
+        }
+        dict set result $name $since
+    }
+    if {[dict get $result win] > [dict get $figures ready_since]} {
+        error "READY rises before WIN in $path"
+    }
+    return [dict create \
+            kick_us [expr {([dict get $result kick] - $release) * 1e6}] \
+            settle_us [expr {([dict get $figures settled] - $release) * 1e6}] \
+            win_us [expr {([dict get $result win] - $release) * 1e6}] \
+            count_us [expr {([dict get $figures ready_since] - [dict get $result win]) * 1e6}]]
 }
 
 proc wake::main {arguments} {
@@ -64,8 +95,12 @@ proc wake::main {arguments} {
     }
 
     set result [figures $path $vdd_core]
+    set parts [parts [file rootname $path]_parts[file extension $path] $result]
     puts [format "wake_us = %.4f" [dict get $result wake_us]]
     puts [format "ready_error_pct = %.4f" [dict get $result ready_error_pct]]
+    foreach name {kick_us settle_us win_us count_us} {
+        puts [format "%s = %.4f" $name [dict get $parts $name]]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

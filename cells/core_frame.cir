@@ -25,7 +25,8 @@ XR4 S4 VSS VSS rppd w=0.5u l=482u b=0 m=1 ; 4 uA from VB
 XMPZ PZ PZ VDDA VDDA sg13_hv_pmos w=8u l=4u ng=1 m=1 ; 4 uA diode
 XMP4 C4 PZ VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA into Q4
 * stiff drive of the curvature node
-XMF N4 C4 VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1 ; high VGS keeps Q4 out of saturation
+XMF N4 C4 VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1 ; about 1.15 V of VGS at 4 uA keeps VCE of Q4 from 0.7 to 1.0 V
+XMPF N4 PB VDDA VDDA sg13_hv_pmos w=6u l=4u ng=1 m=1 ; 3 uA PTAT into N4 holds the XMF current near 4 uA over temperature
 XCF C4 VSS cap_cmim w=5u l=5u m=1 ; settles the Q4 loop
 * power-down clamps
 XSPB PB PD_HVB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; mirrors off

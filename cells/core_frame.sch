@@ -152,55 +152,61 @@ C {lab_pin.sym} 820 1270 0 0 {name=p96 lab=PZ}
 C {lab_pin.sym} 860 1240 0 0 {name=p97 lab=VDDA}
 C {lab_pin.sym} 860 1270 0 0 {name=p98 lab=VDDA}
 T {1 uA into Q4} 880 1315 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1270 0 0 {name=MF model=sg13_hv_nmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1270 0 0 {name=MF model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1 m=1}
 C {lab_pin.sym} 1280 1240 0 0 {name=p99 lab=N4}
 C {lab_pin.sym} 1240 1270 0 0 {name=p100 lab=C4}
 C {lab_pin.sym} 1280 1300 0 0 {name=p101 lab=VSS}
 C {lab_pin.sym} 1280 1270 0 0 {name=p102 lab=VSS}
-T {high VGS keeps Q4 out of saturation} 1300 1315 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1680 1270 0 0 {name=CF model=cap_cmim spiceprefix=X w=5u l=5u m=1}
-C {lab_pin.sym} 1680 1240 0 0 {name=p103 lab=C4}
-C {lab_pin.sym} 1680 1300 0 0 {name=p104 lab=VSS}
-T {settles the Q4 loop} 1720 1315 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1270 0 0 {name=SPB model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 2120 1300 0 0 {name=p105 lab=PB}
-C {lab_pin.sym} 2080 1270 0 0 {name=p106 lab=PD_HVB}
-C {lab_pin.sym} 2120 1240 0 0 {name=p107 lab=VDDA}
-C {lab_pin.sym} 2120 1270 0 0 {name=p108 lab=VDDA}
-T {mirrors off} 2140 1315 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1470 0 0 {name=SNB model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 1440 0 0 {name=p109 lab=NB}
-C {lab_pin.sym} -20 1470 0 0 {name=p110 lab=PD_HV}
-C {lab_pin.sym} 20 1500 0 0 {name=p111 lab=VSS}
-C {lab_pin.sym} 20 1470 0 0 {name=p112 lab=VSS}
-T {NMOS bias off} 40 1515 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1470 0 0 {name=SCAS model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 440 1440 0 0 {name=p113 lab=VCAS}
+T {about 1.15 V of VGS at 4 uA keeps VCE of Q4 from 0.7 to 1.0 V} 1300 1315 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1270 0 0 {name=MPF model=sg13_hv_pmos spiceprefix=X w=6u l=4u ng=1 m=1}
+C {lab_pin.sym} 1700 1300 0 0 {name=p103 lab=N4}
+C {lab_pin.sym} 1660 1270 0 0 {name=p104 lab=PB}
+C {lab_pin.sym} 1700 1240 0 0 {name=p105 lab=VDDA}
+C {lab_pin.sym} 1700 1270 0 0 {name=p106 lab=VDDA}
+T {3 uA PTAT into N4 holds the XMF current near 4 uA over temperature} 1720 1315 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 2100 1270 0 0 {name=CF model=cap_cmim spiceprefix=X w=5u l=5u m=1}
+C {lab_pin.sym} 2100 1240 0 0 {name=p107 lab=C4}
+C {lab_pin.sym} 2100 1300 0 0 {name=p108 lab=VSS}
+T {settles the Q4 loop} 2140 1315 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1470 0 0 {name=SPB model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 20 1500 0 0 {name=p109 lab=PB}
+C {lab_pin.sym} -20 1470 0 0 {name=p110 lab=PD_HVB}
+C {lab_pin.sym} 20 1440 0 0 {name=p111 lab=VDDA}
+C {lab_pin.sym} 20 1470 0 0 {name=p112 lab=VDDA}
+T {mirrors off} 40 1515 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1470 0 0 {name=SNB model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 440 1440 0 0 {name=p113 lab=NB}
 C {lab_pin.sym} 400 1470 0 0 {name=p114 lab=PD_HV}
 C {lab_pin.sym} 440 1500 0 0 {name=p115 lab=VSS}
 C {lab_pin.sym} 440 1470 0 0 {name=p116 lab=VSS}
-T {cascode gate to VSS, never VDDA} 460 1515 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1470 0 0 {name=SPC model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 860 1500 0 0 {name=p117 lab=PCAS}
-C {lab_pin.sym} 820 1470 0 0 {name=p118 lab=PD_HVB}
-C {lab_pin.sym} 860 1440 0 0 {name=p119 lab=VDDA}
-C {lab_pin.sym} 860 1470 0 0 {name=p120 lab=VDDA}
-T {DAC cascodes off} 880 1515 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1470 0 0 {name=SPZ model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1280 1500 0 0 {name=p121 lab=PZ}
+T {NMOS bias off} 460 1515 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1470 0 0 {name=SCAS model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 860 1440 0 0 {name=p117 lab=VCAS}
+C {lab_pin.sym} 820 1470 0 0 {name=p118 lab=PD_HV}
+C {lab_pin.sym} 860 1500 0 0 {name=p119 lab=VSS}
+C {lab_pin.sym} 860 1470 0 0 {name=p120 lab=VSS}
+T {cascode gate to VSS, never VDDA} 880 1515 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1470 0 0 {name=SPC model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1280 1500 0 0 {name=p121 lab=PCAS}
 C {lab_pin.sym} 1240 1470 0 0 {name=p122 lab=PD_HVB}
 C {lab_pin.sym} 1280 1440 0 0 {name=p123 lab=VDDA}
 C {lab_pin.sym} 1280 1470 0 0 {name=p124 lab=VDDA}
-T {zero-TC feed off} 1300 1515 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1470 0 0 {name=SOZ model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1700 1440 0 0 {name=p125 lab=OZ}
-C {lab_pin.sym} 1660 1470 0 0 {name=p126 lab=PD_HV}
-C {lab_pin.sym} 1700 1500 0 0 {name=p127 lab=VSS}
-C {lab_pin.sym} 1700 1470 0 0 {name=p128 lab=VSS}
-T {follower off} 1720 1515 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1470 0 0 {name=SC4 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 2120 1440 0 0 {name=p129 lab=C4}
+T {DAC cascodes off} 1300 1515 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1470 0 0 {name=SPZ model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1700 1500 0 0 {name=p125 lab=PZ}
+C {lab_pin.sym} 1660 1470 0 0 {name=p126 lab=PD_HVB}
+C {lab_pin.sym} 1700 1440 0 0 {name=p127 lab=VDDA}
+C {lab_pin.sym} 1700 1470 0 0 {name=p128 lab=VDDA}
+T {zero-TC feed off} 1720 1515 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1470 0 0 {name=SOZ model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 2120 1440 0 0 {name=p129 lab=OZ}
 C {lab_pin.sym} 2080 1470 0 0 {name=p130 lab=PD_HV}
 C {lab_pin.sym} 2120 1500 0 0 {name=p131 lab=VSS}
 C {lab_pin.sym} 2120 1470 0 0 {name=p132 lab=VSS}
-T {Q4 loop off} 2140 1515 0 0 0.15 0.15 {layer=8}
+T {follower off} 2140 1515 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1670 0 0 {name=SC4 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 20 1640 0 0 {name=p133 lab=C4}
+C {lab_pin.sym} -20 1670 0 0 {name=p134 lab=PD_HV}
+C {lab_pin.sym} 20 1700 0 0 {name=p135 lab=VSS}
+C {lab_pin.sym} 20 1670 0 0 {name=p136 lab=VSS}
+T {Q4 loop off} 40 1715 0 0 0.15 0.15 {layer=8}

@@ -6,12 +6,15 @@ namespace eval ngspice {
     namespace export run figures figure read_wrdata vectors is_number write_spiceinit
 
     # Fatal messages in a batch log. A failed analysis does not always set
-    # the exit status, so the log is scanned as well.
+    # the exit status, so the log is scanned as well. An operating point
+    # that needs ngspice's transient fallback has failed as an operating
+    # point, even where the fallback ends well.
     variable fatal_patterns {
         {(?i)^\s*error\y}
         {(?i)simulation\(s\) aborted}
         {(?i)simulation aborted}
         {(?i)timestep too small}
+        {(?i)transient op started}
     }
 }
 
@@ -133,6 +136,7 @@ proc ngspice::read_wrdata {path count} {
     set scale {}
     set vectors [lrepeat $count {}]
     set previous {}
+    set direction 0
     set number 0
     foreach row $rows {
         incr number
@@ -151,8 +155,13 @@ proc ngspice::read_wrdata {path count} {
             }
             lset vectors $index end+1 [expr {double([lindex $row $column])}]
         }
-        if {$previous ne "" && $time < $previous} {
-            error "wrdata file $path, row $number: scale runs backwards"
+        # A sweep may run downwards, but never turns back.
+        if {$previous ne ""} {
+            if {$direction == 0} {
+                set direction [expr {$time > $previous ? 1 : ($time < $previous ? -1 : 0)}]
+            } elseif {($time - $previous) * $direction < 0} {
+                error "wrdata file $path, row $number: scale runs backwards"
+            }
         }
         set previous $time
         lappend scale [expr {double($time)}]

@@ -69,8 +69,10 @@ proc run_environment {name args} {
 
 proc deck_settings {args} {
     dict merge [dict create folder . stem trim header /kit/header.spice \
-            netlist {.include "/cells.spice"} temp 27 vdda 3.3 vdd_core 1.08 analysis op] $args
+            netlist {.include "/cells.spice"} temp 27 vdda 3.3 vdd_core 1.08 analysis op \
+            table {} table_vdd 3.3] $args
 }
+set stand_in_hints [list -hints [file join $cases hints_stand_in.txt]]
 
 # Source values of the TRIM pins in a deck, TRIM4 first
 proc trim_levels {deck} {
@@ -131,7 +133,7 @@ test netlist-2 {other cells come first, then the project netlist} -body {
     array unset ::env SIGNOFF_NETLIST
     array set ::env $saved
     set lines
-} -result ".include \"[file join $cases cells_other.spice]\"\n.include \"[file join $root netlist incurveref.spice]\""
+} -result ".include \"[file join $cases cells_other.spice]\"\n.include \"[file join $root build netlist incurveref_cosim.spice]\""
 
 test netlist-3 {a missing cells file fails} -body {
     set saved [array get ::env SIGNOFF_NETLIST]
@@ -144,7 +146,7 @@ test netlist-3 {a missing cells file fails} -body {
 
 # trim bench, stand-in at 1.210 V for code 16
 test trim-1 {trim finds code 12 in at most 6 operating points} -body {
-    set result [run_bench trim.tcl [run_environment trim_op]]
+    set result [run_bench trim.tcl [run_environment trim_op] {*}$stand_in_hints]
     set decks [glob -directory [file join $scratch trim_op trim] *.sp]
     list {*}$result [expr {[llength $decks] <= 6}]
 } -result {0 {vref = 1.199966
@@ -152,13 +154,13 @@ vref_untrimmed = 1.209966
 code = 12} 1}
 
 test trim-2 {the transient analysis gives the same trim} -body {
-    run_bench trim.tcl [run_environment trim_tran] -analysis tran
+    run_bench trim.tcl [run_environment trim_tran] -analysis tran {*}$stand_in_hints
 } -match glob -result {0 {vref = 1.1999*
 vref_untrimmed = 1.2099*
 code = 12}}
 
 test trim-3 {a netlist that ngspice cannot read fails the bench} -body {
-    run_bench trim.tcl [run_environment trim_broken SIGNOFF_NETLIST $broken_cells]
+    run_bench trim.tcl [run_environment trim_broken SIGNOFF_NETLIST $broken_cells] {*}$stand_in_hints
 } -match glob -result {1 {trim: ngspice exited with status 1 on *trim_code16.sp*}}
 
 test trim-4 {a bench outside signoff fails} -body {
@@ -169,22 +171,23 @@ test trim-5 {an unknown analysis fails} -body {
     run_bench trim.tcl [run_environment trim_ac] -analysis ac
 } -result {1 {trim: analysis must be one of op tran, not "ac"}}
 
-# drift bench, stand-in bow of -0.2 uV/C^2 about 40 C
-test drift-1 {3.0 V: 1.440 mV box at the 27 C code} -body {
-    set result [run_bench drift.tcl [run_environment drift_low SIGNOFF_VDD 3.0 SIGNOFF_TEMP -40]]
+# drift bench, stand-in bow of -0.2 uV/C^2 about 40 C, swept in steps of
+# 4.9 C above 27 C and 67/14 C below
+test drift-1 {3.0 V: 1.4444 mV box at the 27 C code, from 125 C to the 41.7 C point} -body {
+    set result [run_bench drift.tcl [run_environment drift_low SIGNOFF_VDD 3.0 SIGNOFF_TEMP -40] {*}$stand_in_hints]
     set table [split [string trim [read_text [file join $scratch drift_low drift drift.csv]]] \n]
-    list {*}$result [llength $table] [lindex $table 1] [lindex $table end] [lsearch -inline $table 65,*]
-} -result {0 {tc_ppm = 7.275
-code = 12} 9 -40,1.1984200 125,1.1982550 65,1.1995750}
+    list {*}$result [llength $table] [lindex $table 1] [lindex $table end] [lsearch -inline $table 66.2,*]
+} -result {0 {tc_ppm = 7.297
+code = 12} 36 -40,1.1984200 125,1.1982550 66.2,1.1995627}
 
 test drift-2 {3.6 V sweeps at 3.6 V but trims at 3.3 V} -body {
-    set result [run_bench drift.tcl [run_environment drift_high SIGNOFF_VDD 3.6 SIGNOFF_TEMP 125]]
+    set result [run_bench drift.tcl [run_environment drift_high SIGNOFF_VDD 3.6 SIGNOFF_TEMP 125] {*}$stand_in_hints]
     set table [split [string trim [read_text [file join $scratch drift_high drift drift.csv]]] \n]
-    list [lindex $result 0] [lindex [split [lindex $result 1] \n] end] [lsearch -inline $table 65,*]
-} -result {0 {code = 12} 65,1.2001750}
+    list [lindex $result 0] [lindex [split [lindex $result 1] \n] end] [lsearch -inline $table 66.2,*]
+} -result {0 {code = 12} 66.2,1.2001627}
 
 test drift-3 {a netlist that ngspice cannot read fails the bench} -body {
-    run_bench drift.tcl [run_environment drift_broken SIGNOFF_NETLIST $broken_cells]
+    run_bench drift.tcl [run_environment drift_broken SIGNOFF_NETLIST $broken_cells] {*}$stand_in_hints
 } -match glob -result {1 {drift: ngspice exited with status 1 on *}}
 
 file delete -force $scratch

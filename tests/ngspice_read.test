@@ -114,6 +114,23 @@ test wrdata-11 {a scale that runs backwards fails} -body {
     ngspice::vectors $path {v(vref)}
 } -returnCodes error -match glob -result {*row 3: scale runs backwards}
 
+test wrdata-12 {a sweep that runs downwards reads in its own order} -body {
+    set path [file join $scratch downwards.dat]
+    set channel [open $path w]
+    puts $channel " 27 1.2001\n 22 1.2003\n 17 1.2006"
+    close $channel
+    set table [ngspice::vectors $path {v(vref)}]
+    list [dict get $table scale] [dict get $table v(vref)]
+} -result {{27.0 22.0 17.0} {1.2001 1.2003 1.2006}}
+
+test wrdata-13 {a downward sweep that turns back fails} -body {
+    set path [file join $scratch turns.dat]
+    set channel [open $path w]
+    puts $channel " 27 1.2\n 22 1.2\n 24 1.2"
+    close $channel
+    ngspice::vectors $path {v(vref)}
+} -returnCodes error -match glob -result {*row 3: scale runs backwards}
+
 # runs
 test run-1 {a good deck runs, prints its figure and writes its table} -body {
     set deck [scratch_deck deck_ok.sp]

@@ -71,6 +71,28 @@ test wake-6 {a table with one shared scale gives the same figures} -body {
     rounded [wake::figures [file join $cases wake_single_scale.dat] 1.2]
 } -result {3.0000 0.0000}
 
+# parts of the wake-up
+test parts-1 {kick released at 1.50 us, WIN at 2.40 us, READY at 4.005 us, PD at 1.005 us} -body {
+    set figures [wake::figures [file join $cases wake_settle.dat] 1.2]
+    set parts [wake::parts [file join $cases wake_settle_parts.dat] $figures]
+    lmap name {kick_us settle_us win_us count_us} {format %.4f [dict get $parts $name]}
+} -result {0.4950 1.9710 1.3950 1.6050}
+
+test parts-2 {WIN low at the end fails} -body {
+    set figures [wake::figures [file join $cases wake_settle.dat] 1.2]
+    wake::parts [file join $cases wake_win_low_parts.dat] $figures
+} -returnCodes error -match glob -result {v(xdut.win) ends low in *}
+
+test parts-4 {WIN rising after READY fails} -body {
+    set figures [wake::figures [file join $cases wake_settle.dat] 1.2]
+    wake::parts [file join $cases wake_win_late_parts.dat] $figures
+} -returnCodes error -match glob -result {READY rises before WIN in *}
+
+test parts-3 {a missing parts table fails} -body {
+    set figures [wake::figures [file join $cases wake_settle.dat] 1.2]
+    wake::parts [file join $cases no_such_parts.dat] $figures
+} -returnCodes error -match glob -result {wrdata file *no_such_parts.dat is missing}
+
 # failures
 test wake-7 {PD that never falls fails} -body {
     wake::figures [file join $cases wake_no_release.dat] 1.2
@@ -91,6 +113,7 @@ test wake-10 {a VDD_CORE that is not a number fails} -body {
 # the script as signoff runs it
 test script-1 {figures from wake.dat in SIGNOFF_DIR, VDD_CORE from the environment} -body {
     file copy -force [file join $cases wake_ready_first.dat] [file join $scratch wake.dat]
+    file copy -force [file join $cases wake_ready_first_parts.dat] [file join $scratch wake_parts.dat]
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_DIR) $scratch
     set ::env(SIGNOFF_VDD_CORE) 1.2
@@ -99,12 +122,20 @@ test script-1 {figures from wake.dat in SIGNOFF_DIR, VDD_CORE from the environme
     array set ::env $saved
     list $status $output
 } -result {0 {wake_us = 1.9710
-ready_error_pct = 4.1458}}
+ready_error_pct = 4.1458
+kick_us = 0.1950
+settle_us = 1.9710
+win_us = 0.4950
+count_us = 0.5050}}
 
 test script-2 {VDD_CORE from SIGNOFF_VDD_CORE moves the thresholds} -body {
     run_post wake_settle.dat 1.32
 } -result {0 {wake_us = 3.0010
-ready_error_pct = 0.0000}}
+ready_error_pct = 0.0000
+kick_us = 0.4955
+settle_us = 1.9715
+win_us = 1.3955
+count_us = 1.6055}}
 
 test script-3 {a missing wake.dat fails with a message} -body {
     run_post ""

@@ -30,6 +30,9 @@ BREF target VSS V = v(enable) * (1.210 + 0.0025*(v(code) - 16) + 0.001*(v(VDDA) 
 + - 0.2e-6*(temper - 40)*(temper - 40) + 0.5*(v(match_a) - v(match_b))/(v(match_a) + v(match_b)))
 ROUT target VREF 10k
 
+* load node about 1 V below VDDA while enabled, as the benches check
+BLOAD LOAD1 VSS V = v(VDDA) - v(enable)
+
 * ready after about 1 us
 BREADYRAW ready_raw VSS V = v(VDD_CORE) * v(enable)
 RREADY ready_raw ready_ramp 100k
