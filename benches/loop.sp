@@ -25,28 +25,33 @@ CLOAD VREF 0 {cload}
 * macro converge; it moves VREF by about 0.8 mV at tt.
 .options rshunt=1e11
 
+* benches/loop_post.tcl forms the loop gain from the two tables. Each AC run
+* solves its own operating point, so both are written to loop_op.dat and
+* must agree.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option keepopinfo
 op
-ac dec 40 100 100meg
-let tv = -v(xdut.amp_out) / v(inj)
+ac dec 40 0.1 100meg
+wrdata loop_voltage.dat v(xdut.amp_out) v(inj)
+setplot previous
+set voltage_run = $curplot
 alter vinj acmag=0
 alter iinj acmag=1
-ac dec 40 100 100meg
-let ti = i(vinj) / i(vsense)
-let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let gain_db = db(loop)
-let phase_deg = 180 / pi * cph(loop)
-meas ac f_unity when gain_db=0 fall=1
-meas ac phase_unity find phase_deg at=f_unity
-meas ac f_180 when phase_deg=-180 fall=1
-meas ac gain_180 find gain_db at=f_180
-let phase_margin_deg = 180 + phase_unity
-let gain_margin_db = -gain_180
-let dc_gain_db = gain_db[0]
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "gain_margin_db = $&gain_margin_db"
-echo "unity_khz = $&f_unity"
-echo "dc_gain_db = $&dc_gain_db"
+ac dec 40 0.1 100meg
+wrdata loop_current.dat i(vinj) i(vsense)
+setplot previous
+set current_run = $curplot
+setplot new
+let run = vector(2)
+let vref_op = vector(2)
+let supply_op = vector(2)
+let vref_op[0] = {$voltage_run}.v(vref)
+let vref_op[1] = {$current_run}.v(vref)
+let supply_op[0] = {$voltage_run}.i(vvdda)
+let supply_op[1] = {$current_run}.i(vvdda)
+wrdata loop_op.dat run vref_op supply_op
 .endc
 .end

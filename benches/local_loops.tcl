@@ -1,0 +1,399 @@
+# Local feedback loops of the macro, measured like the reference loop
+#
+# Every loop is broken inside a copy of the top netlist and measured by
+# scripts/loop_gain.tcl. We first power the macro up in a transient and
+# take its end state as nodesets, so that both AC runs start Newton from one
+# settled state and land on the same operating point.
+
+package require Tcl 8.6
+
+namespace eval local_loops {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable loads {1p 5p}
+    variable power_up_us 40
+
+    # Each loop is broken either where a net crosses between two cells
+    # (split INSTANCE NET: the instance keeps the driving side) or at one
+    # device terminal of a probed copy of a cell (probe CELL DEVICE
+    # TERMINAL NET: the terminal becomes the driving side).
+    variable loops {
+        q4_follower {split XCORE C4}
+        vi_converter {probe core_frame XMZ 3 S4}
+        startup_sense {split XFRAME SENSE}
+    }
+}
+source [file join $local_loops::root scripts loop_gain.tcl]
+
+proc local_loops::read_text {path} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc local_loops::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# corners from the specification
+proc local_loops::corners {} {
+    variable root
+    set text [read_text [file join $root signoff incurveref.limits.toml]]
+    set corners {}
+    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
+        set corner [dict create res typ cap typ hbt typ]
+        foreach line [split $block \n] {
+            if {[string match {\[*} [string trim $line]]} {
+                break
+            }
+            if {[regexp {^\s*(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {
+                if {$key eq "params"} {
+                    foreach {-> name number} [regexp -all -inline {(\w+)\s*=\s*([-0-9.eE+]+)} $value] {
+                        dict set corner param_$name $number
+                    }
+                } else {
+                    dict set corner $key $value
+                }
+            }
+        }
+        foreach key {name process vdd temp param_vdd_core} {
+            if {![dict exists $corner $key]} {
+                error "a corner in signoff/incurveref.limits.toml has no $key"
+            }
+        }
+        lappend corners [dict get $corner name] $corner
+    }
+    return $corners
+}
+
+proc local_loops::spice_options {} {
+    variable root
+    set text [read_text [file join $root signoff incurveref.toml]]
+    if {![regexp -line {^options\s*=\s*"([^"]*)"} $text -> options]} {
+        error "signoff/incurveref.toml has no spice options"
+    }
+    return $options
+}
+
+# Models and conditions of a corner, as signoff writes them
+proc local_loops::header {corner} {
+    variable pdk_root
+    set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
+    set process [dict get $corner process]
+    set lines [list "* [dict get $corner name]"]
+    lappend lines ".lib [file join $models cornerMOSlv.lib] mos_$process"
+    lappend lines ".lib [file join $models cornerMOShv.lib] mos_$process"
+    lappend lines ".lib [file join $models cornerRES.lib] res_[dict get $corner res]"
+    lappend lines ".lib [file join $models cornerCAP.lib] cap_[dict get $corner cap]"
+    lappend lines ".lib [file join $models cornerHBT.lib] hbt_[dict get $corner hbt]"
+    lappend lines ".lib [file join $models cornerDIO.lib] dio_$process"
+    lappend lines ".include [file join $models sg13g2_bondpad.lib]"
+    lappend lines ".option seed=1 [spice_options]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    lappend lines ".param vdd_core=[dict get $corner param_vdd_core]"
+    lappend lines ".include \"[file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\""
+    return [join $lines \n]\n
+}
+
+# A copy of a cell netlist in which one device terminal moves to
+# PROBE_DRIVE. The copy has the ports PROBE_DRIVE and NET on top of the
+# cell's own.
+proc local_loops::probed_cell {text cell device terminal net} {
+    set result {}
+    set found 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set line "[lreplace $words 1 1 ${cell}_probe] PROBE_DRIVE $net"
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set line ".ends"
+        } elseif {[string equal -nocase [lindex $words 0] $device]} {
+            if {[lindex $words $terminal] ne $net} {
+                error "terminal $terminal of $device in $cell is [lindex $words $terminal], not $net"
+            }
+            set line [join [lreplace $words $terminal $terminal PROBE_DRIVE]]
+            incr found
+        }
+        lappend result $line
+    }
+    if {$found != 1} {
+        error "$cell holds $found devices named $device"
+    }
+    return [join $result \n]
+}
+
+# Cell netlists from make netlists, plus the probed copy a loop needs
+proc local_loops::cells {loop} {
+    variable root
+    variable loops
+    set text [read_text [file join $root signoff incurveref.toml]]
+    if {![regexp {cells\s*=\s*\[([^\]]*)\]} $text -> names]} {
+        error "signoff/incurveref.toml lists no cells"
+    }
+    set parts {}
+    foreach cell [regexp -all -inline {[A-Za-z_0-9]+} $names] {
+        lappend parts [read_text [file join $root build cells $cell.spice]]
+    }
+    lappend parts [read_text [file join $root build rtl sequencer.spice]]
+    set break [dict get $loops $loop]
+    if {[lindex $break 0] eq "probe"} {
+        set cell [lindex $break 1]
+        set text [read_text [file join $root build cells $cell.spice]]
+        lappend parts [probed_cell $text {*}[lrange $break 1 end]]
+    }
+
+    # An .end inside an included file would end the deck there
+    set lines {}
+    foreach line [split [join $parts \n] \n] {
+        if {![string equal -nocase [string trim $line] .end]} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# The top netlist as incurveref_loop, with the ports LOOP_DRIVE and the
+# load side of the break added
+proc local_loops::top {text loop} {
+    variable loops
+    if {![regexp {(?w)^\.subckt incurveref .*?^\.ends incurveref} $text body]} {
+        error "netlist/incurveref.spice has no subcircuit incurveref"
+    }
+    set break [dict get $loops $loop]
+    lassign $break kind
+    if {$kind eq "split"} {
+        lassign $break -> instance net
+        set load_port $net
+    } else {
+        lassign $break -> cell device terminal net
+        set load_port LOOP_LOAD
+    }
+
+    set result {}
+    set found 0
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set at [lsearch -exact $words params:]
+            if {$at < 0} {
+                set at end
+            }
+            set line [join [linsert $words $at LOOP_DRIVE $load_port]]
+            set line [string map {".subckt incurveref " ".subckt incurveref_loop "} $line]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set line ".ends incurveref_loop"
+        } elseif {$kind eq "split" && [lindex $words 0] eq $instance} {
+            set ports [lsearch -all -exact $words $net]
+            if {[llength $ports] != 1} {
+                error "$instance connects $net [llength $ports] times"
+            }
+            set line [join [lreplace $words $ports $ports LOOP_DRIVE]]
+            incr found
+        } elseif {$kind eq "probe" && [lindex $words end] eq $cell} {
+            set line [join [concat [lrange $words 0 end-1] LOOP_DRIVE LOOP_LOAD ${cell}_probe]]
+            incr found
+        }
+        lappend result $line
+    }
+    if {$found != 1} {
+        error "the top netlist holds $found instances to break for $loop"
+    }
+    return [join $result \n]\n
+}
+
+# The bench around the broken macro. The power-up holds PD low and ramps
+# both supplies, the loop runs hold them at their levels.
+proc local_loops::deck {loop corner cload analysis {nodesets {}}} {
+    variable power_up_us
+    set lines [list "* local loop $loop at [dict get $corner name] into $cload, $analysis" \
+            ".include header.spice" ".include cells.spice" ".include top.spice" ""]
+    if {$analysis eq "power_up"} {
+        lappend lines "VVDDA VDDA 0 PWL(0 0 1u {vdd})" "VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})" \
+                "VT4 t4_drive 0 PWL(0 0 0.2u {vdd_core})"
+    } else {
+        lappend lines "VVDDA VDDA 0 {vdd}" "VVDDC VDD_CORE 0 {vdd_core}" "VT4 t4_drive 0 {vdd_core}"
+    }
+    lappend lines "RPD PD 0 1k" "RCLK CLK 0 1k" "RT4 t4_drive TRIM4 1k" \
+            "RT3 TRIM3 0 1k" "RT2 TRIM2 0 1k" "RT1 TRIM1 0 1k" "RT0 TRIM0 0 1k" ""
+    lappend lines "XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY drive load incurveref_loop" \
+            "VINJ drive inj DC 0 AC 1" "VSENSE inj load DC 0" "IINJ 0 inj DC 0 AC 0" \
+            "CLOAD VREF 0 $cload" ".options rshunt=1e11" ""
+    dict for {node voltage} $nodesets {
+        lappend lines ".nodeset v($node)=$voltage"
+    }
+
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    if {$analysis eq "power_up"} {
+        lappend lines "option interp" "tran 1u ${power_up_us}u" "wrdata power_up.dat all"
+    } else {
+        lappend lines "option keepopinfo" \
+                "ac dec 40 0.1 10g" \
+                "wrdata loop_voltage.dat v(drive) v(inj)" \
+                "setplot previous" \
+                "set voltage_run = \$curplot" \
+                "alter vinj acmag=0" \
+                "alter iinj acmag=1" \
+                "ac dec 40 0.1 10g" \
+                "wrdata loop_current.dat i(vinj) i(vsense)" \
+                "setplot previous" \
+                "set current_run = \$curplot" \
+                "setplot new" \
+                "let run = vector(2)" \
+                "let vref_op = vector(2)" \
+                "let supply_op = vector(2)" \
+                "let vref_op\[0\] = {\$voltage_run}.v(vref)" \
+                "let vref_op\[1\] = {\$current_run}.v(vref)" \
+                "let supply_op\[0\] = {\$voltage_run}.i(vvdda)" \
+                "let supply_op\[1\] = {\$current_run}.i(vvdda)" \
+                "wrdata loop_op.dat run vref_op supply_op"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc local_loops::prepare {folder loop corner} {
+    variable root
+    variable pdk_root
+    file mkdir $folder
+    write_text [file join $folder header.spice] [header $corner]
+    write_text [file join $folder cells.spice] [cells $loop]
+    write_text [file join $folder top.spice] \
+            [top [read_text [file join $root netlist incurveref.spice]] $loop]
+    ngspice::write_spiceinit $folder $pdk_root
+}
+
+# Node voltages at the end of the power-up, nets of the netlists only
+proc local_loops::settled_nodes {folder} {
+    set path [file join $folder power_up.dat]
+    if {![file isfile $path]} {
+        error "wrdata file $path is missing"
+    }
+    set channel [open $path r]
+    set names [regexp -all -inline {\S+} [gets $channel]]
+    close $channel
+    set table [ngspice::read_wrdata $path [expr {[llength $names] - 1}]]
+    set nodes [dict create]
+    foreach name [lrange $names 1 end] values [dict get $table vectors] {
+        if {$name eq "time" || [string first # $name] >= 0 || [string match n.* $name]} {
+            continue
+        }
+        dict set nodes $name [lindex $values end]
+    }
+    if {![dict exists $nodes vref] || [dict get $nodes vref] < 1.0} {
+        error "VREF is not up at the end of the power-up in $path"
+    }
+    return $nodes
+}
+
+# Figures of one loop at one corner and load, or peak_gain_db for a loop
+# that never reaches unity gain
+proc local_loops::measure {base loop corner cload nodesets} {
+    set folder [file join $base $loop [dict get $corner name] cload_$cload]
+    prepare $folder $loop $corner
+    write_text [file join $folder loop.sp] [deck $loop $corner $cload loop $nodesets]
+    ngspice::run [file join $folder loop.sp]
+    lassign [loop_gain::loop_gain $folder drive] frequencies gains
+    if {[catch {loop_gain::margins $frequencies $gains} result]} {
+        if {![string match "loop gain never crosses unity*" $result]} {
+            error $result
+        }
+        set peak [loop_gain::peak_gain_db $gains]
+        if {$peak >= 0} {
+            error $result
+        }
+        return [dict create peak_gain_db $peak]
+    }
+    return $result
+}
+
+proc local_loops::describe {result} {
+    if {[dict exists $result peak_gain_db]} {
+        return [format "peak_gain_db = %.1f (never reaches unity gain)" [dict get $result peak_gain_db]]
+    }
+    set text [format "phase_margin_deg = %.1f" [dict get $result phase_margin_deg]]
+    if {[dict exists $result gain_margin_db]} {
+        append text [format "  gain_margin_db = %.1f" [dict get $result gain_margin_db]]
+    } else {
+        append text "  gain_margin_db = none (no 180-degree crossing)"
+    }
+    append text [format "  unity_khz = %.4g  dc_gain_db = %.1f" \
+            [expr {[dict get $result unity_hz] / 1e3}] [dict get $result dc_gain_db]]
+}
+
+proc local_loops::main {arguments} {
+    variable root
+    variable loops
+    variable loads
+    variable power_up_us
+    set usage "usage: tclsh benches/local_loops.tcl ?-corner NAME? ?-loop NAME? ?-out FOLDER?"
+    set chosen_corners {}
+    set chosen_loops [dict keys $loops]
+    set base [file join $root build local_loops]
+    foreach {option value} $arguments {
+        switch -- $option {
+            -corner {lappend chosen_corners $value}
+            -loop {
+                if {![dict exists $loops $value]} {
+                    error "no loop \"$value\"; the loops are [dict keys $loops]"
+                }
+                set chosen_loops [list $value]
+            }
+            -out {set base [file normalize $value]}
+            default {error $usage}
+        }
+    }
+    if {[llength $arguments] % 2} {
+        error $usage
+    }
+    set corners [corners]
+    if {[llength $chosen_corners] == 0} {
+        set chosen_corners [dict keys $corners]
+    }
+
+    set failures 0
+    foreach name $chosen_corners {
+        if {![dict exists $corners $name]} {
+            error "no corner \"$name\"; the corners are [dict keys $corners]"
+        }
+        set corner [dict get $corners $name]
+        foreach loop $chosen_loops {
+            set label "$loop $name"
+            try {
+                set folder [file join $base $loop $name power_up]
+                prepare $folder $loop $corner
+                write_text [file join $folder power_up.sp] [deck $loop $corner 5p power_up]
+                ngspice::run [file join $folder power_up.sp]
+                set nodesets [settled_nodes $folder]
+            } on error message {
+                puts "$label: no operating point, $message"
+                incr failures [llength $loads]
+                continue
+            }
+            foreach cload $loads {
+                if {[catch {measure $base $loop $corner $cload $nodesets} result]} {
+                    puts "$label $cload: failed, $result"
+                    incr failures
+                } else {
+                    puts "$label $cload: [describe $result]"
+                }
+            }
+        }
+    }
+    if {$failures} {
+        error "$failures runs gave no figures"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {local_loops::main $argv} message]} {
+        puts stderr "local_loops: $message"
+        exit 1
+    }
+}
