@@ -58,6 +58,56 @@ Attempts at the drift rows
    9.8 mV (1.2108 V at -40 C, 1.2010 V at 110 C), because the weaker
    correction also removed part of the positive slope. The first version was
    kept.
+3. Retune of R1, Rnl and the divider together, from the drift bench
+   (``signoff sim signoff/incurveref.toml drift --corner X``, DC sweeps of
+   temperature at the code trimmed at 27 C). Rnl alone moves the slope far
+   more than the bow, because the correction current also carries a large
+   linear term. With the divider fixed (Ra 86 um) the best of 30 pairs of
+   R1 and Rnl was 10.4 ppm/C at tt (R1 134 um, Rnl 62 um), but it trimmed to
+   code 3, which leaves no room for the corners. A cubic fit of each sweep
+   showed the bow still convex by 1.8 to 2.4 mV in every pair, so the
+   correction was too strong by about a factor of two. The bow falls to
+   about 0.5 mV at R1/Rnl near 1.1, the slope this leaves is taken up by a
+   lower divider gain (Ra 65.5 um, G 1.17, zero-TC VB near 1.03 V), and R1
+   at 140 um brings the trim back to the centre.
+
+.. list-table:: Drift after trim, 3.0 and 3.6 V (drift bench)
+   :header-rows: 1
+
+   * - R1, Rnl, Ra (um)
+     - corner
+     - code
+     - ppm/C
+   * - 124, 50, 86
+     - tt
+     - 16
+     - 15.8, 16.6
+   * - 134, 62, 86
+     - tt
+     - 3
+     - 10.4, 10.9
+   * - 134, 122, 73
+     - tt
+     - 16
+     - 50.7, 51.8
+   * - 140, 127.5, 65.5
+     - tt
+     - 16
+     - 6.1, 5.5
+   * - 140, 127.5, 65.5
+     - slow_cold
+     - 13
+     - 11.8, 10.2
+   * - 140, 127.5, 65.5
+     - fast_hot
+     - 18
+     - 5.0, 6.0
+
+The last version is the one in cells/bgr_core.cir. The first-order estimate
+of R1/Rnl near 3 assumed that Q4's feed has no temperature coefficient; the
+factor of two between that estimate and the sweeps has not been traced to a
+single device. The rise of about 1 mV between 110 and 125 C is still there
+and is most of the 6 ppm/C left at tt.
 
 Failures met on the way
 -----------------------
