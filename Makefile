@@ -19,7 +19,7 @@ COSIM_TOP := build/netlist/incurveref_cosim.spice
 
 all: netlists
 
-netlists: $(NETLISTS) $(SEQUENCER) $(COSIM_TOP)
+netlists: $(NETLISTS) $(SEQUENCER) $(COSIM_TOP) build/extracted/bgr_core_sim.spice
 
 # Schematics are typed out from the device lists; run after editing a .cir
 schematics: $(CELLS:%=cells/%.sch)

@@ -1,17 +1,11 @@
-# Drawn bgr_core: make layout, make pex, make layout-png
-#
-# make layout  draws build/layout/bgr_core.gds from cells/bgr_core.cir, then
-#              runs the kit's DRC decks through signoff (zero errors or the
-#              target fails) and the project's own latch-up and wide-metal
-#              spacing checks
-# make pex     the LVS match and the capacitance-only extraction, which
-#              writes build/extracted/bgr_core.spice
-# make layout-png  redraws doc/bgr_core_layout.png from the GDS
+# Drawn bgr_core: layout, DRC, extraction
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CONFIG := signoff/core.toml
 CORE_GDS := build/layout/bgr_core.gds
+CORE_EXTRACTED := build/extracted/bgr_core.spice
+CORE_SIM := build/extracted/bgr_core_sim.spice
 
 .PHONY: layout pex layout-png
 
@@ -27,8 +21,14 @@ layout: $(CORE_GDS)
 	$(LAYOUT_PYTHON) scripts/check_latchup.py $(CORE_GDS)
 	$(LAYOUT_PYTHON) scripts/check_wide_spacing.py $(CORE_GDS)
 
-pex: $(CORE_GDS) build/cells/bgr_core.spice
+$(CORE_EXTRACTED): $(CORE_GDS) build/cells/bgr_core.spice
 	signoff extract $(CORE_CONFIG) bgr_core
+
+# the netlist that every row of the macro simulates
+$(CORE_SIM): $(CORE_EXTRACTED) scripts/core_for_sim.tcl
+	tclsh scripts/core_for_sim.tcl $< $@
+
+pex: $(CORE_SIM)
 
 layout-png: $(CORE_GDS)
 	$(LAYOUT_PYTHON) layout/bgr_core_png.py $(CORE_GDS) doc/bgr_core_layout.png

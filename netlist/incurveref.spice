@@ -1,10 +1,4 @@
 * incurveref top level
-*
-* Wire loads are estimated, not extracted: every net that runs between
-* blocks gets 0.2 fF per um of its planned route plus 2 fF for its vias and
-* pins, with the route taken from the block placement around the drawn core
-* (about 50 um for a neighbour, 150 um across the macro, 300 um to a pin on
-* the edge). Load nodes, VB and E are kept short beside the core.
 
 .subckt incurveref VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY params: rw_vref=2
 
@@ -32,18 +26,13 @@ XWIN LOAD1 LOAD2 VREF CORE_OK PB PD_HV WIN VDDA VDD_CORE VSS window_comp
 XSEQ CLK PD WIN READY VDD_CORE VSS sequencer
 
 * estimated wire loads
+* Nets between blocks get 0.2 fF per um of planned route plus 2 fF for vias
+* and pins (about 50 um to a neighbour, 150 um across the macro, 300 um to an
+* edge pin). The nets inside and beside bgr_core come from its extraction.
 CW_VREF VREF VSS 62f
 CW_AMP_OUT AMP_OUT VSS 7f
-CW_VB VB VSS 7f
-CW_E E VSS 7f
 CW_LOAD1 LOAD1 VSS 12f
 CW_LOAD2 LOAD2 VSS 12f
-CW_C1 C1 VSS 7f
-CW_C2 C2 VSS 7f
-CW_C3 C3 VSS 7f
-CW_C3S C3S VSS 7f
-CW_C4 C4 VSS 7f
-CW_N4 N4 VSS 7f
 CW_PB PB VSS 32f
 CW_NB NB VSS 32f
 CW_PCAS PCAS VSS 12f
