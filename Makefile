@@ -57,7 +57,11 @@ $(COSIM_TOP): netlist/incurveref.spice netlist/sequencer_cosim.spice build/rtl/s
 
 # Whole macro at one corner, supply and temperature
 sim: netlists
-	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+	@bash -c 'signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP); \
+	    status=$$?; times > build/sim.times; exit $$status'; \
+	    status=$$?; tail -1 build/sim.times | tr ms '  ' | \
+	    awk '{printf "make sim: CPU time %.1f s\n", 60 * $$1 + $$2 + 60 * $$3 + $$4}'; \
+	    exit $$status
 
 # Production trim at 27 C and 3.3 V, nominal devices at each corner
 trim: netlists
@@ -77,8 +81,9 @@ wake: netlists
 	    signoff sim $(CONFIG) wake --corner $$corner --samples 0 || exit 1; \
 	done
 
-test: netlists
+test: netlists layout-rules
 	tclsh tests/all.tcl
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending

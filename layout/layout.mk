@@ -7,7 +7,7 @@ CORE_GDS := build/layout/bgr_core.gds
 CORE_EXTRACTED := build/extracted/bgr_core.spice
 CORE_SIM := build/extracted/bgr_core_sim.spice
 
-.PHONY: layout pex layout-png
+.PHONY: layout layout-rules pex layout-png
 
 $(CORE_GDS): cells/bgr_core.cir layout/bgr_core.tcl layout/finish_gds.py
 	@mkdir -p build/layout
@@ -16,8 +16,11 @@ $(CORE_GDS): cells/bgr_core.cir layout/bgr_core.tcl layout/finish_gds.py
 	    || { tail -5 build/layout/magic.log >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/finish_gds.py build/layout/bgr_core_magic.gds $@ bgr_core
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) layout-rules
 	signoff run -j 2 $(CORE_CONFIG) --only drc
+
+# our own measures of LU.b and of the spacing beside wide lines
+layout-rules: $(CORE_GDS)
 	$(LAYOUT_PYTHON) scripts/check_latchup.py $(CORE_GDS)
 	$(LAYOUT_PYTHON) scripts/check_wide_spacing.py $(CORE_GDS)
 
