@@ -59,8 +59,8 @@ set num_threads=1
     # scripts/operating_point.tcl), dumps every node for the next point of a
     # chain, and prints the load drop, which is about 1 V in the working
     # state and near zero in the dead one. The transient ramps both supplies
-    # from zero with PD held low and the clock stopped, and averages VREF
-    # once the start-up is over.
+    # with PD high, releases PD at 1 us with the clock stopped, and averages
+    # VREF once the start-up is over.
     variable analyses {
         op {
             vdda_source {DC @VDDA@}
@@ -84,7 +84,7 @@ print vref_sim drop_v iq_ua}
         tran {
             vdda_source {PWL(0 0 0.3u @VDDA@)}
             vdd_core_source {PWL(0 0 0.2u @VDD_CORE@)}
-            pd_source {DC 0}
+            pd_source {PWL(0 0 0.2u @VDD_CORE@ 1u @VDD_CORE@ 1.02u 0)}
             clk_source {DC 0}
             control {save v(vref)
 tran 20n 12u
