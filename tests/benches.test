@@ -107,10 +107,10 @@ test deck-5 {the operating point holds PD low} -body {
     lsearch -inline -glob [split [trim::deck [deck_settings] 16] \n] {Vpd *}
 } -result {Vpd pd_drive 0 DC 0}
 
-test deck-6 {the transient holds PD low and ramps VDDA from zero} -body {
+test deck-6 {the transient ramps VDDA from zero with PD high and releases PD at 1 us} -body {
     set lines [split [trim::deck [deck_settings analysis tran] 16] \n]
     list [lsearch -inline -glob $lines {Vpd *}] [lsearch -inline -glob $lines {Vvdda *}]
-} -result {{Vpd pd_drive 0 DC 0} {Vvdda VDDA 0 PWL(0 0 0.3u 3.3)}}
+} -result {{Vpd pd_drive 0 PWL(0 0 0.2u 1.08 1u 1.08 1.02u 0)} {Vvdda VDDA 0 PWL(0 0 0.3u 3.3)}}
 
 test deck-7 {a code outside 0 to 31 fails} -body {
     trim::deck [deck_settings] 32
