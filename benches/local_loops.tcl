@@ -1,9 +1,8 @@
 # Local feedback loops of the macro, measured like the reference loop
 #
 # Every loop is broken inside a copy of the top netlist and measured by
-# scripts/loop_gain.tcl. We first power the macro up in a transient and
-# take its end state as nodesets, so that both AC runs start Newton from one
-# settled state and land on the same operating point.
+# scripts/loop_gain.tcl. The operating point starts from the corner's table
+# benches/op_hints_CORNER.txt at code 16, and both AC runs must land on it.
 
 package require Tcl 8.6
 
@@ -11,7 +10,6 @@ namespace eval local_loops {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable loads {1p 5p}
-    variable power_up_us 40
 
     # Each loop is broken either where a net crosses between two cells
     # (split INSTANCE NET: the instance keeps the driving side) or at one
@@ -21,9 +19,12 @@ namespace eval local_loops {
         q4_follower {split XCORE C4}
         vi_converter {probe core_frame XMZ 3 S4}
         startup_sense {split XFRAME SENSE}
+        window_upper_cross {probe window_comp XMupper_cross_plus 1 upper_gain_plus}
+        window_lower_cross {probe window_comp XMlower_cross_plus 1 lower_gain_plus}
     }
 }
 source [file join $local_loops::root scripts loop_gain.tcl]
+source [file join $local_loops::root scripts operating_point.tcl]
 
 proc local_loops::read_text {path} {
     if {![file isfile $path]} {
@@ -129,24 +130,47 @@ proc local_loops::probed_cell {text cell device terminal net} {
     return [join $result \n]
 }
 
-# Cell netlists from make netlists, plus the probed copy a loop needs
+# One subcircuit out of a netlist
+proc local_loops::subckt_text {text cell} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[string equal -nocase [lindex $words 0] .ends]} {
+                return [join $lines \n]
+            }
+        }
+    }
+    error "no subcircuit $cell in the cell netlist"
+}
+
+# Cell netlists from signoff, or from make netlists outside it, plus the
+# probed copy a loop needs
 proc local_loops::cells {loop} {
     variable root
     variable loops
-    set text [read_text [file join $root signoff incurveref.toml]]
-    if {![regexp {cells\s*=\s*\[([^\]]*)\]} $text -> names]} {
-        error "signoff/incurveref.toml lists no cells"
+    if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+        set parts [list [read_text $::env(SIGNOFF_NETLIST)]]
+    } else {
+        set text [read_text [file join $root signoff incurveref.toml]]
+        if {![regexp {cells\s*=\s*\[([^\]]*)\]} $text -> names]} {
+            error "signoff/incurveref.toml lists no cells"
+        }
+        set parts {}
+        foreach cell [regexp -all -inline {[A-Za-z_0-9]+} $names] {
+            lappend parts [read_text [file join $root build cells $cell.spice]]
+        }
+        lappend parts [read_text [file join $root build rtl sequencer.spice]]
     }
-    set parts {}
-    foreach cell [regexp -all -inline {[A-Za-z_0-9]+} $names] {
-        lappend parts [read_text [file join $root build cells $cell.spice]]
-    }
-    lappend parts [read_text [file join $root build rtl sequencer.spice]]
     set break [dict get $loops $loop]
     if {[lindex $break 0] eq "probe"} {
         set cell [lindex $break 1]
-        set text [read_text [file join $root build cells $cell.spice]]
-        lappend parts [probed_cell $text {*}[lrange $break 1 end]]
+        lappend parts [probed_cell [subckt_text [join $parts \n] $cell] {*}[lrange $break 1 end]]
     }
 
     # An .end inside an included file would end the deck there
@@ -189,6 +213,11 @@ proc local_loops::top {text loop} {
             set line [string map {".subckt incurveref " ".subckt incurveref_loop "} $line]
         } elseif {[lindex $words 0] eq ".ends"} {
             set line ".ends incurveref_loop"
+        } elseif {[lindex $words 0] eq "XSEQ"} {
+            # The sequencer's flip-flops have no defined state at an
+            # operating point and keep Newton from converging. It is out of
+            # every analog loop, so it is left out and READY floats.
+            continue
         } elseif {$kind eq "split" && [lindex $words 0] eq $instance} {
             set ports [lsearch -all -exact $words $net]
             if {[llength $ports] != 1} {
@@ -208,52 +237,53 @@ proc local_loops::top {text loop} {
     return [join $result \n]\n
 }
 
-# The bench around the broken macro. The power-up holds PD low and ramps
-# both supplies, the loop runs hold them at their levels.
-proc local_loops::deck {loop corner cload analysis {nodesets {}}} {
-    variable power_up_us
-    set lines [list "* local loop $loop at [dict get $corner name] into $cload, $analysis" \
+# The bench around the broken macro, at code 16 like the reference loop
+proc local_loops::deck {loop corner cload {nodesets {}}} {
+    set lines [list "* local loop $loop at [dict get $corner name] into $cload" \
             ".include header.spice" ".include cells.spice" ".include top.spice" ""]
-    if {$analysis eq "power_up"} {
-        lappend lines "VVDDA VDDA 0 PWL(0 0 1u {vdd})" "VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})" \
-                "VT4 t4_drive 0 PWL(0 0 0.2u {vdd_core})"
-    } else {
-        lappend lines "VVDDA VDDA 0 {vdd}" "VVDDC VDD_CORE 0 {vdd_core}" "VT4 t4_drive 0 {vdd_core}"
-    }
+    lappend lines "VVDDA VDDA 0 {vdd}" "VVDDC VDD_CORE 0 {vdd_core}" "VT4 t4_drive 0 {vdd_core}"
     lappend lines "RPD PD 0 1k" "RCLK CLK 0 1k" "RT4 t4_drive TRIM4 1k" \
             "RT3 TRIM3 0 1k" "RT2 TRIM2 0 1k" "RT1 TRIM1 0 1k" "RT0 TRIM0 0 1k" ""
     lappend lines "XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY drive load incurveref_loop" \
             "VINJ drive inj DC 0 AC 1" "VSENSE inj load DC 0" "IINJ 0 inj DC 0 AC 0" \
             "CLOAD VREF 0 $cload" ".options rshunt=1e11" ""
-    dict for {node voltage} $nodesets {
-        lappend lines ".nodeset v($node)=$voltage"
+    if {$nodesets ne ""} {
+        lappend lines $nodesets ""
     }
 
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-    if {$analysis eq "power_up"} {
-        lappend lines "option interp" "tran 1u ${power_up_us}u" "wrdata power_up.dat all"
-    } else {
-        lappend lines "option keepopinfo" \
-                "ac dec 40 0.1 10g" \
-                "wrdata loop_voltage.dat v(drive) v(inj)" \
-                "setplot previous" \
-                "set voltage_run = \$curplot" \
-                "alter vinj acmag=0" \
-                "alter iinj acmag=1" \
-                "ac dec 40 0.1 10g" \
-                "wrdata loop_current.dat i(vinj) i(vsense)" \
-                "setplot previous" \
-                "set current_run = \$curplot" \
-                "setplot new" \
-                "let run = vector(2)" \
-                "let vref_op = vector(2)" \
-                "let supply_op = vector(2)" \
-                "let vref_op\[0\] = {\$voltage_run}.v(vref)" \
-                "let vref_op\[1\] = {\$current_run}.v(vref)" \
-                "let supply_op\[0\] = {\$voltage_run}.i(vvdda)" \
-                "let supply_op\[1\] = {\$current_run}.i(vvdda)" \
-                "wrdata loop_op.dat run vref_op supply_op"
-    }
+    # The transient fallback is cut to 1 ps, and ngspice::run fails any run
+    # that started it.
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+            "option keepopinfo" \
+            "optran 1 1 1 1p 1p 0" \
+            "op" \
+            "let vref_op_v = v(vref)" \
+            "let iq_op_ua = -i(vvdda) * 1e6" \
+            "let load_drop_v = v(vdda) - v(xdut.load1)" \
+            "print vref_op_v iq_op_ua load_drop_v" \
+            "if vref_op_v < 1.0 | vref_op_v > 1.4 | load_drop_v < 0.4 | load_drop_v > 1.8" \
+            "  echo \"local_loops: the operating point is not the working one\"" \
+            "  quit 1" \
+            "end" \
+            "ac dec 40 0.1 10g" \
+            "wrdata loop_voltage.dat v(drive) v(inj)" \
+            "setplot previous" \
+            "set voltage_run = \$curplot" \
+            "alter vinj acmag=0" \
+            "alter iinj acmag=1" \
+            "ac dec 40 0.1 10g" \
+            "wrdata loop_current.dat i(vinj) i(vsense)" \
+            "setplot previous" \
+            "set current_run = \$curplot" \
+            "setplot new" \
+            "let run = vector(2)" \
+            "let vref_op = vector(2)" \
+            "let supply_op = vector(2)" \
+            "let vref_op\[0\] = {\$voltage_run}.v(vref)" \
+            "let vref_op\[1\] = {\$current_run}.v(vref)" \
+            "let supply_op\[0\] = {\$voltage_run}.i(vvdda)" \
+            "let supply_op\[1\] = {\$current_run}.i(vvdda)" \
+            "wrdata loop_op.dat run vref_op supply_op"
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -262,43 +292,53 @@ proc local_loops::prepare {folder loop corner} {
     variable root
     variable pdk_root
     file mkdir $folder
-    write_text [file join $folder header.spice] [header $corner]
+    if {[info exists ::env(SIGNOFF_HEADER)] && $::env(SIGNOFF_HEADER) ne ""} {
+        write_text [file join $folder header.spice] [read_text $::env(SIGNOFF_HEADER)]
+    } else {
+        write_text [file join $folder header.spice] [header $corner]
+    }
     write_text [file join $folder cells.spice] [cells $loop]
     write_text [file join $folder top.spice] \
             [top [read_text [file join $root netlist incurveref.spice]] $loop]
     ngspice::write_spiceinit $folder $pdk_root
 }
 
-# Node voltages at the end of the power-up, nets of the netlists only
-proc local_loops::settled_nodes {folder} {
-    set path [file join $folder power_up.dat]
-    if {![file isfile $path]} {
-        error "wrdata file $path is missing"
+# Nodesets of a corner from its table at code 16
+proc local_loops::nodesets {corner} {
+    variable root
+    set name [dict get $corner name]
+    set table [operating_point::read_table [file join $root benches op_hints_$name.txt]]
+    operating_point::hints $table -code 16 -vdd [dict get $corner vdd] \
+            -vdd_core [dict get $corner param_vdd_core] -table_vdd [dict get $corner vdd]
+}
+
+# The working state, or an error naming the run that missed it
+proc local_loops::check_point {output deck} {
+    set figures [ngspice::figures $output]
+    set vref [ngspice::figure $figures vref_op_v]
+    set drop [ngspice::figure $figures load_drop_v]
+    if {$drop < 0.4 || $drop > 1.8 || $vref < 1.0 || $vref > 1.4} {
+        error [format "operating point in %s is not the working one: VREF %.4f V, load drop %.3f V" \
+                $deck $vref $drop]
     }
-    set channel [open $path r]
-    set names [regexp -all -inline {\S+} [gets $channel]]
-    close $channel
-    set table [ngspice::read_wrdata $path [expr {[llength $names] - 1}]]
-    set nodes [dict create]
-    foreach name [lrange $names 1 end] values [dict get $table vectors] {
-        if {$name eq "time" || [string first # $name] >= 0 || [string match n.* $name]} {
-            continue
-        }
-        dict set nodes $name [lindex $values end]
-    }
-    if {![dict exists $nodes vref] || [dict get $nodes vref] < 1.0} {
-        error "VREF is not up at the end of the power-up in $path"
-    }
-    return $nodes
+    return [dict create vref $vref iq_ua [ngspice::figure $figures iq_op_ua]]
 }
 
 # Figures of one loop at one corner and load, or peak_gain_db for a loop
 # that never reaches unity gain
 proc local_loops::measure {base loop corner cload nodesets} {
+    variable loops
     set folder [file join $base $loop [dict get $corner name] cload_$cload]
+    set break [dict get $loops $loop]
+    if {[lindex $break 0] eq "split"} {
+        set net [string tolower [lindex $break 2]]
+        set nodesets [regsub -all -line "^\\.nodeset v\\(xdut\\.$net\\)=(\\S+)$" $nodesets \
+                ".nodeset v(drive)=\\1\n.nodeset v(load)=\\1"]
+    }
     prepare $folder $loop $corner
-    write_text [file join $folder loop.sp] [deck $loop $corner $cload loop $nodesets]
-    ngspice::run [file join $folder loop.sp]
+    set deck [file join $folder loop.sp]
+    write_text $deck [deck $loop $corner $cload $nodesets]
+    set point [check_point [ngspice::run $deck] $deck]
     lassign [loop_gain::loop_gain $folder drive] frequencies gains
     if {[catch {loop_gain::margins $frequencies $gains} result]} {
         if {![string match "loop gain never crosses unity*" $result]} {
@@ -308,14 +348,18 @@ proc local_loops::measure {base loop corner cload nodesets} {
         if {$peak >= 0} {
             error $result
         }
-        return [dict create peak_gain_db $peak]
+        set result [dict create peak_gain_db $peak]
     }
-    return $result
+    return [dict merge $result $point]
 }
 
 proc local_loops::describe {result} {
     if {[dict exists $result peak_gain_db]} {
-        return [format "peak_gain_db = %.1f (never reaches unity gain)" [dict get $result peak_gain_db]]
+        set text [format "peak_gain_db = %.1f (never reaches unity gain)" [dict get $result peak_gain_db]]
+        if {[dict exists $result vref]} {
+            append text [format "  vref = %.5f  iq_ua = %.2f" [dict get $result vref] [dict get $result iq_ua]]
+        }
+        return $text
     }
     set text [format "phase_margin_deg = %.1f" [dict get $result phase_margin_deg]]
     if {[dict exists $result gain_margin_db]} {
@@ -325,17 +369,45 @@ proc local_loops::describe {result} {
     }
     append text [format "  unity_khz = %.4g  dc_gain_db = %.1f" \
             [expr {[dict get $result unity_hz] / 1e3}] [dict get $result dc_gain_db]]
+    if {[dict exists $result vref]} {
+        append text [format "  vref = %.5f  iq_ua = %.2f" [dict get $result vref] [dict get $result iq_ua]]
+    }
+    return $text
+}
+
+# Figures for signoff. Every loop prints its margins under its own name and
+# under the names the rows judge. A loop whose gain stays below unity has no
+# phase margin, and its gain margin is the distance of its peak from unity.
+proc local_loops::figures {loop result} {
+    set lines {}
+    if {[dict exists $result peak_gain_db]} {
+        set margin [expr {-[dict get $result peak_gain_db]}]
+        lappend lines [format "%s_gain_margin_db = %.2f" $loop $margin] \
+                [format "gain_margin_db = %.2f" $margin]
+        return $lines
+    }
+    lappend lines [format "%s_phase_margin_deg = %.2f" $loop [dict get $result phase_margin_deg]] \
+            [format "phase_margin_deg = %.2f" [dict get $result phase_margin_deg]]
+    if {[dict exists $result gain_margin_db]} {
+        lappend lines [format "%s_gain_margin_db = %.2f" $loop [dict get $result gain_margin_db]] \
+                [format "gain_margin_db = %.2f" [dict get $result gain_margin_db]]
+    }
+    lappend lines [format "%s_unity_khz = %.3f" $loop [expr {[dict get $result unity_hz] / 1e3}]]
+    return $lines
 }
 
 proc local_loops::main {arguments} {
     variable root
     variable loops
     variable loads
-    variable power_up_us
-    set usage "usage: tclsh benches/local_loops.tcl ?-corner NAME? ?-loop NAME? ?-out FOLDER?"
+    set usage "usage: tclsh benches/local_loops.tcl ?-corner NAME? ?-loop NAME? ?-cload C? ?-out FOLDER?"
     set chosen_corners {}
     set chosen_loops [dict keys $loops]
+    set chosen_loads $loads
     set base [file join $root build local_loops]
+    if {[llength $arguments] % 2} {
+        error $usage
+    }
     foreach {option value} $arguments {
         switch -- $option {
             -corner {lappend chosen_corners $value}
@@ -345,12 +417,17 @@ proc local_loops::main {arguments} {
                 }
                 set chosen_loops [list $value]
             }
+            -cload {set chosen_loads [list $value]}
             -out {set base [file normalize $value]}
             default {error $usage}
         }
     }
-    if {[llength $arguments] % 2} {
-        error $usage
+
+    # under signoff, one corner and one load a run
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set base [file join $::env(SIGNOFF_DIR) local_loops]
+        set chosen_corners [list [environment SIGNOFF_CORNER]]
+        set chosen_loads [list [environment SIGNOFF_CLOAD]]
     }
     set corners [corners]
     if {[llength $chosen_corners] == 0} {
@@ -363,32 +440,29 @@ proc local_loops::main {arguments} {
             error "no corner \"$name\"; the corners are [dict keys $corners]"
         }
         set corner [dict get $corners $name]
+        set nodesets [nodesets $corner]
         foreach loop $chosen_loops {
-            set label "$loop $name"
-            try {
-                set folder [file join $base $loop $name power_up]
-                prepare $folder $loop $corner
-                write_text [file join $folder power_up.sp] [deck $loop $corner 5p power_up]
-                ngspice::run [file join $folder power_up.sp]
-                set nodesets [settled_nodes $folder]
-            } on error message {
-                puts "$label: no operating point, $message"
-                incr failures [llength $loads]
-                continue
-            }
-            foreach cload $loads {
+            foreach cload $chosen_loads {
                 if {[catch {measure $base $loop $corner $cload $nodesets} result]} {
-                    puts "$label $cload: failed, $result"
+                    puts "$loop $name $cload: failed, $result"
                     incr failures
-                } else {
-                    puts "$label $cload: [describe $result]"
+                    continue
                 }
+                puts "$loop $name $cload: [describe $result]"
+                puts [join [figures $loop $result] \n]
             }
         }
     }
     if {$failures} {
         error "$failures runs gave no figures"
     }
+}
+
+proc local_loops::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,11 +1,11 @@
-# Supply rejection of VREF into 5 pF at trim codes 0 and 31
+# Supply rejection of VREF into 5 pF at trim codes 0, 16 and 31
 
 package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
 namespace eval psrr {
-    variable codes {0 31}
+    variable codes {0 16 31}
     variable frequencies {1k 100k 1meg}
 }
 

@@ -281,3 +281,24 @@ proc loop_gain::measure {folder driver_node} {
 proc loop_gain::peak_gain_db {gains} {
     tcl::mathfunc::max {*}[lmap gain $gains {magnitude_db $gain}]
 }
+
+# Capacitance of a node driven by a 1 A AC current into it, from the
+# voltage it answers with: C = Im(1/V) / (2 pi f). The frequency must be a
+# point of the sweep, high enough that the node's conductance and the loop
+# around it no longer count.
+proc loop_gain::node_capacitance {frequencies voltages frequency} {
+    foreach f $frequencies v $voltages {
+        if {abs($f - $frequency) <= 1e-6 * $frequency} {
+            set admittance [over {1.0 0.0} $v]
+            return [expr {[lindex $admittance 1] / (2.0 * acos(-1.0) * $f)}]
+        }
+    }
+    error "no point at $frequency Hz in the sweep"
+}
+
+# Node capacitance from a wrdata table of the node's own voltage and one
+# other, written with the node driven
+proc loop_gain::node_capacitance_table {path node other frequency} {
+    set table [read_pair $path [list v($node) v($other)]]
+    node_capacitance [dict get $table frequencies] [dict get $table first] $frequency
+}

@@ -1,17 +1,22 @@
 #!/usr/bin/env tclsh
-# Writes benches/op_hints_tt.txt, the node table that seeds every operating point
+# Writes the node tables that seed every operating point
 #
-#   tclsh scripts/write_hints.tcl ?TABLE?
+#   tclsh scripts/write_hints.tcl ?-corner NAME?
 #
 # Run it after a change to any cell other than bgr_core, once make netlists
-# has built the cells. We let ngspice find the working state by its
-# transient fallback at tt, 27 C, 3.3 V and code 16, then solve a true
-# operating point from that state, which must converge without the fallback.
+# has built the cells, first at tt and then at the other corners. At tt we
+# let ngspice find the working state by its transient fallback at 27 C,
+# 3.3 V and code 16, then solve a true operating point from that state,
+# which must converge without the fallback. A corner's table is reached from
+# the tt table by DC sweeps of the supply and the temperature in the
+# corner's models. Every table is also written into the nodeset block of
+# benches/loop.sp.
 
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches trim.tcl]
+source [file join $root benches local_loops.tcl]
 
 proc write_text {path text} {
     set channel [open $path w]
@@ -19,41 +24,27 @@ proc write_text {path text} {
     close $channel
 }
 
-proc main {arguments} {
+proc cell_netlist {folder} {
     global root
-    set output [file join $root benches op_hints_tt.txt]
-    if {[llength $arguments] == 1} {
-        set output [lindex $arguments 0]
-    } elseif {[llength $arguments] > 1} {
-        error "usage: tclsh scripts/write_hints.tcl ?TABLE?"
-    }
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
-    set folder [file join $root build hints]
-    file mkdir $folder
-
-    # typical header and cells, as signoff would give them
-    set header [file join $folder header.spice]
-    set lines [list "* tt header for the hints run"]
-    foreach {library section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
-            cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt} {
-        lappend lines ".lib [file join $models $library] $section"
-    }
-    lappend lines ".option method=gear reltol=1e-4 chgtol=1e-16" ".temp 27" \
-            ".include [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-    write_text $header [join $lines \n]\n
-    set cells [file join $folder cells.spice]
+    set path [file join $folder cells.spice]
     set lines {}
     foreach cell {level_up bgr_core core_frame trim_dac error_amp startup window_comp} {
-        set path [file join $root build cells $cell.spice]
-        if {![file isfile $path]} {
-            error "$path is missing; run make netlists"
+        set cell_path [file join $root build cells $cell.spice]
+        if {![file isfile $cell_path]} {
+            error "$cell_path is missing; run make netlists"
         }
-        lappend lines ".include \"$path\""
+        lappend lines ".include \"$cell_path\""
     }
-    write_text $cells [join $lines \n]\n
+    write_text $path [join $lines \n]\n
+    return $path
+}
+
+proc typical_table {folder} {
+    set pdk_root [trim::environment PDK_ROOT /opt/pdk]
+    set header [file join $folder header.spice]
+    write_text $header [local_loops::header [dict get [local_loops::corners] tt]]
     set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_NETLIST) $cells
+    set ::env(SIGNOFF_NETLIST) [cell_netlist $folder]
 
     # working state by the transient fallback
     set settings [trim::settings $folder temp 27 vdda 3.3 vdd_core 1.2 stem settle table {}]
@@ -75,16 +66,141 @@ proc main {arguments} {
     # true operating point from that state
     dict set settings table $table
     dict set settings stem hints
-    set point [trim::run_point $settings 16]
+    return [trim::run_point $settings 16]
+}
+
+# A corner's point, swept from the tt table in the corner's models
+proc corner_table {folder corner} {
+    global root
+    set header [file join $folder header.spice]
+    write_text $header [local_loops::header $corner]
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) [cell_netlist $folder]
+    set settings [trim::settings $folder temp 27 vdda 3.3 \
+            vdd_core [dict get $corner param_vdd_core] \
+            hints [file join $root benches op_hints_tt.txt]]
+    set settings [trim::sweep $settings 16 vdda [dict get $corner vdd]]
+    set settings [trim::sweep $settings 16 temp [dict get $corner temp]]
+    dict set settings stem hints
+
+    # At 125 C Newton from the swept nodesets often fails, so the point is
+    # tried with each of the psrr bench's DC methods in turn. A failed try
+    # may end ngspice with an error status, which trim::run_tried does not
+    # pass over.
+    set control [dict get $trim::analyses op control]
+    set failures {}
+    set index 0
+    foreach try $trim::op_tries {
+        incr index
+        set lines [list "optran 1 1 1 1p 1p 0"]
+        if {$try ne ""} {
+            lappend lines $try
+        }
+        lappend lines $control
+        set attempt [dict merge $settings [dict create control [join $lines \n] stem hints_try$index]]
+        if {[catch {trim::run_deck $attempt 16} run]} {
+            lappend failures $run
+            continue
+        }
+        set figures [ngspice::figures [dict get $run output]]
+        set vref [ngspice::figure $figures vref_sim]
+        set drop [ngspice::figure $figures drop_v]
+        if {$drop < 0.4 || $drop > 1.8 || $vref < 1.0 || $vref > 1.4} {
+            lappend failures [format "operating point in %s is not the working one: VREF %.4f V, load drop %.3f V" \
+                    [dict get $run deck] $vref $drop]
+            continue
+        }
+        return [dict create vref $vref table [operating_point::read_table [dict get $run nodes]]]
+    }
+    error "no operating point converged in $index tries; the last: [lindex $failures end]"
+}
+
+# Nodesets of benches/loop.sp, one value per corner chosen by the supply
+# parameter, because a plain deck does not know its corner otherwise
+proc loop_nodesets {tables} {
+    set names {}
+    dict for {corner table} $tables {
+        foreach name [dict keys $table] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    set lines {}
+    foreach name [lsort $names] {
+        set values {}
+        foreach corner {slow_cold fast_hot tt} {
+            if {![dict exists $tables $corner $name]} {
+                error "the $corner table has no node $name"
+            }
+            lappend values [format %.6g [dict get $tables $corner $name]]
+        }
+        lassign $values slow fast typical
+        lappend lines [format ".nodeset v(%s)={vdd < 3.15 ? %s : vdd > 3.45 ? %s : %s}" \
+                $name $slow $fast $typical]
+    }
+    return [join $lines \n]
+}
+
+proc update_loop_deck {} {
+    global root
+    set tables [dict create]
+    foreach corner {tt slow_cold fast_hot} {
+        set path [file join $root benches op_hints_$corner.txt]
+        if {![file isfile $path]} {
+            return
+        }
+        dict set tables $corner [operating_point::read_table $path]
+    }
+    set deck [file join $root benches loop.sp]
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    set begin "* nodesets begin"
+    set finish "* nodesets end"
+    set first [string first $begin $text]
+    set last [string first $finish $text]
+    if {$first < 0 || $last < $first} {
+        error "$deck has no nodeset block"
+    }
+    set text [string replace $text $first [expr {$last - 1}] "$begin\n[loop_nodesets $tables]\n"]
+    write_text $deck $text
+    puts "wrote the nodesets of $deck"
+}
+
+proc main {arguments} {
+    global root
+    set corner_name tt
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-corner"} {
+        set corner_name [lindex $arguments 1]
+    } elseif {[llength $arguments]} {
+        error "usage: tclsh scripts/write_hints.tcl ?-corner NAME?"
+    }
+    set corners [local_loops::corners]
+    if {![dict exists $corners $corner_name]} {
+        error "no corner \"$corner_name\"; the corners are [dict keys $corners]"
+    }
+    set corner [dict get $corners $corner_name]
+    set output [file join $root benches op_hints_$corner_name.txt]
+    set folder [file join $root build hints $corner_name]
+    file mkdir $folder
+
+    if {$corner_name eq "tt"} {
+        set point [typical_table $folder]
+    } else {
+        set point [corner_table $folder $corner]
+    }
     set table [dict get $point table]
 
-    set lines [list "# Nodes of incurveref at tt, 27 C, 3.3 V, code 16, written by scripts/write_hints.tcl" \
+    set lines [list [format "# Nodes of incurveref at %s, %s C, %s V, code 16, written by scripts/write_hints.tcl" \
+            $corner_name [dict get $corner temp] [dict get $corner vdd]] \
             [format "# VREF %.6f V" [dict get $point vref]]]
     foreach name [lsort [dict keys $table]] {
         lappend lines [format "%s %.6g" $name [dict get $table $name]]
     }
     write_text $output [join $lines \n]\n
     puts "wrote $output: [dict size $table] nodes, VREF [format %.6f [dict get $point vref]] V"
+    update_loop_deck
 }
 
 if {[catch {main $argv} message]} {

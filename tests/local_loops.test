@@ -38,6 +38,7 @@ test header-1 {the slow_cold header is the one signoff writes} -body {
 # breaks
 set top_text [local_loops::read_text [file join $cases local_top.spice]]
 set cell_text [local_loops::read_text [file join $cases local_cell.spice]]
+set window_text [local_loops::read_text [file join $cases local_window.spice]]
 
 test split-1 {the instance that drives the net keeps LOOP_DRIVE, the rest stays on the net} -body {
     set top [local_loops::top $top_text q4_follower]
@@ -87,43 +88,60 @@ test probe-4 {a device that is there twice fails} -body {
 # decks
 test deck-1 {the loop deck breaks the macro where loop_gain.tcl expects it} -body {
     set corner [dict get [local_loops::corners] tt]
-    set deck [local_loops::deck q4_follower $corner 5p loop {vref 1.2 xdut.c4 1.25}]
-    lmap first {XDUT VINJ VSENSE IINJ CLOAD {.nodeset v(vref)=1.2} {.nodeset v(xdut.c4)=1.25}} {
+    set deck [local_loops::deck q4_follower $corner 5p ".nodeset v(xdut.c4)=1.25"]
+    lmap first {XDUT VINJ VSENSE IINJ CLOAD {.nodeset v(xdut.c4)=1.25} {optran 1 1 1 1p 1p 0}} {
         expr {[line_of $deck $first] ne "" || [lsearch -exact [split $deck \n] $first] >= 0}
     }
 } -result {1 1 1 1 1 1 1}
 
 test deck-2 {sources, tables and operating points of the loop deck} -body {
-    set deck [local_loops::deck q4_follower [dict get [local_loops::corners] tt] 1p loop]
+    set deck [local_loops::deck q4_follower [dict get [local_loops::corners] tt] 1p]
     set lines [split $deck \n]
     list [line_of $deck XDUT] [line_of $deck VINJ] [line_of $deck VSENSE] [line_of $deck IINJ] \
             [lsearch -inline -glob $lines {wrdata loop_voltage.dat *}] \
             [lsearch -inline -glob $lines {wrdata loop_current.dat *}] \
-            [lsearch -inline -glob $lines {wrdata loop_op.dat *}] [line_of $deck CLOAD]
-} -result {{XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY drive load incurveref_loop} {VINJ drive inj DC 0 AC 1} {VSENSE inj load DC 0} {IINJ 0 inj DC 0 AC 0} {wrdata loop_voltage.dat v(drive) v(inj)} {wrdata loop_current.dat i(vinj) i(vsense)} {wrdata loop_op.dat run vref_op supply_op} {CLOAD VREF 0 1p}}
+            [lsearch -inline -glob $lines {wrdata loop_op.dat *}] [line_of $deck CLOAD] \
+            [lsearch -inline -glob $lines {print vref_op_v *}]
+} -result {{XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY drive load incurveref_loop} {VINJ drive inj DC 0 AC 1} {VSENSE inj load DC 0} {IINJ 0 inj DC 0 AC 0} {wrdata loop_voltage.dat v(drive) v(inj)} {wrdata loop_current.dat i(vinj) i(vsense)} {wrdata loop_op.dat run vref_op supply_op} {CLOAD VREF 0 1p} {print vref_op_v iq_op_ua load_drop_v}}
 
-test deck-3 {the power-up ramps the supplies and writes every node} -body {
-    set deck [local_loops::deck q4_follower [dict get [local_loops::corners] tt] 5p power_up]
-    set lines [split $deck \n]
-    list [line_of $deck VVDDA] [lsearch -inline -glob $lines {tran *}] [lsearch -inline -glob $lines {wrdata *}]
-} -result {{VVDDA VDDA 0 PWL(0 0 1u {vdd})} {tran 1u 40u} {wrdata power_up.dat all}}
+test deck-3 {the window comparator's cross pair is broken at a drain} -body {
+    set cell [local_loops::probed_cell [local_loops::subckt_text $window_text window_comp] \
+            window_comp XMupper_cross_plus 1 upper_gain_plus]
+    list [line_of $cell .subckt] [line_of $cell XMupper_cross_plus] [line_of $cell XMupper_diode_plus]
+} -result {{.subckt window_comp_probe LOAD1 LOAD2 VSS PROBE_DRIVE upper_gain_plus} {XMupper_cross_plus PROBE_DRIVE upper_gain_minus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1} {XMupper_diode_plus upper_gain_plus upper_gain_plus VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1}}
 
-# settled nodes
-test settle-1 {nets at the end of the power-up, without branches and device nodes} -body {
-    file mkdir [file join $scratch settled]
-    file copy -force [file join $cases local_power_up.dat] [file join $scratch settled power_up.dat]
-    local_loops::settled_nodes [file join $scratch settled]
-} -result {vdda 3.3 vref 1.20124064 xdut.xsu.kp 0.811865778}
+test subckt-1 {one subcircuit is cut out of a netlist of several} -body {
+    set text [local_loops::subckt_text $window_text window_comp]
+    list [llength [split $text \n]] [lindex [split $text \n] end]
+} -result {5 {.ends window_comp}}
 
-test settle-2 {a dead macro at the end of the power-up fails} -body {
-    file mkdir [file join $scratch dead]
-    file copy -force [file join $cases local_power_up_dead.dat] [file join $scratch dead power_up.dat]
-    local_loops::settled_nodes [file join $scratch dead]
-} -returnCodes error -match glob -result {VREF is not up at the end of the power-up in *power_up.dat}
+test subckt-2 {a missing subcircuit fails} -body {
+    local_loops::subckt_text $window_text nothing
+} -returnCodes error -result {no subcircuit nothing in the cell netlist}
 
-test settle-3 {a missing power-up table fails} -body {
-    local_loops::settled_nodes [file join $scratch nothing]
-} -returnCodes error -match glob -result {wrdata file *nothing/power_up.dat is missing}
+# nodesets and operating points
+test nodesets-1 {the corner table at code 16 becomes nodesets} -body {
+    set corner [dict get [local_loops::corners] fast_hot]
+    set saved $local_loops::root
+    set local_loops::root [file join $scratch root]
+    file mkdir [file join $local_loops::root benches]
+    file copy -force [file join $cases hints_corner.txt] [file join $local_loops::root benches op_hints_fast_hot.txt]
+    set text [local_loops::nodesets $corner]
+    set local_loops::root $saved
+    split $text \n
+} -result {{.nodeset v(xdut.load1)=2.6} {.nodeset v(xdut.t0)=0} {.nodeset v(xdut.t4)=3.6}}
+
+test point-1 {the working state gives VREF and the supply current} -body {
+    local_loops::check_point "vref_op_v = 1.201\niq_op_ua = 39.5\nload_drop_v = 1.02\n" run.sp
+} -result {vref 1.201 iq_ua 39.5}
+
+test point-2 {a dead state fails} -body {
+    local_loops::check_point "vref_op_v = 0.02\niq_op_ua = 0.1\nload_drop_v = 0.001\n" run.sp
+} -returnCodes error -result {operating point in run.sp is not the working one: VREF 0.0200 V, load drop 0.001 V}
+
+test point-3 {a run that printed no operating point fails} -body {
+    local_loops::check_point "Note: no data\n" run.sp
+} -returnCodes error -result {no figure "vref_op_v" in the ngspice output}
 
 # results
 test describe-1 {margins of a loop} -body {
@@ -138,9 +156,28 @@ test describe-3 {a loop below unity gain gives its peak gain} -body {
     local_loops::describe {peak_gain_db -42.04}
 } -result {peak_gain_db = -42.0 (never reaches unity gain)}
 
+test figures-1 {a loop with both margins prints them under its own name and the rows' names} -body {
+    local_loops::figures q4_follower {dc_gain_db 23.3 unity_hz 9.1e6 phase_margin_deg 87.93 gain_margin_db 30.8}
+} -result {{q4_follower_phase_margin_deg = 87.93} {phase_margin_deg = 87.93} {q4_follower_gain_margin_db = 30.80} {gain_margin_db = 30.80} {q4_follower_unity_khz = 9100.000}}
+
+test figures-2 {a loop below unity gain has its peak's distance from unity as gain margin} -body {
+    local_loops::figures window_upper_cross {peak_gain_db -6.02}
+} -result {{window_upper_cross_gain_margin_db = 6.02} {gain_margin_db = 6.02}}
+
 test main-1 {an unknown loop fails} -body {
     local_loops::main {-loop nothing}
-} -returnCodes error -result {no loop "nothing"; the loops are q4_follower vi_converter startup_sense}
+} -returnCodes error -result {no loop "nothing"; the loops are q4_follower vi_converter startup_sense window_upper_cross window_lower_cross}
+
+test main-2 {under signoff a run needs its load} -body {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $scratch
+    set ::env(SIGNOFF_CORNER) tt
+    array unset ::env SIGNOFF_CLOAD
+    set status [catch {local_loops::main {}} message]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list $status $message
+} -result {1 {SIGNOFF_CLOAD is not set}}
 
 file delete -force $scratch
 cleanupTests

@@ -428,21 +428,21 @@ proc run_post {folder args} {
 }
 
 test script-1 {figures of the tables in SIGNOFF_DIR} -body {
-    run_post [run_case loop_two_pole_stiff] -driver y
+    run_post [run_case loop_two_pole_stiff] -driver y -nodes {}
 } -result {0 {phase_margin_deg = 54.087
 gain_margin_db = 16.986
 unity_khz = 499.992
 dc_gain_db = 55.068}}
 
 test script-2 {a folder given on the command line} -body {
-    run_post "" -driver y [run_case loop_two_pole_high]
+    run_post "" -driver y -nodes {} [run_case loop_two_pole_high]
 } -result {0 {phase_margin_deg = 54.087
 gain_margin_db = 16.986
 unity_khz = 499.992
 dc_gain_db = 55.068}}
 
 test script-3 {no 180-degree crossing prints the other figures and fails} -body {
-    run_post [run_case loop_one_pole_high] -driver y
+    run_post [run_case loop_one_pole_high] -driver y -nodes {}
 } -result {1 {phase_margin_deg = 90.057
 unity_khz = 999.999
 dc_gain_db = 60.000
@@ -453,12 +453,70 @@ test script-4 {the macro's driving node is the default} -body {
 } -match glob -result {1 {loop_post: wrdata file *loop_voltage.dat names "frequency v(y) v(y) v(inj) v(inj)", expected "frequency v(xdut.amp_out) v(xdut.amp_out) v(inj) v(inj)"}}
 
 test script-5 {missing tables fail} -body {
-    run_post $scratch -driver y
+    run_post $scratch -driver y -nodes {}
 } -result [list 1 "loop_post: wrdata file [file join $scratch loop_voltage.dat] is missing"]
 
 test script-6 {no SIGNOFF_DIR and no folder fail} -body {
     run_post ""
 } -result {1 {loop_post: SIGNOFF_DIR is not set and no folder was given}}
+
+# load-node capacitance
+proc rc_node {conductance capacitance frequencies} {
+    set twopi [expr {2.0 * acos(-1.0)}]
+    lmap f $frequencies {
+        loop_gain::over {1.0 0.0} [list $conductance [expr {$twopi * $f * $capacitance}]]
+    }
+}
+
+test node-1 {a 4 uS, 150 fF node gives back 150 fF} -body {
+    set frequencies {1e6 1e7 1e8}
+    format %.4g [expr {1e15 * [loop_gain::node_capacitance $frequencies \
+            [rc_node 4e-6 150e-15 $frequencies] 1e7]}]
+} -result 150
+
+test node-2 {the conductance does not enter, whatever its size} -body {
+    set frequencies {1e6 1e7}
+    format %.4g [expr {1e15 * [loop_gain::node_capacitance $frequencies \
+            [rc_node 1e-3 80e-15 $frequencies] 1e6]}]
+} -result 80
+
+test node-3 {a frequency outside the sweep fails} -body {
+    loop_gain::node_capacitance {1e6 1e7} [rc_node 4e-6 1e-13 {1e6 1e7}] 3e6
+} -returnCodes error -result {no point at 3e6 Hz in the sweep}
+
+test node-4 {an RC node simulated by ngspice and driven as the loop bench drives the load nodes} -body {
+    set folder [run_case load_node_rc]
+    set first [loop_gain::node_capacitance_table [file join $folder n1_node.dat] n1 n2 1e7]
+    set second [loop_gain::node_capacitance_table [file join $folder n2_node.dat] n2 n1 1e7]
+    list [format %.4g [expr {$first * 1e15}]] [format %.4g [expr {$second * 1e15}]]
+} -result {220 95}
+
+test node-5 {the post script prints the capacitance of both nodes after the loop figures} -body {
+    set loop [run_case loop_two_pole_stiff]
+    set nodes [run_case load_node_rc]
+    set folder [break_folder with_nodes [list \
+            loop_voltage.dat [file join $loop loop_voltage.dat] \
+            loop_current.dat [file join $loop loop_current.dat] \
+            loop_op.dat [file join $loop loop_op.dat] \
+            n1_node.dat [file join $nodes n1_node.dat] \
+            n2_node.dat [file join $nodes n2_node.dat] \
+            load_op.dat [file join $nodes load_op.dat]]]
+    run_post $folder -driver y -nodes {{n1 n2} {n2 n1}}
+} -result {0 {phase_margin_deg = 54.087
+gain_margin_db = 16.986
+unity_khz = 499.992
+dc_gain_db = 55.068
+n1_cap_ff = 220.00
+n2_cap_ff = 95.00}}
+
+test node-6 {the macro's load nodes are the default, and their tables must be there} -body {
+    set loop [run_case loop_two_pole_stiff]
+    set folder [break_folder without_nodes [list \
+            loop_voltage.dat [file join $loop loop_voltage.dat] \
+            loop_current.dat [file join $loop loop_current.dat] \
+            loop_op.dat [file join $loop loop_op.dat]]]
+    lindex [run_post $folder -driver y] 0
+} -result 1
 
 # the loop bench itself
 test deck-1 {the loop bench breaks the loop and writes the tables that loop_post reads} -body {
@@ -478,6 +536,21 @@ test deck-1 {the loop bench breaks the loop and writes the tables that loop_post
         {^wrdata loop_op\.dat run vref_op supply_op$}
     } {regexp -line -- $pattern $deck}
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test deck-2 {the loop bench probes both load nodes and checks its operating point} -body {
+    set deck [read_text [file join $root benches loop.sp]]
+    lmap pattern {
+        {^ILOAD1 0 xdut\.load1 DC 0 AC 0$}
+        {^ILOAD2 0 xdut\.load2 DC 0 AC 0$}
+        {^wrdata load1_node\.dat v\(xdut\.load1\) v\(xdut\.load2\)$}
+        {^wrdata load2_node\.dat v\(xdut\.load2\) v\(xdut\.load1\)$}
+        {^wrdata load_op\.dat run vref_op supply_op$}
+        {^optran 1 1 1 1p 1p 0$}
+        {^  quit 1$}
+        {^\* nodesets begin$}
+        {^\* nodesets end$}
+    } {regexp -line -- $pattern $deck}
+} -result {1 1 1 1 1 1 1 1 1}
 
 file delete -force $scratch
 cleanupTests
