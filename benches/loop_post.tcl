@@ -16,6 +16,10 @@ proc loop_post::report {folder driver_node {nodes {}}} {
     puts [format "phase_margin_deg = %.3f" [dict get $result phase_margin_deg]]
     if {[dict exists $result gain_margin_db]} {
         puts [format "gain_margin_db = %.3f" [dict get $result gain_margin_db]]
+    } elseif {[dict exists $result gain_margin_bound_db]} {
+        puts "the phase stays short of 180 degrees in the whole sweep;\
+                the gain margin printed is the loss at its end"
+        puts [format "gain_margin_db = %.3f" [dict get $result gain_margin_bound_db]]
     }
     puts [format "unity_khz = %.3f" [expr {[dict get $result unity_hz] / 1e3}]]
     puts [format "dc_gain_db = %.3f" [dict get $result dc_gain_db]]
@@ -31,8 +35,9 @@ proc loop_post::report {folder driver_node {nodes {}}} {
                 [file join $folder ${label}_node.dat] $name $other $node_frequency]
         puts [format "%s_cap_ff = %.2f" $label [expr {$capacitance * 1e15}]]
     }
-    if {![dict exists $result gain_margin_db]} {
-        error "the phase never reaches 180 degrees in the sweep, so there is no gain margin"
+    if {![dict exists $result gain_margin_db] && ![dict exists $result gain_margin_bound_db]} {
+        error "the phase never reaches 180 degrees in a sweep that ends less than two decades\
+                above unity gain, so there is no gain margin"
     }
     return $result
 }

@@ -140,8 +140,10 @@ proc loop_gain::unwrapped_phase {gains} {
 # phase crosses 180 degrees more than once, the smallest gain margin.
 #
 # A loop whose phase never reaches 180 degrees inside the sweep gets no
-# gain_margin_db at all: a sweep that stops short can't prove an infinite
-# margin, so the bench must fail rather than print a number.
+# gain_margin_db: a sweep that stops short can't prove an infinite margin.
+# Where the sweep ends at least two decades above the last unity crossing,
+# the loss at its end is returned as gain_margin_bound_db, the least margin
+# that a crossing beyond the sweep could have while |T| keeps falling.
 proc loop_gain::margins {frequencies gains} {
     set count [llength $frequencies]
     if {$count < 2 || [llength $gains] != $count} {
@@ -184,6 +186,7 @@ proc loop_gain::margins {frequencies gains} {
             dict set result phase_margin_deg $margin
             dict set result unity_hz $unity
         }
+        set last_unity $unity
     }
     if {![dict exists $result phase_margin_deg]} {
         error "loop gain never crosses unity between [lindex $frequencies 0] and\
@@ -211,6 +214,9 @@ proc loop_gain::margins {frequencies gains} {
                 dict set result phase_crossing_hz $frequency
             }
         }
+    }
+    if {![dict exists $result gain_margin_db] && [lindex $frequencies end] >= 100.0 * $last_unity} {
+        dict set result gain_margin_bound_db [expr {-[lindex $gains_db end]}]
     }
     return $result
 }

@@ -115,59 +115,6 @@ proc corner_table {folder corner} {
     error "no operating point converged in $index tries; the last: [lindex $failures end]"
 }
 
-# Nodesets of benches/loop.sp, one value per corner chosen by the supply
-# parameter, because a plain deck does not know its corner otherwise
-proc loop_nodesets {tables} {
-    set names {}
-    dict for {corner table} $tables {
-        foreach name [dict keys $table] {
-            if {$name ni $names} {
-                lappend names $name
-            }
-        }
-    }
-    set lines {}
-    foreach name [lsort $names] {
-        set values {}
-        foreach corner {slow_cold fast_hot tt} {
-            if {![dict exists $tables $corner $name]} {
-                error "the $corner table has no node $name"
-            }
-            lappend values [format %.6g [dict get $tables $corner $name]]
-        }
-        lassign $values slow fast typical
-        lappend lines [format ".nodeset v(%s)={vdd < 3.15 ? %s : vdd > 3.45 ? %s : %s}" \
-                $name $slow $fast $typical]
-    }
-    return [join $lines \n]
-}
-
-proc update_loop_deck {} {
-    global root
-    set tables [dict create]
-    foreach corner {tt slow_cold fast_hot} {
-        set path [file join $root benches op_hints_$corner.txt]
-        if {![file isfile $path]} {
-            return
-        }
-        dict set tables $corner [operating_point::read_table $path]
-    }
-    set deck [file join $root benches loop.sp]
-    set channel [open $deck r]
-    set text [read $channel]
-    close $channel
-    set begin "* nodesets begin"
-    set finish "* nodesets end"
-    set first [string first $begin $text]
-    set last [string first $finish $text]
-    if {$first < 0 || $last < $first} {
-        error "$deck has no nodeset block"
-    }
-    set text [string replace $text $first [expr {$last - 1}] "$begin\n[loop_nodesets $tables]\n"]
-    write_text $deck $text
-    puts "wrote the nodesets of $deck"
-}
-
 proc main {arguments} {
     global root
     set corner_name tt
@@ -200,7 +147,6 @@ proc main {arguments} {
     }
     write_text $output [join $lines \n]\n
     puts "wrote $output: [dict size $table] nodes, VREF [format %.6f [dict get $point vref]] V"
-    update_loop_deck
 }
 
 if {[catch {main $argv} message]} {

@@ -384,6 +384,21 @@ test fail-14 {a loop without a 180-degree crossing has no gain margin} -body {
     dict exists [measure_case loop_one_pole_stiff] gain_margin_db
 } -result 0
 
+# The one-pole loop's sweep ends at 100 MHz, two decades above unity, where
+# |T| = 1000 / sqrt(1 + (1e8 / 1e3)^2) = 0.01, so the bound is 40 dB.
+test bound-1 {a one-pole loop swept two decades past unity bounds its gain margin by the loss at the end} -body {
+    format %.2f [dict get [measure_case loop_one_pole_stiff] gain_margin_bound_db]
+} -result 40.00
+
+test bound-2 {a sweep that ends one decade past unity gives no bound} -body {
+    dict exists [loop_gain::margins {*}[synthetic {{0 60} {7 -10}} {{0 0} {7 -90}}]] gain_margin_bound_db
+} -result 0
+
+test bound-3 {a loop with a 180-degree crossing gets its margin, not a bound} -body {
+    set result [loop_gain::margins {*}[synthetic {{0 40} {7 -100}} {{0 0} {7 -270}}]]
+    list [dict exists $result gain_margin_db] [dict exists $result gain_margin_bound_db]
+} -result {1 0}
+
 # operating points of the two runs
 test op-1 {runs at one operating point pass} -body {
     loop_gain::check_operating_points [file join $cases loop_op_same.dat]
@@ -441,12 +456,13 @@ gain_margin_db = 16.986
 unity_khz = 499.992
 dc_gain_db = 55.068}}
 
-test script-3 {no 180-degree crossing prints the other figures and fails} -body {
+test script-3 {no 180-degree crossing two decades past unity prints the loss at the end as the gain margin} -body {
     run_post [run_case loop_one_pole_high] -driver y -nodes {}
-} -result {1 {phase_margin_deg = 90.057
+} -result {0 {phase_margin_deg = 90.057
+the phase stays short of 180 degrees in the whole sweep; the gain margin printed is the loss at its end
+gain_margin_db = 40.000
 unity_khz = 999.999
-dc_gain_db = 60.000
-loop_post: the phase never reaches 180 degrees in the sweep, so there is no gain margin}}
+dc_gain_db = 60.000}}
 
 test script-4 {the macro's driving node is the default} -body {
     run_post [run_case loop_two_pole_stiff]
@@ -520,12 +536,12 @@ test node-6 {the macro's load nodes are the default, and their tables must be th
 
 # the loop bench itself
 test deck-1 {the loop bench breaks the loop and writes the tables that loop_post reads} -body {
-    set deck [read_text [file join $root benches loop.sp]]
+    set deck [read_text [file join $root benches loop.tcl]]
     lmap pattern {
         {^VINJ xdut\.amp_out inj DC 0 AC 1$}
         {^VSENSE inj VREF DC 0$}
         {^IINJ 0 inj DC 0 AC 0$}
-        {^XDUT .* incurveref rw_vref=1e15$}
+        {dut_params rw_vref=1e15 }
         {^set wr_singlescale$}
         {^set wr_vecnames$}
         {^option keepopinfo$}
@@ -538,19 +554,17 @@ test deck-1 {the loop bench breaks the loop and writes the tables that loop_post
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test deck-2 {the loop bench probes both load nodes and checks its operating point} -body {
-    set deck [read_text [file join $root benches loop.sp]]
+    set deck [read_text [file join $root benches loop.tcl]]
     lmap pattern {
-        {^ILOAD1 0 xdut\.load1 DC 0 AC 0$}
-        {^ILOAD2 0 xdut\.load2 DC 0 AC 0$}
+        {^ILOAD1 0 xdut\.load1 DC 0 AC 0}
+        {^ILOAD2 0 xdut\.load2 DC 0 AC 0}
         {^wrdata load1_node\.dat v\(xdut\.load1\) v\(xdut\.load2\)$}
         {^wrdata load2_node\.dat v\(xdut\.load2\) v\(xdut\.load1\)$}
-        {^wrdata load_op\.dat run vref_op supply_op$}
-        {^optran 1 1 1 1p 1p 0$}
-        {^  quit 1$}
-        {^\* nodesets begin$}
-        {^\* nodesets end$}
+        {^wrdata load_op\.dat run vref_op supply_op}
+        {trim::run_tried }
+        {is not the working one}
     } {regexp -line -- $pattern $deck}
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 file delete -force $scratch
 cleanupTests
