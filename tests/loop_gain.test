@@ -542,7 +542,7 @@ test deck-1 {the loop bench breaks the loop and writes the tables that loop_post
         {^VSENSE inj VREF DC 0$}
         {^IINJ 0 inj DC 0 AC 0$}
         {dut_params rw_vref=1e15 }
-        {^set wr_singlescale$}
+        {set wr_singlescale$}
         {^set wr_vecnames$}
         {^option keepopinfo$}
         {^wrdata loop_voltage\.dat v\(xdut\.amp_out\) v\(inj\)$}
