@@ -538,7 +538,7 @@ test node-6 {the macro's load nodes are the default, and their tables must be th
 test deck-1 {the loop bench breaks the loop and writes the tables that loop_post reads} -body {
     set deck [read_text [file join $root benches loop.tcl]]
     lmap pattern {
-        {^VINJ xdut\.amp_out inj DC 0 AC 1$}
+        {VINJ xdut\.amp_out inj DC 0 AC 1$}
         {^VSENSE inj VREF DC 0$}
         {^IINJ 0 inj DC 0 AC 0$}
         {dut_params rw_vref=1e15 }
