@@ -5,10 +5,12 @@ XMPS SENSE SENSE VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; diode of the sense 
 XMPS2 OKN SENSE VDDA VDDA sg13_hv_pmos w=4u l=4u ng=1 m=1 ; twice the Q3S current
 XMW OKN NB VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1 m=1 ; 0.2 of the bias diode current, counts the kick too
 * fixed floor of the sink, so a dead core always reads as not ok
-XMF1 OKN PD_HVB F1 VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; four in series give about 0.2 uA
-XMF2 F1 PD_HVB F2 VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; series
-XMF3 F2 PD_HVB F3 VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; series
-XMF4 F3 PD_HVB VSS VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; series
+* The gates sit on VDDA, not PD_HVB: switching 120 um2 of channel at PD
+* release pushed OKN up to the NOR threshold and halved the kick.
+XMF1 OKN VDDA F1 VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; four in series give about 0.2 uA
+XMF2 F1 VDDA F2 VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; series
+XMF3 F2 VDDA F3 VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; series
+XMF4 F3 VDDA VSS VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; series
 XCOK OKN VSS cap_cmim w=6u l=6u m=1 ; holds OKN low through a supply ramp
 XSOK OKN PD_HV VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 ; low in power-down
 XSPS SENSE PD_HVB VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 ; sense diode gate to VDDA
@@ -27,8 +29,13 @@ XON2 CORE_OK PD_HV VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 ; logic
 * kick
 XMK1 PB KICK VSS VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; pulls about 0.7 uA from the PTAT gate
 XMK2 VREF KICKB VDDA VDDA sg13_hv_pmos w=0.3u l=3u ng=1 m=1 ; about 6 uA lifts VREF and VB through the divider
-XFLP FLOOR KICKB VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 ; floor follows the kick
-XFLN FLOOR KICKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 ; floor follows the kick
+* amplifier floor
+* The floor fades over about 2 us after the kick stops, because the
+* amplifier slews at a starved rate until VREF is close to its target.
+XFLP FLOOR KICKB VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 ; floor on at once
+XFLN FLOOR KICKB VSS VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; slow discharge sets the fade
+XCFL FLOOR VSS cap_cmim w=20u l=20u m=1 ; fade capacitor
+XFPD FLOOR PD_HV VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 ; floor off at once in power-down
 * power-down
 XMPD VREF PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; VREF to VSS
 .ends

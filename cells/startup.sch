@@ -8,10 +8,15 @@ T {startup: typed out by scripts/typeout_sch.tcl from cells/startup.cir, edit th
 T {Start-up kick, release on the core's own current, power-down of VREF} 0 -120 0 0 0.25 0.25 {}
 T {Q3S current mirrored against a weak sink} 0 -90 0 0 0.25 0.25 {}
 T {fixed floor of the sink, so a dead core always reads as not ok} 0 -60 0 0 0.25 0.25 {}
-T {KICK = NOR(OKN, PD_HV)} 0 -30 0 0 0.25 0.25 {}
-T {CORE_OK = NOR(KICK, PD_HV)} 0 0 0 0 0.25 0.25 {}
-T {kick} 0 30 0 0 0.25 0.25 {}
-T {power-down} 0 60 0 0 0.25 0.25 {}
+T {The gates sit on VDDA, not PD_HVB: switching 120 um2 of channel at PD} 0 -30 0 0 0.25 0.25 {}
+T {release pushed OKN up to the NOR threshold and halved the kick.} 0 0 0 0 0.25 0.25 {}
+T {KICK = NOR(OKN, PD_HV)} 0 30 0 0 0.25 0.25 {}
+T {CORE_OK = NOR(KICK, PD_HV)} 0 60 0 0 0.25 0.25 {}
+T {kick} 0 90 0 0 0.25 0.25 {}
+T {amplifier floor} 0 120 0 0 0.25 0.25 {}
+T {The floor fades over about 2 us after the kick stops, because the} 0 150 0 0 0.25 0.25 {}
+T {amplifier slews at a starved rate until VREF is close to its target.} 0 180 0 0 0.25 0.25 {}
+T {power-down} 0 210 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=SENSE}
 C {iopin.sym} -200 30 0 0 {name=p1 lab=PB}
 C {iopin.sym} -200 60 0 0 {name=p2 lab=NB}
@@ -42,25 +47,25 @@ C {lab_pin.sym} 860 400 0 0 {name=p21 lab=VSS}
 T {0.2 of the bias diode current, counts the kick too} 880 445 0 0 0.15 0.15 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 400 0 0 {name=MF1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=100u ng=1 m=1}
 C {lab_pin.sym} 1280 370 0 0 {name=p22 lab=OKN}
-C {lab_pin.sym} 1240 400 0 0 {name=p23 lab=PD_HVB}
+C {lab_pin.sym} 1240 400 0 0 {name=p23 lab=VDDA}
 C {lab_pin.sym} 1280 430 0 0 {name=p24 lab=F1}
 C {lab_pin.sym} 1280 400 0 0 {name=p25 lab=VSS}
 T {four in series give about 0.2 uA} 1300 445 0 0 0.15 0.15 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=MF2 model=sg13_hv_nmos spiceprefix=X w=0.3u l=100u ng=1 m=1}
 C {lab_pin.sym} 1700 370 0 0 {name=p26 lab=F1}
-C {lab_pin.sym} 1660 400 0 0 {name=p27 lab=PD_HVB}
+C {lab_pin.sym} 1660 400 0 0 {name=p27 lab=VDDA}
 C {lab_pin.sym} 1700 430 0 0 {name=p28 lab=F2}
 C {lab_pin.sym} 1700 400 0 0 {name=p29 lab=VSS}
 T {series} 1720 445 0 0 0.15 0.15 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 400 0 0 {name=MF3 model=sg13_hv_nmos spiceprefix=X w=0.3u l=100u ng=1 m=1}
 C {lab_pin.sym} 2120 370 0 0 {name=p30 lab=F2}
-C {lab_pin.sym} 2080 400 0 0 {name=p31 lab=PD_HVB}
+C {lab_pin.sym} 2080 400 0 0 {name=p31 lab=VDDA}
 C {lab_pin.sym} 2120 430 0 0 {name=p32 lab=F3}
 C {lab_pin.sym} 2120 400 0 0 {name=p33 lab=VSS}
 T {series} 2140 445 0 0 0.15 0.15 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MF4 model=sg13_hv_nmos spiceprefix=X w=0.3u l=100u ng=1 m=1}
 C {lab_pin.sym} 20 570 0 0 {name=p34 lab=F3}
-C {lab_pin.sym} -20 600 0 0 {name=p35 lab=PD_HVB}
+C {lab_pin.sym} -20 600 0 0 {name=p35 lab=VDDA}
 C {lab_pin.sym} 20 630 0 0 {name=p36 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=p37 lab=VSS}
 T {series} 40 645 0 0 0.15 0.15 {layer=8}
@@ -157,16 +162,26 @@ C {lab_pin.sym} 1700 1030 0 0 {name=p96 lab=FLOOR}
 C {lab_pin.sym} 1660 1000 0 0 {name=p97 lab=KICKB}
 C {lab_pin.sym} 1700 970 0 0 {name=p98 lab=VDDA}
 C {lab_pin.sym} 1700 1000 0 0 {name=p99 lab=VDDA}
-T {floor follows the kick} 1720 1045 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1000 0 0 {name=FLN model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+T {floor on at once} 1720 1045 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1000 0 0 {name=FLN model=sg13_hv_nmos spiceprefix=X w=0.3u l=100u ng=1 m=1}
 C {lab_pin.sym} 2120 970 0 0 {name=p100 lab=FLOOR}
 C {lab_pin.sym} 2080 1000 0 0 {name=p101 lab=KICKB}
 C {lab_pin.sym} 2120 1030 0 0 {name=p102 lab=VSS}
 C {lab_pin.sym} 2120 1000 0 0 {name=p103 lab=VSS}
-T {floor follows the kick} 2140 1045 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MPD model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 1170 0 0 {name=p104 lab=VREF}
-C {lab_pin.sym} -20 1200 0 0 {name=p105 lab=PD_HV}
-C {lab_pin.sym} 20 1230 0 0 {name=p106 lab=VSS}
-C {lab_pin.sym} 20 1200 0 0 {name=p107 lab=VSS}
-T {VREF to VSS} 40 1245 0 0 0.15 0.15 {layer=8}
+T {slow discharge sets the fade} 2140 1045 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CFL model=cap_cmim spiceprefix=X w=20u l=20u m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=p104 lab=FLOOR}
+C {lab_pin.sym} 0 1230 0 0 {name=p105 lab=VSS}
+T {fade capacitor} 40 1245 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1200 0 0 {name=FPD model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 440 1170 0 0 {name=p106 lab=FLOOR}
+C {lab_pin.sym} 400 1200 0 0 {name=p107 lab=PD_HV}
+C {lab_pin.sym} 440 1230 0 0 {name=p108 lab=VSS}
+C {lab_pin.sym} 440 1200 0 0 {name=p109 lab=VSS}
+T {floor off at once in power-down} 460 1245 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1200 0 0 {name=MPD model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 860 1170 0 0 {name=p110 lab=VREF}
+C {lab_pin.sym} 820 1200 0 0 {name=p111 lab=PD_HV}
+C {lab_pin.sym} 860 1230 0 0 {name=p112 lab=VSS}
+C {lab_pin.sym} 860 1200 0 0 {name=p113 lab=VSS}
+T {VREF to VSS} 880 1245 0 0 0.15 0.15 {layer=8}
