@@ -1,0 +1,30 @@
+* incurveref with VDD_CORE up and VDDA absent, clock running, PD released
+.include "build/netlist/incurveref_cosim.spice"
+
+.param t_release = 1u
+
+VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})
+VVDDA VDDA 0 0
+VPD pd_drive 0 PWL(0 0 0.2u {vdd_core} {t_release} {vdd_core} {t_release + 2n} 0)
+RPD pd_drive PD 1k
+VCLK clk_drive 0 PULSE(0 {vdd_core} {t_release - 0.2u} 2n 2n 23n 50n)
+RCLK clk_drive CLK 1k
+VT4 t4_drive 0 {vdd_core}
+RT4 t4_drive TRIM4 1k
+RT3 TRIM3 0 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
+
+XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
+CLOAD VREF 0 5p
+
+.tran 10n {t_release + 4u}
+
+.control
+set num_threads=1
+save v(ready) v(pd)
+run
+wrdata absent.dat v(ready) v(pd)
+.endc
+.end
