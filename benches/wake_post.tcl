@@ -50,7 +50,9 @@ proc wake::figures {path vdd_core} {
 
 # Where the wake-up time goes, from the parts table beside the main one:
 # the start-up kick released (CORE_OK high for good), VREF within 0.1 %,
-# WIN high for good, and the count from WIN to READY
+# WIN high for good, and the count from WIN to READY. The loop part runs
+# from the kick's release to VREF within 0.1 %, and the comparator part
+# from there to WIN, which is negative when WIN comes first.
 proc wake::parts {path figures} {
     set table [ngspice::vectors $path {v(xdut.core_ok) v(xdut.win)}]
     set times [dict get $table scale]
@@ -71,11 +73,16 @@ proc wake::parts {path figures} {
     if {[dict get $result win] > [dict get $figures ready_since]} {
         error "READY rises before WIN in $path"
     }
+    set kick [dict get $result kick]
+    set settled [dict get $figures settled]
+    set win [dict get $result win]
     return [dict create \
-            kick_us [expr {([dict get $result kick] - $release) * 1e6}] \
-            settle_us [expr {([dict get $figures settled] - $release) * 1e6}] \
-            win_us [expr {([dict get $result win] - $release) * 1e6}] \
-            count_us [expr {([dict get $figures ready_since] - [dict get $result win]) * 1e6}]]
+            kick_us [expr {($kick - $release) * 1e6}] \
+            settle_us [expr {($settled - $release) * 1e6}] \
+            win_us [expr {($win - $release) * 1e6}] \
+            count_us [expr {([dict get $figures ready_since] - $win) * 1e6}] \
+            loop_us [expr {($settled - $kick) * 1e6}] \
+            comparator_us [expr {($win - $settled) * 1e6}]]
 }
 
 proc wake::main {arguments} {
@@ -98,7 +105,7 @@ proc wake::main {arguments} {
     set parts [parts [file rootname $path]_parts[file extension $path] $result]
     puts [format "wake_us = %.4f" [dict get $result wake_us]]
     puts [format "ready_error_pct = %.4f" [dict get $result ready_error_pct]]
-    foreach name {kick_us settle_us win_us count_us} {
+    foreach name {kick_us settle_us win_us count_us loop_us comparator_us} {
         puts [format "%s = %.4f" $name [dict get $parts $name]]
     }
 }

@@ -75,8 +75,8 @@ test wake-6 {a table with one shared scale gives the same figures} -body {
 test parts-1 {kick released at 1.50 us, WIN at 2.40 us, READY at 4.005 us, PD at 1.005 us} -body {
     set figures [wake::figures [file join $cases wake_settle.dat] 1.2]
     set parts [wake::parts [file join $cases wake_settle_parts.dat] $figures]
-    lmap name {kick_us settle_us win_us count_us} {format %.4f [dict get $parts $name]}
-} -result {0.4950 1.9710 1.3950 1.6050}
+    lmap name {kick_us settle_us win_us count_us loop_us comparator_us} {format %.4f [dict get $parts $name]}
+} -result {0.4950 1.9710 1.3950 1.6050 1.4760 -0.5760}
 
 test parts-2 {WIN low at the end fails} -body {
     set figures [wake::figures [file join $cases wake_settle.dat] 1.2]
@@ -126,7 +126,9 @@ ready_error_pct = 4.1458
 kick_us = 0.1950
 settle_us = 1.9710
 win_us = 0.4950
-count_us = 0.5050}}
+count_us = 0.5050
+loop_us = 1.7760
+comparator_us = -1.4760}}
 
 test script-2 {VDD_CORE from SIGNOFF_VDD_CORE moves the thresholds} -body {
     run_post wake_settle.dat 1.32
@@ -135,7 +137,9 @@ ready_error_pct = 0.0000
 kick_us = 0.4955
 settle_us = 1.9715
 win_us = 1.3955
-count_us = 1.6055}}
+count_us = 1.6055
+loop_us = 1.4760
+comparator_us = -0.5760}}
 
 test script-3 {a missing wake.dat fails with a message} -body {
     run_post ""
