@@ -1,0 +1,36 @@
+* incurveref 50 ns PD pulse while READY is high, 5 pF
+.include "build/netlist/incurveref_cosim.spice"
+
+* The clock starts 5 us after PD release to save clocked time, so the first
+* READY comes a full count later. The pulse comes 9 us after release.
+.param t_release = 2u
+.param t_clock = {t_release + 5u}
+.param t_pulse = {t_release + 9u}
+.param width = 50n
+
+VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})
+VVDDA VDDA 0 PWL(0 0 1u {vdd})
+VPD pd_drive 0 PWL(0 0 0.2u {vdd_core} {t_release} {vdd_core} {t_release + 2n} 0
++ {t_pulse} 0 {t_pulse + 2n} {vdd_core} {t_pulse + width} {vdd_core} {t_pulse + width + 2n} 0)
+RPD pd_drive PD 1k
+VCLK clk_drive 0 PULSE(0 {vdd_core} {t_clock} 2n 2n 23n 50n)
+RCLK clk_drive CLK 1k
+VT4 t4_drive 0 {vdd_core}
+RT4 t4_drive TRIM4 1k
+RT3 TRIM3 0 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
+
+XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
+CLOAD VREF 0 5p
+
+.tran 10n {t_pulse + 9u}
+
+.control
+set num_threads=1
+save v(ready) v(pd)
+run
+wrdata pulse.dat v(ready) v(pd)
+.endc
+.end
