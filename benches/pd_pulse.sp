@@ -2,16 +2,18 @@
 .include "build/netlist/incurveref_cosim.spice"
 
 * The clock starts 5 us after PD release to save clocked time, so the first
-* READY comes a full count later. The pulse comes 9 us after release.
+* READY comes a full count later. The pulse is 50 ns wide at half level and
+* starts 12 ns after a clock edge. Its edges take 10 ns, because with 2 ns
+* edges the slow_cold run stopped with "timestep too small" at Q4 as PD rose.
 .param t_release = 2u
 .param t_clock = {t_release + 5u}
-.param t_pulse = {t_release + 9u}
+.param t_pulse = {t_release + 9u + 12n}
 .param width = 50n
 
 VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})
 VVDDA VDDA 0 PWL(0 0 1u {vdd})
 VPD pd_drive 0 PWL(0 0 0.2u {vdd_core} {t_release} {vdd_core} {t_release + 2n} 0
-+ {t_pulse} 0 {t_pulse + 2n} {vdd_core} {t_pulse + width} {vdd_core} {t_pulse + width + 2n} 0)
++ {t_pulse} 0 {t_pulse + 10n} {vdd_core} {t_pulse + width} {vdd_core} {t_pulse + width + 10n} 0)
 RPD pd_drive PD 1k
 VCLK clk_drive 0 PULSE(0 {vdd_core} {t_clock} 2n 2n 23n 50n)
 RCLK clk_drive CLK 1k
