@@ -5,8 +5,9 @@ XMPS SENSE SENSE VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; diode of the sense 
 XMPS2 OKN SENSE VDDA VDDA sg13_hv_pmos w=4u l=4u ng=1 m=1 ; twice the Q3S current
 XMW OKN NB VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1 m=1 ; 0.2 of the bias diode current, counts the kick too
 * fixed floor of the sink, so a dead core always reads as not ok
-* The gates sit on VDDA, not PD_HVB: switching 120 um2 of channel at PD
-* release pushed OKN up to the NOR threshold and halved the kick.
+* The gates sit on VDDA, not PD_HVB. Switched at PD release, their 120 um2
+* of channel pushed OKN up, and at tt the kick let go at VREF 1.07 V and had
+* to start again.
 XMF1 OKN VDDA F1 VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; four in series give about 0.2 uA
 XMF2 F1 VDDA F2 VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; series
 XMF3 F2 VDDA F3 VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; series

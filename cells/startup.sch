@@ -8,15 +8,16 @@ T {startup: typed out by scripts/typeout_sch.tcl from cells/startup.cir, edit th
 T {Start-up kick, release on the core's own current, power-down of VREF} 0 -120 0 0 0.25 0.25 {}
 T {Q3S current mirrored against a weak sink} 0 -90 0 0 0.25 0.25 {}
 T {fixed floor of the sink, so a dead core always reads as not ok} 0 -60 0 0 0.25 0.25 {}
-T {The gates sit on VDDA, not PD_HVB: switching 120 um2 of channel at PD} 0 -30 0 0 0.25 0.25 {}
-T {release pushed OKN up to the NOR threshold and halved the kick.} 0 0 0 0 0.25 0.25 {}
-T {KICK = NOR(OKN, PD_HV)} 0 30 0 0 0.25 0.25 {}
-T {CORE_OK = NOR(KICK, PD_HV)} 0 60 0 0 0.25 0.25 {}
-T {kick} 0 90 0 0 0.25 0.25 {}
-T {amplifier floor} 0 120 0 0 0.25 0.25 {}
-T {The floor fades over about 2 us after the kick stops, because the} 0 150 0 0 0.25 0.25 {}
-T {amplifier slews at a starved rate until VREF is close to its target.} 0 180 0 0 0.25 0.25 {}
-T {power-down} 0 210 0 0 0.25 0.25 {}
+T {The gates sit on VDDA, not PD_HVB. Switched at PD release, their 120 um2} 0 -30 0 0 0.25 0.25 {}
+T {of channel pushed OKN up, and at tt the kick let go at VREF 1.07 V and had} 0 0 0 0 0.25 0.25 {}
+T {to start again.} 0 30 0 0 0.25 0.25 {}
+T {KICK = NOR(OKN, PD_HV)} 0 60 0 0 0.25 0.25 {}
+T {CORE_OK = NOR(KICK, PD_HV)} 0 90 0 0 0.25 0.25 {}
+T {kick} 0 120 0 0 0.25 0.25 {}
+T {amplifier floor} 0 150 0 0 0.25 0.25 {}
+T {The floor fades over about 2 us after the kick stops, because the} 0 180 0 0 0.25 0.25 {}
+T {amplifier slews at a starved rate until VREF is close to its target.} 0 210 0 0 0.25 0.25 {}
+T {power-down} 0 240 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=SENSE}
 C {iopin.sym} -200 30 0 0 {name=p1 lab=PB}
 C {iopin.sym} -200 60 0 0 {name=p2 lab=NB}
