@@ -30,6 +30,10 @@ proc cell_netlist {folder} {
     set lines {}
     foreach cell {level_up bgr_core core_frame trim_dac error_amp startup window_comp} {
         set cell_path [file join $root build cells $cell.spice]
+        # the rows simulate the drawn core
+        if {$cell eq "bgr_core"} {
+            set cell_path [file join $root build extracted bgr_core_sim.spice]
+        }
         if {![file isfile $cell_path]} {
             error "$cell_path is missing; run make netlists"
         }
