@@ -43,8 +43,9 @@ Vtrim0 trim0_drive 0 DC @TRIM0@
 Rtrim0 trim0_drive TRIM0 1k
 
 * device under test and its load
-XDUT VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
-Cload VREF VSS 5p
+XDUT VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref @DUT_PARAMS@
+Cload VREF VSS @CLOAD@
+@EXTRA@
 
 @HINTS@
 
@@ -59,8 +60,8 @@ set num_threads=1
     # scripts/operating_point.tcl), dumps every node for the next point of a
     # chain, and prints the load drop, which is about 1 V in the working
     # state and near zero in the dead one. The transient ramps both supplies
-    # from zero with PD held low and the clock stopped, and averages VREF
-    # once the start-up is over.
+    # with PD high, releases PD at 1 us with the clock stopped, and averages
+    # VREF once the start-up is over.
     variable analyses {
         op {
             vdda_source {DC @VDDA@}
@@ -84,7 +85,7 @@ print vref_sim drop_v iq_ua}
         tran {
             vdda_source {PWL(0 0 0.3u @VDDA@)}
             vdd_core_source {PWL(0 0 0.2u @VDD_CORE@)}
-            pd_source {DC 0}
+            pd_source {PWL(0 0 0.2u @VDD_CORE@ 1u @VDD_CORE@ 1.02u 0)}
             clk_source {DC 0}
             control {save v(vref)
 tran 20n 12u
@@ -203,6 +204,9 @@ proc trim::deck {settings code {nodes nodes.txt}} {
             @CLK_SOURCE@ [dict get $analysis clk_source] \
             @ANALYSIS@ [expr {[dict exists $settings control] ? [dict get $settings control] : [dict get $analysis control]}] \
             @HINTS@ $hints \
+            @DUT_PARAMS@ [expr {[dict exists $settings dut_params] ? [dict get $settings dut_params] : ""}] \
+            @CLOAD@ [expr {[dict exists $settings cload] ? [dict get $settings cload] : "5p"}] \
+            @EXTRA@ [expr {[dict exists $settings extra] ? [dict get $settings extra] : ""}] \
             @HEADER@ [dict get $settings header] \
             @NETLIST@ [dict get $settings netlist]]
     set text [string map $map $deck_template]

@@ -140,8 +140,10 @@ proc loop_gain::unwrapped_phase {gains} {
 # phase crosses 180 degrees more than once, the smallest gain margin.
 #
 # A loop whose phase never reaches 180 degrees inside the sweep gets no
-# gain_margin_db at all: a sweep that stops short can't prove an infinite
-# margin, so the bench must fail rather than print a number.
+# gain_margin_db: a sweep that stops short can't prove an infinite margin.
+# Where the sweep ends at least two decades above the last unity crossing,
+# the loss at its end is returned as gain_margin_bound_db, the least margin
+# that a crossing beyond the sweep could have while |T| keeps falling.
 proc loop_gain::margins {frequencies gains} {
     set count [llength $frequencies]
     if {$count < 2 || [llength $gains] != $count} {
@@ -184,6 +186,7 @@ proc loop_gain::margins {frequencies gains} {
             dict set result phase_margin_deg $margin
             dict set result unity_hz $unity
         }
+        set last_unity $unity
     }
     if {![dict exists $result phase_margin_deg]} {
         error "loop gain never crosses unity between [lindex $frequencies 0] and\
@@ -211,6 +214,9 @@ proc loop_gain::margins {frequencies gains} {
                 dict set result phase_crossing_hz $frequency
             }
         }
+    }
+    if {![dict exists $result gain_margin_db] && [lindex $frequencies end] >= 100.0 * $last_unity} {
+        dict set result gain_margin_bound_db [expr {-[lindex $gains_db end]}]
     }
     return $result
 }
@@ -280,4 +286,25 @@ proc loop_gain::measure {folder driver_node} {
 # Largest |T| in dB, for a loop that never reaches unity gain
 proc loop_gain::peak_gain_db {gains} {
     tcl::mathfunc::max {*}[lmap gain $gains {magnitude_db $gain}]
+}
+
+# Capacitance of a node driven by a 1 A AC current into it, from the
+# voltage it answers with: C = Im(1/V) / (2 pi f). The frequency must be a
+# point of the sweep, high enough that the node's conductance and the loop
+# around it no longer count.
+proc loop_gain::node_capacitance {frequencies voltages frequency} {
+    foreach f $frequencies v $voltages {
+        if {abs($f - $frequency) <= 1e-6 * $frequency} {
+            set admittance [over {1.0 0.0} $v]
+            return [expr {[lindex $admittance 1] / (2.0 * acos(-1.0) * $f)}]
+        }
+    }
+    error "no point at $frequency Hz in the sweep"
+}
+
+# Node capacitance from a wrdata table of the node's own voltage and one
+# other, written with the node driven
+proc loop_gain::node_capacitance_table {path node other frequency} {
+    set table [read_pair $path [list v($node) v($other)]]
+    node_capacitance [dict get $table frequencies] [dict get $table first] $frequency
 }
