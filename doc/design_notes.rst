@@ -145,20 +145,21 @@ Slow climb after release
     divider within the kick.
 
 Operating point of the whole macro
-    The operating point of the whole macro (level shifters, comparator and
-    sequencer included) fails in ngspice at most codes and corners, although
-    the analog cells alone converge. The transient benches therefore ramp the
-    supplies from zero, and trim and drift take VREF from transients. The AC
-    benches (loop and psrr) add a 100 GOhm shunt on every node (rshunt),
-    which lets the operating point converge at code 16; it moves VREF by
-    about 0.8 mV at tt, measured as the difference between the trim
-    transient with and without the shunt (1.2012 V against 1.2004 V).
+    The operating point of the whole macro failed at most codes and corners,
+    although the analog cells alone converged. The transistor flip-flops of
+    the sequencer have no DC state, so every operating point now uses the
+    sequencer in Icarus (d_cosim), starts from the node table of
+    benches/op_hints_tt.txt, and reaches the corner by DC sweeps of the
+    supply and then the temperature, each point starting from its
+    neighbour. A point off the working state fails the bench. The loop,
+    psrr, trim and drift benches all work this way, and a transient per
+    corner (trim_agree) gives the same trimmed VREF to 0.1 mV.
 
 DC temperature sweeps
-    A DC sweep of temperature gave values that alternate by several mV from
-    point to point with the real amplifier, although each device is smooth,
-    and jumped into other states at some points. Temperature points are
-    therefore separate transient runs.
+    A DC sweep of temperature first gave values that alternated by several
+    mV from point to point and jumped into other states. The cause was the
+    rshunt option and the transistor sequencer; without either, and with
+    each point starting from its neighbour, the sweeps are smooth.
 
 Timestep too small
     Transients with the sequencer clocked stopped with "timestep too small"
@@ -172,3 +173,63 @@ Cost of clocked transients
     4 ms an iteration, so 3 us with the clock took about two minutes against
     7 s without the sequencer. The clock therefore runs only where READY is
     judged (sim and wake), and trim, drift, startup and psrr hold it low.
+
+Extracted core in a slow supply ramp with PD low
+    The trim transient ramped VDDA over 0.3 us with PD low, and with the
+    extracted core it stopped with "timestep too small" at a Q1 unit near
+    the end of the ramp (also with a 1 us ramp, and with the ramp's corner
+    rounded). At that moment VREF had overshot to 1.74 V, VB sat at 1.14 V
+    and the collectors of Q1 and Q2 at 0.4 V, so both were saturated. The
+    schematic core ran through the same state, and the extracted one without
+    its capacitors did too. The trim transient now ramps the supplies with
+    PD high and releases PD at 1 us, as the sim bench does. The startup
+    bench, which ramps with PD low, runs at 100 ns and 50 us.
+
+Gain margin of a loop whose phase never reaches 180 degrees
+    After the retune the main loop's phase turns back towards 90 degrees
+    above about 1 MHz and never reaches 180 degrees up to 10 GHz, so the loop
+    bench printed no gain margin. It now sweeps to 10 GHz, and where the
+    sweep ends at least two decades above the last unity crossing, the loss
+    at its end is printed as the gain margin, which is the least that a
+    crossing beyond the sweep could have while the gain keeps falling.
+
+Starved climb after the kick
+    The amplifier's floor went off with the kick, so VREF climbed at the
+    starved slew rate and wake-up took 8.55 us at fast_hot. The floor now
+    fades over about 2 us through XFLN into XCFL. A soft release of the kick
+    itself over 1 us was tried and dropped, because VREF overshot to 1.375 V
+    and then fell to 0.75 V at tt.
+
+Early release with the sink floor on PD_HVB
+    Switching the gates of the four floor devices at PD release pushed OKN
+    up and released the kick at VREF 1.07 V. The gates sit on VDDA.
+
+Second kick at slow_cold
+    At slow_cold VREF dips to about 0.8 V after the kick is released, CORE_OK
+    falls and the kick starts once more, which costs about 1 us (6.45 us
+    against the 6 us aim). A soft release over 0.25 us, release hysteresis
+    from a third Q3S copy and a release at 40 % instead of 60 % did not help.
+
+Supply feedthrough through the Miller capacitor
+    A VDDA step of 0.6 V in 1 us lifts VREF by 14 % at tt and the step back
+    pulls it down by 28 %, with READY still high. The Miller capacitor ties
+    the output gate to VREF, so on a supply edge the first stage must carry
+    CC dVDDA/dt, which needs an input difference of about dVDDA/dt over the
+    crossover in rad/s whatever the tail current. A 2.4 pF capacitor from
+    the mirror node to VSS gave 10 % and 26 %, and 1.2 pF from the output
+    gate to VDDA gave 15 % and 27 %. A compensation node referred to ground
+    (a common-gate NMOS into the output gate) cut the peak to 4.8 % but
+    oscillated at about 3 MHz after the step. This is still open.
+
+Window sensing on the amplifier's source nodes
+    Sensing the input pair's source nodes S1 and S2 instead of the load
+    nodes gave no lower window edge, because once the first stage saturates
+    the mirror forces both pair currents equal. The comparator stays on
+    LOAD1 and LOAD2.
+
+Vid sweeps near equilibrium
+    DC sweeps of the whole macro with VREF forced stopped at every
+    comparator flip and at the amplifier's high gain near equilibrium. The
+    vid_sweep bench leaves the amplifier out (its gates carry no DC current,
+    so the settled point is where Vid is zero) and takes the edges from a
+    copy of window_comp on fixed sources at the core's settled levels.
