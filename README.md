@@ -10,10 +10,11 @@ give a VBE difference that follows T ln(T/T0), and that difference, turned
 into a current through Rnl, is injected into the top of R1 to cancel the
 nonlinear part of VBE.
 
-This is the first transistor version of the macro. Every block is built and
-the whole macro works at the typical corner; corners, mismatch, the drawn core,
-the real-number model and the logic flow are still open (see
-`signoff/pending`).
+Every block is built at transistor level and bgr_core is drawn (npn array in
+common centroid, rppd network interdigitated, dummies around both), so every
+row simulates the extracted core. The READY window's offset budget, READY
+during fast supply steps, the real-number model and the logic flow are still
+open (see `signoff/pending`).
 
 ## Block diagram
 
@@ -50,36 +51,51 @@ the real-number model and the logic flow are still open (see
 
 ## Results
 
-All figures below come from the schematic (leaf cells netlisted by xschem,
-estimated wire loads, the sequencer as its synthesised netlist on the kit's
-standard-cell transistors), from one `signoff run signoff/incurveref.toml` of
-2026-12-25 on commit 43bd309. Since then the drift bench sweeps eight
-temperatures instead of nine (the extremes of every sweep of that run are
-among them), and the wake bench starts the clock 0.2 us instead of 1 us
-before PD release. Limits are the specification's. The run took 102 minutes
-on 8 cores.
+The figures below come from one `.ci/run` on a clean clone of commit
+0001a44, configuration signoff/incurveref.toml, with bgr_core extracted
+(build/extracted/bgr_core_sim.spice) and every other block from its
+schematic. Limits are the specification's. That run took 36 minutes on 8
+cores and 163 CPU-minutes, of which 36 went to local_loops runs that timed
+out at fast_hot; the bench is now capped at 6 minutes a run. The verdict of
+that run was SIGNOFF FAIL, because three rows (vref_trimmed, vdda_absent_ready,
+supply_step_ready_safe) ended in errors that were not on the pending list.
+Two of those errors, a missing reason on a row that sets its own supply,
+were fixed after the run without a change to any circuit; the
+supply_step_ready_safe figures in the table come from `signoff sim
+signoff/incurveref.toml supply_step --corner CORNER` on the same circuit.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_typical | 1.195 to 1.205 V at code 16 | 1.2004 | | | met |
-| function_corners | 1.1625 to 1.2375 V at code 16 | 1.2004 | 1.2087 | 1.1951 | met |
-| ready_rises | at most 8 us | 6.45 | 7.45 | 8.55 | missed at fast_hot |
-| iq_active | at most 80 uA | 36.2 | | | met |
-| vref_trimmed, 30 samples a corner | 1.197 to 1.203 V | 1.1989 to 1.2012 | 1.1987 to 1.2014 | 1.1989 to 1.2011 | met |
-| vref_untrimmed_sigma, 30 samples | reported | 13.0 mV | | | reported |
-| drift at 3.0 and 3.6 V | at most 25 ppm/C | 16.4, 17.3 | 14.0, 12.6 | 20.1, 21.0 | met |
-| drift_typical (stretch) | at most 10 ppm/C | 16.4, 17.3 | | | missed |
-| wake, three ramps | at most 8 us | 6.45 | 7.45 | 8.55 | missed at fast_hot |
-| wake_typical (stretch) | at most 3 us | 6.45 | | | missed |
-| ready_safe at 3.0 V, three ramps | at most 0.5 % | 0.0000 | 0.0001 | below the limit | met |
-| ready_safe_mismatch, wake_mismatch, 10 samples | 0.5 %, 8 us | one sample ends with READY low | | | open |
-| psrr at codes 0 and 31 | at least 50 dB | 55.6 at code 0, no operating point at code 31 | no operating point | no operating point | open |
+| function_typical | 1.195 to 1.205 V at code 16 | 1.2013 | | | met |
+| function_corners | 1.1625 to 1.2375 V at code 16 | 1.2013 | 1.2065 | 1.1964 | met |
+| ready_rises | at most 8 us | 4.90 | 5.70 | 4.65 | met |
+| iq_active | at most 80 uA | 39.5 | | | met |
+| vref_trimmed, 30 samples a corner | 1.197 to 1.203 V | sample 24 has no operating point | | | open |
+| drift at 3.0 and 3.6 V | at most 25 ppm/C | 6.8, 6.0 | 14.6, 12.9 | 5.7, 6.7 | met |
+| drift_typical (stretch) | at most 10 ppm/C | 6.8, 6.0 | | | met |
+| wake, three ramps | at most 8 us | 4.90 | 5.75 | 4.65 | met |
+| wake_typical (stretch) | at most 3 us | 4.90 | | | missed |
+| ready_safe at 3.0 V, three ramps | at most 0.5 % | 0.0002 | 0.0005 | 0.0006 | met |
+| ready_safe_mismatch, wake_mismatch, 10 samples | 0.5 %, 8 us | 2 samples end with READY low | | | open |
+| psrr, codes 0, 16 and 31 | at least 50 dB | 54.0 | 52.0 | 55.9 | met |
 | iq_powerdown | at most 0.5 uA | | | 0.022 | met |
 | logic_leakage | reported | | | 0.85 uA | reported |
-| loop_phase_margin at 1 and 5 pF | at least 45 degrees | 94.3, 99.3 | no operating point | no operating point | open |
-| loop_gain_margin at 1 and 5 pF | at least 10 dB | 16.6, 12.6 | no operating point | no operating point | open |
-| startup, 100 ns and 50 us ramps | 1.1625 to 1.2375 V | 1.2004 at 100 ns | within the limits | within the limits | met |
+| loop_phase_margin, 1 and 5 pF | at least 45 degrees | 66.2 | 72.8 | 57.4 | met |
+| loop_gain_margin, 1 and 5 pF | at least 10 dB | 46.7 | 47.0 | 46.3 | met |
+| startup, 100 ns and 50 us ramps | 1.1625 to 1.2375 V | 1.2013 | 1.2065 | 1.1964 | met |
+| trim_transient_agreement (own) | within 0.1 mV | 0.0 | 0.0 | 0.0 | met |
+| pd_pulse_drop (own) | at most 50 ns | 2.4 | 3.0 | 1.8 | met |
+| pd_pulse_rewake (own) | 1.6 to 8 us | 4.39 | 4.79 | 4.44 | met |
+| dead_core_ready (own) | READY within 0.1 V of 0 | 0 | 0 | 0 | met |
+| local loop margins (own) | 45 degrees, 10 dB | met | met | no operating point | open |
+| window_offset_safe (own) | at most 0.5 % | 0.79 | 0.71 | 0.85 | missed |
+| window_offset_rises (own) | at least 0 % | -0.33 | -0.38 | -0.25 | missed |
+| supply_step_ready_safe (own) | at most 0.5 % | 6.39 | 6.97 | 6.11 | missed |
 | model_agreement, logic and flow rows | | | | | not built yet |
+
+The drawn core alone is signed off by `signoff run signoff/core.toml`
+(DRC, LVS, extraction and the VBE-difference row), which passed in the same
+run with an area of 14453 um2. Its layout is in doc/bgr_core_layout.png.
 
 ## Use
 
@@ -92,8 +108,11 @@ make test                         # tcltest suites, then signoff run, then signo
 `make trim`, `make tc` and `make wake` run the production trim, the box drift
 and the supply ramps at every corner. `make schematics` types the leaf-cell
 schematics out again after a device list in `cells/` has changed.
-`make layout`, `make pex` and `make model` are not built yet and fail with a
-message.
+`make layout` draws bgr_core, runs the kit's DRC through signoff and our own
+latch-up (LU.b) and wide-metal spacing checks; `make pex` matches and
+extracts it and writes the netlist that the rows simulate. `make model` is
+not built yet and fails with a message. `make sim` prints its CPU time
+(about 90 s at tt, 200 s at slow_cold and -40 C).
 
 ## Files
 
@@ -106,7 +125,8 @@ message.
 | benches/ | ngspice decks and Tcl command benches, benches/blocks/ for single blocks |
 | scripts/ | trim search, measurements, ngspice output reader, schematic and netlist generators |
 | tests/ | tcltest suites, tests/cases/ for inputs written here |
-| signoff/ | incurveref.toml, the locked limits copy and the pending list |
+| layout/ | Magic script that draws bgr_core, GDS finishing and the layout plot |
+| signoff/ | incurveref.toml, core.toml (the drawn core), the locked limits copy and the pending list |
 | doc/ | design review and design notes |
 
 ## Tools
@@ -117,5 +137,7 @@ The project needs these on the machine:
   a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that
   everything that failed is on the pending list.
 - ngspice 45 with the kit's OSDI models, xschem, Yosys with `read_slang`,
-  Tcl 8.6 with tcltest, GNU make.
+  Icarus Verilog (the sequencer in clocked and operating-point runs), Magic
+  and netgen (layout and extraction), Python with the klayout module
+  (`PYTHON_EXE`), Tcl 8.6 with tcltest, GNU make.
 - The IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`).
