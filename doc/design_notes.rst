@@ -233,3 +233,31 @@ Vid sweeps near equilibrium
     vid_sweep bench leaves the amplifier out (its gates carry no DC current,
     so the settled point is where Vid is zero) and takes the edges from a
     copy of window_comp on fixed sources at the core's settled levels.
+
+Attempts at the READY window budget
+    These runs were made on a branch (h-supply) at tt, with the
+    amp_offset and window_offset benches over 30 mismatch samples and the
+    loop bench; none of them is in the product yet, because the full set of
+    rows was not rerun on them.
+
+    1. Amplifier mirror MP1/MP2 from 2u/4u to 4u/16u: amplifier offset
+       2.87 mV to 2.32 mV sigma, loop at tt 77 degrees into 5 pF.
+    2. Input pair MN1/MN2 from 10u/2u to 20u/4u as well: 1.23 mV sigma,
+       load nodes 210 fF, loop at fast_hot 64 degrees into 5 pF. With
+       20u/8u the offset fell to 0.96 mV but the load nodes reached 1.97 pF
+       together with larger followers.
+    3. Comparator: followers from 10u/5u to 20u/20u cut its offset from
+       2.03 mV to 1.30 mV an edge, but the load nodes reached 760 fF and the
+       loop at fast_hot kept only 32 degrees into 5 pF. A 400 um2 preamp
+       pair, 3u/60u preamp loads and 1280 um2 sinks gave 1.9 mV with the
+       original followers and 1.5 mV with 14u/7u followers; with the latter
+       the loop bench's operating point at fast_hot did not converge within
+       10 minutes.
+
+    The best combination that kept the loop (attempt 2 with 14u/7u
+    followers) gives about 2.0 mV sigma in all, against about 1.5 mV that
+    a window holding 3 sigma on both sides of 0.5 % needs at code 31. The
+    follower area that the budget needs costs more load-node capacitance
+    than the loop has margin for at fast_hot, so a different structure is
+    needed (a higher Vid gain, or the comparator on a buffered copy of the
+    load nodes).
