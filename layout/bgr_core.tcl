@@ -1,21 +1,9 @@
-# bgr_core layout: npn13G2 array in common centroid inside a ring of dummies,
-# rppd groups interdigitated with a dummy segment at each end.
-#
-#   BGR_CIR=cells/bgr_core.cir BGR_GDS=build/layout/bgr_core_magic.gds \
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bgr_core.tcl
-#
-# Unit counts, nets and resistor sizes come from the device list. The GDS
-# still lacks EXTBlock on the resistors: layout/finish_gds.py adds it.
-#
-# Floor plan, bottom to top: the three resistor groups side by side, a band of
-# Metal5 lines (one for each net that leaves a block, ports labelled at its left
-# end), the npn array. In the array each row has Metal3 tracks: emitters over
-# the emitter pads, the base below, up to four collectors above. Metal4 trunks
-# over the left dummy column take them down to the band, and the resistor
-# groups lie to the right of that column, so that no Metal4 line from below
-# meets one from above. Every column boundary of the array is a contacted
-# substrate line on Metal1 (VSS), which the dummies tie to. Resistor dummies
-# tie both ends to their group's substrate ring.
+# bgr_core layout, drawn from the device list in cells/bgr_core.cir
+
+# The resistor groups sit side by side at the bottom, then a band of Metal5
+# lines, then the npn array. Metal4 trunks run over the left dummy column of
+# the array and the groups lie to its right, so no Metal4 line from below
+# meets one from above.
 
 set cir [expr {[info exists env(BGR_CIR)] ? $env(BGR_CIR) : "cells/bgr_core.cir"}]
 set out [expr {[info exists env(BGR_GDS)] ? $env(BGR_GDS) : "build/layout/bgr_core_magic.gds"}]

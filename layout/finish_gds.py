@@ -1,12 +1,8 @@
-"""Finish the GDS that layout/bgr_core.tcl wrote: add EXTBlock to every rppd.
+"""Adds EXTBlock to every rppd of the GDS that layout/bgr_core.tcl wrote.
 
-Magic's rppd generator writes no EXTBlock (111/0), without which the kit's
-decks do not take the resistor for a device. In each cell that holds a
-resistor body (PolyRes 128/0), EXTBlock becomes the union of its pSD and
-SalBlock, as in the kit's own rppd cell. A text on the TEXT layer (63/0) at
-the top cell's origin names the scripts that made the file.
-
-    python3 layout/finish_gds.py IN.gds OUT.gds TOPCELL
+Magic writes no EXTBlock (111/0), without which the kit's decks do not see a
+resistor. We draw it as the union of pSD and SalBlock, as the kit's own cell
+does.
 """
 
 import sys
