@@ -62,7 +62,11 @@ supply_step_ready_safe) ended in errors that were not on the pending list.
 Two of those errors, a missing reason on a row that sets its own supply,
 were fixed after the run without a change to any circuit; the
 supply_step_ready_safe figures in the table come from `signoff sim
-signoff/incurveref.toml supply_step --corner CORNER` on the same circuit.
+signoff/incurveref.toml supply_step --corner CORNER` on the same circuit. The last `.ci/run`, on a clean clone of commit a96c8a4 with an empty
+HOME, ended with SIGNOFF OPEN (everything that failed is on the pending
+list) and exit status 0, in 24 minutes on 8 cores and 135.7 CPU-minutes;
+it prints each bench's CPU time and longest run (the longest is the
+dead_core bench at slow_cold, 433 CPU-s).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
