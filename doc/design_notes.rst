@@ -235,10 +235,10 @@ Vid sweeps near equilibrium
     copy of window_comp on fixed sources at the core's settled levels.
 
 Attempts at the READY window budget
-    These runs were made on a branch (h-supply) at tt, with the
-    amp_offset and window_offset benches over 30 mismatch samples and the
-    loop bench; none of them is in the product yet, because the full set of
-    rows was not rerun on them.
+    These runs were made at tt on a working copy of the cells with the
+    changes below, with the amp_offset and window_offset benches over 30
+    mismatch samples and the loop bench. None of them is in cells/ yet,
+    because the full set of rows was not rerun on them.
 
     1. Amplifier mirror MP1/MP2 from 2u/4u to 4u/16u: amplifier offset
        2.87 mV to 2.32 mV sigma, loop at tt 77 degrees into 5 pF.
