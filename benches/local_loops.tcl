@@ -315,12 +315,8 @@ proc local_loops::nodesets {corner} {
 # The working state, or an error naming the run that missed it
 proc local_loops::check_point {output deck} {
     set figures [ngspice::figures $output]
-    set vref [ngspice::figure $figures vref_op_v]
-    set drop [ngspice::figure $figures load_drop_v]
-    if {$drop < 0.4 || $drop > 1.8 || $vref < 1.0 || $vref > 1.4} {
-        error [format "operating point in %s is not the working one: VREF %.4f V, load drop %.3f V" \
-                $deck $vref $drop]
-    }
+    set vref [operating_point::check_working [ngspice::figure $figures vref_op_v] \
+            [ngspice::figure $figures load_drop_v] $deck]
     return [dict create vref $vref iq_ua [ngspice::figure $figures iq_op_ua]]
 }
 

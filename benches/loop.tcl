@@ -81,12 +81,8 @@ proc loop::main {arguments} {
             dut_params rw_vref=1e15 cload $cload extra $extra]]
     set run [trim::run_tried $settings $code]
     set figures [ngspice::figures [dict get $run output]]
-    set vref [ngspice::figure $figures vref_sim]
-    set drop [ngspice::figure $figures drop_v]
-    if {$drop < 0.4 || $drop > 1.8 || $vref < 1.0 || $vref > 1.4} {
-        error [format "operating point in %s is not the working one: VREF %.4f V, load drop %.3f V" \
-                [dict get $run deck] $vref $drop]
-    }
+    set vref [operating_point::check_working [ngspice::figure $figures vref_sim] \
+            [ngspice::figure $figures drop_v] [dict get $run deck]]
     puts [format "vref_op = %.6f" $vref]
     puts [format "iq_op_ua = %.3f" [ngspice::figure $figures iq_ua]]
     loop_post::report [file dirname [dict get $run deck]] xdut.amp_out \

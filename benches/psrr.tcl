@@ -37,12 +37,8 @@ proc psrr::main {arguments} {
         }
         set run [trim::run_tried [dict merge $settings [dict create analysis ac control [join $lines \n]]] $code]
         set figures [ngspice::figures [dict get $run output]]
-        set vref [ngspice::figure $figures vref_sim]
-        set drop [ngspice::figure $figures drop_v]
-        if {$drop < 0.4 || $drop > 1.8 || $vref < 1.0 || $vref > 1.4} {
-            error [format "operating point in %s is not the working one: VREF %.4f V, load drop %.3f V" \
-                    [dict get $run deck] $vref $drop]
-        }
+        set vref [operating_point::check_working [ngspice::figure $figures vref_sim] \
+                [ngspice::figure $figures drop_v] [dict get $run deck]]
         puts [format "vref_code%02d = %.6f" $code $vref]
         puts [format "iq_code%02d_ua = %.3f" $code [ngspice::figure $figures iq_ua]]
         foreach frequency $frequencies {

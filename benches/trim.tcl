@@ -281,12 +281,8 @@ proc trim::run_point {settings code} {
     set figures [ngspice::figures [dict get $run output]]
     set result [dict create vref [ngspice::figure $figures vref_sim]]
     if {[dict get $settings analysis] eq "op"} {
-        set drop [ngspice::figure $figures drop_v]
-        set vref [dict get $result vref]
-        if {$drop < 0.4 || $drop > 1.8 || $vref < 1.0 || $vref > 1.4} {
-            error [format "operating point in %s is not the working one: VREF %.4f V, load drop %.3f V" \
-                    [dict get $run deck] $vref $drop]
-        }
+        operating_point::check_working [dict get $result vref] [ngspice::figure $figures drop_v] \
+                [dict get $run deck]
         dict set result table [operating_point::read_table [dict get $run nodes]]
     }
     return $result

@@ -55,6 +55,16 @@ proc operating_point::Kept {name} {
 # and trim code. Nodes in the upper half of the supply keep their distance
 # from VDDA. The trim level shifters are set from the code, because their
 # latches are the nodes a table from another code gets wrong.
+# The working state has VREF near 1.2 V and about 1 V across the loads; a
+# dead or stuck state fails here, naming the deck that reached it
+proc operating_point::check_working {vref drop deck} {
+    if {$drop < 0.4 || $drop > 1.8 || $vref < 1.0 || $vref > 1.4} {
+        error [format "operating point in %s is not the working one: VREF %.4f V, load drop %.3f V" \
+                $deck $vref $drop]
+    }
+    return $vref
+}
+
 proc operating_point::hints {table args} {
     set options [dict merge {-code 16 -vdd 3.3 -vdd_core 1.2 -table_vdd 3.3} $args]
     foreach key [dict keys $options] {

@@ -107,11 +107,9 @@ proc corner_table {folder corner} {
             continue
         }
         set figures [ngspice::figures [dict get $run output]]
-        set vref [ngspice::figure $figures vref_sim]
-        set drop [ngspice::figure $figures drop_v]
-        if {$drop < 0.4 || $drop > 1.8 || $vref < 1.0 || $vref > 1.4} {
-            lappend failures [format "operating point in %s is not the working one: VREF %.4f V, load drop %.3f V" \
-                    [dict get $run deck] $vref $drop]
+        if {[catch {operating_point::check_working [ngspice::figure $figures vref_sim] \
+                [ngspice::figure $figures drop_v] [dict get $run deck]} vref]} {
+            lappend failures $vref
             continue
         }
         return [dict create vref $vref table [operating_point::read_table [dict get $run nodes]]]

@@ -562,7 +562,7 @@ test deck-2 {the loop bench probes both load nodes and checks its operating poin
         {^wrdata load2_node\.dat v\(xdut\.load2\) v\(xdut\.load1\)$}
         {^wrdata load_op\.dat run vref_op supply_op}
         {trim::run_tried }
-        {is not the working one}
+        {operating_point::check_working }
     } {regexp -line -- $pattern $deck}
 } -result {1 1 1 1 1 1 1}
 

@@ -90,4 +90,16 @@ test hints-6 {an unknown option fails} -body {
 } -returnCodes error -result {unknown option "-temperature"}
 
 file delete -force $scratch
+test working-1 {the working state passes and gives its VREF back} -body {
+    operating_point::check_working 1.2013 1.02 a.sp
+} -result 1.2013
+
+test working-2 {a state with no load drop fails and names its deck} -body {
+    operating_point::check_working 1.2013 0.05 dead.sp
+} -returnCodes error -result {operating point in dead.sp is not the working one: VREF 1.2013 V, load drop 0.050 V}
+
+test working-3 {VREF at half its value fails} -body {
+    operating_point::check_working 0.6 1.0 low.sp
+} -returnCodes error -match glob -result {*VREF 0.6000 V*}
+
 cleanupTests
