@@ -62,11 +62,12 @@ supply_step_ready_safe) ended in errors that were not on the pending list.
 Two of those errors, a missing reason on a row that sets its own supply,
 were fixed after the run without a change to any circuit; the
 supply_step_ready_safe figures in the table come from `signoff sim
-signoff/incurveref.toml supply_step --corner CORNER` on the same circuit. The last `.ci/run`, on a clean clone of commit a96c8a4 with an empty
+signoff/incurveref.toml supply_step --corner CORNER` on the same circuit. The last `.ci/run`, on a clean clone of commit 03c5ff6 with an empty
 HOME, ended with SIGNOFF OPEN (everything that failed is on the pending
-list) and exit status 0, in 24 minutes on 8 cores and 135.7 CPU-minutes;
+list) and exit status 0, in 25 minutes on 8 cores and 144.1 CPU-minutes;
 it prints each bench's CPU time and longest run (the longest is the
-dead_core bench at slow_cold, 433 CPU-s).
+dead_core bench at slow_cold, 466 CPU-s). The circuits of that commit are
+those of 0001a44, so the figures above stand for it.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
