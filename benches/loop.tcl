@@ -77,7 +77,9 @@ proc loop::main {arguments} {
     set settings [trim::sweep $settings $code vdda [trim::environment SIGNOFF_VDD 3.3]]
     set settings [trim::sweep $settings $code temp [trim::environment SIGNOFF_TEMP 27]]
 
-    set settings [dict merge $settings [dict create analysis ac control $control \
+    # VDDA carries no AC here, because a supply excitation would add to the
+    # injection and bend the measured loop near crossover.
+    set settings [dict merge $settings [dict create analysis loop control $control \
             dut_params rw_vref=1e15 cload $cload extra $extra]]
     set run [trim::run_tried $settings $code]
     set figures [ngspice::figures [dict get $run output]]

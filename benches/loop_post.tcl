@@ -7,6 +7,7 @@ namespace eval loop_post {
     variable node_frequency 10e6
 }
 source [file join $loop_post::root scripts loop_gain.tcl]
+source [file join $loop_post::root scripts measure.tcl]
 
 # Prints the figures of one break. A loop without a 180-degree crossing
 # prints what it has and then fails, so its gain margin row can't pass.
@@ -56,13 +57,7 @@ proc loop_post::main {arguments} {
     if {[llength $arguments] > 1 || [string match -* [lindex $arguments 0]]} {
         error "usage: tclsh benches/loop_post.tcl ?-driver NODE? ?-nodes PAIRS? ?FOLDER?"
     }
-    if {[llength $arguments] == 1} {
-        set folder [lindex $arguments 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set folder $::env(SIGNOFF_DIR)
-    } else {
-        error "SIGNOFF_DIR is not set and no folder was given"
-    }
+    set folder [measure::run_file [lindex $arguments 0] ""]
     report $folder $driver_node $nodes
 }
 

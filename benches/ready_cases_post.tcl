@@ -105,17 +105,8 @@ proc ready_cases::main {arguments} {
         error "usage: tclsh benches/ready_cases_post.tcl pulse|dead|absent ?TABLE?"
     }
     set case [lindex $arguments 0]
-    if {[llength $arguments] == 2} {
-        set path [lindex $arguments 1]
-    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set path [file join $::env(SIGNOFF_DIR) $case.dat]
-    } else {
-        error "SIGNOFF_DIR is not set and no table was given"
-    }
-    set vdd_core 1.2
-    if {[info exists ::env(SIGNOFF_VDD_CORE)] && $::env(SIGNOFF_VDD_CORE) ne ""} {
-        set vdd_core $::env(SIGNOFF_VDD_CORE)
-    }
+    set path [measure::run_file [lindex $arguments 1] $case.dat]
+    set vdd_core [measure::core_supply]
 
     if {$case eq "pulse"} {
         set result [pulse $path $vdd_core]

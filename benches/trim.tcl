@@ -82,6 +82,13 @@ print vref_sim drop_v iq_ua}
             clk_source {DC 0}
             control {op}
         }
+        loop {
+            vdda_source {DC @VDDA@}
+            vdd_core_source {DC @VDD_CORE@}
+            pd_source {DC 0}
+            clk_source {DC 0}
+            control {op}
+        }
         tran {
             vdda_source {PWL(0 0 0.3u @VDDA@)}
             vdd_core_source {PWL(0 0 0.2u @VDD_CORE@)}
@@ -192,7 +199,7 @@ proc trim::deck {settings code {nodes nodes.txt}} {
     }
     set analysis [dict get $analyses [dict get $settings analysis]]
     set hints ""
-    if {[dict get $settings analysis] in {op ac}} {
+    if {[dict get $settings analysis] in {op ac loop}} {
         set hints [operating_point::hints [dict get $settings table] -code $code \
                 -vdd [dict get $settings vdda] -vdd_core [dict get $settings vdd_core] \
                 -table_vdd [dict get $settings table_vdd]]
@@ -248,6 +255,13 @@ namespace eval trim {
     }
 }
 
+proc trim::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # run_deck with the operating point tried in each of those ways in turn
 proc trim::run_tried {settings code} {
     variable op_tries
@@ -266,7 +280,13 @@ proc trim::run_tried {settings code} {
         if {![catch {run_deck $attempt $code} run]} {
             return $run
         }
-        if {![string match "*Transient op started*" $run]} {
+        # A failed point either ends the control section (ngspice exits
+        # non-zero) or is caught by the log check; both leave the fallback
+        # in the log.
+        set log [file join [dict get $settings folder] \
+                [format "%s_code%02d.log" [dict get $attempt stem] $code]]
+        if {![string match "*Transient op started*" $run] && !([file isfile $log]
+                && [string match "*Transient op started*" [read_file $log]])} {
             error $run
         }
         lappend failures $run
@@ -274,10 +294,14 @@ proc trim::run_tried {settings code} {
     error "no operating point converged in [llength $op_tries] tries; the last: [lindex $failures end]"
 }
 
-# One point at one code. An operating point must be the working one and
-# comes back with its node table.
+# One point at one code. An operating point is tried in each of the ways
+# above, must be the working one and comes back with its node table.
 proc trim::run_point {settings code} {
-    set run [run_deck $settings $code]
+    if {[dict get $settings analysis] eq "op"} {
+        set run [run_tried $settings $code]
+    } else {
+        set run [run_deck $settings $code]
+    }
     set figures [ngspice::figures [dict get $run output]]
     set result [dict create vref [ngspice::figure $figures vref_sim]]
     if {[dict get $settings analysis] eq "op"} {

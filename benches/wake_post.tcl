@@ -89,17 +89,8 @@ proc wake::main {arguments} {
     if {[llength $arguments] > 1} {
         error "usage: tclsh benches/wake_post.tcl ?TABLE?"
     }
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set path [file join $::env(SIGNOFF_DIR) wake.dat]
-    } else {
-        error "SIGNOFF_DIR is not set and no table was given"
-    }
-    set vdd_core 1.2
-    if {[info exists ::env(SIGNOFF_VDD_CORE)] && $::env(SIGNOFF_VDD_CORE) ne ""} {
-        set vdd_core $::env(SIGNOFF_VDD_CORE)
-    }
+    set path [measure::run_file [lindex $arguments 0] wake.dat]
+    set vdd_core [measure::core_supply]
 
     set result [figures $path $vdd_core]
     set parts [parts [file rootname $path]_parts[file extension $path] $result]

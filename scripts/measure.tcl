@@ -4,6 +4,30 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export crossings settled_since high_since worst_error_while_high box_drift_ppm
+    namespace export run_file core_supply
+}
+
+# A post script's input: the file named on its command line, or NAME in the
+# run's folder (SIGNOFF_DIR) when none is named; NAME "" is the folder itself
+proc measure::run_file {given name} {
+    if {$given ne ""} {
+        return $given
+    }
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set and no input was given"
+    }
+    if {$name eq ""} {
+        return $::env(SIGNOFF_DIR)
+    }
+    return [file join $::env(SIGNOFF_DIR) $name]
+}
+
+# The corner's VDD_CORE (SIGNOFF_VDD_CORE), 1.2 V when unset
+proc measure::core_supply {} {
+    if {[info exists ::env(SIGNOFF_VDD_CORE)] && $::env(SIGNOFF_VDD_CORE) ne ""} {
+        return $::env(SIGNOFF_VDD_CORE)
+    }
+    return 1.2
 }
 
 proc measure::Finite {text} {

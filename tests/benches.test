@@ -112,6 +112,61 @@ test deck-6 {the transient ramps VDDA from zero with PD high and releases PD at 
     list [lsearch -inline -glob $lines {Vpd *}] [lsearch -inline -glob $lines {Vvdda *}]
 } -result {{Vpd pd_drive 0 PWL(0 0 0.2u 1.08 1u 1.08 1.02u 0)} {Vvdda VDDA 0 PWL(0 0 0.3u 3.3)}}
 
+test deck-8 {only the supply rejection deck drives VDDA with AC} -body {
+    lmap analysis {op ac loop} {
+        lsearch -inline -glob [split [trim::deck [deck_settings analysis $analysis] 16] \n] {Vvdda *}
+    }
+} -result {{Vvdda VDDA 0 DC 3.3} {Vvdda VDDA 0 DC 3.3 AC 1} {Vvdda VDDA 0 DC 3.3}}
+
+# run_tried with run_deck stood in: each try writes its log and fails as
+# ngspice would, until the try given succeeds
+proc tries_with {failure success_try} {
+    set folder [file join $::scratch tries_[incr ::tries_count]]
+    file mkdir $folder
+    rename trim::run_deck trim::run_deck_saved
+    proc trim::run_deck {settings code} [string map [list @FAILURE@ $failure @SUCCESS@ $success_try] {
+        set stem [dict get $settings stem]
+        set log [file join [dict get $settings folder] [format "%s_code%02d.log" $stem $code]]
+        set channel [open $log w]
+        if {"@FAILURE@" ne "other"} {
+            puts $channel "Note: Starting true gmin stepping\nNote: Transient op started"
+        }
+        close $channel
+        if {[string match *_try@SUCCESS@ $stem]} {
+            return "vref_sim = 1.2"
+        }
+        switch -- @FAILURE@ {
+            exit {error "ngspice exited with status 1 on $stem.sp"}
+            log {error "ngspice reported \"Note: Transient op started\" on $stem.sp"}
+            other {error "ngspice did not run on $stem.sp"}
+        }
+    }]
+    try {
+        set result [list [catch {trim::run_tried [deck_settings folder $folder] 22} output] $output]
+    } finally {
+        rename trim::run_deck {}
+        rename trim::run_deck_saved trim::run_deck
+    }
+    return $result
+}
+set tries_count 0
+
+test tries-1 {a failed point that exits non-zero goes on to the next try} -body {
+    tries_with exit 3
+} -result {0 {vref_sim = 1.2}}
+
+test tries-2 {a point caught by the log check goes on to the next try} -body {
+    tries_with log 2
+} -result {0 {vref_sim = 1.2}}
+
+test tries-3 {a run that did not start fails at once} -body {
+    tries_with other 2
+} -result {1 {ngspice did not run on trim_try1.sp}}
+
+test tries-4 {no try converges} -body {
+    tries_with exit 9
+} -match glob -result {1 {no operating point converged in 5 tries; the last: ngspice exited with status 1 on trim_try5.sp}}
+
 test deck-7 {a code outside 0 to 31 fails} -body {
     trim::deck [deck_settings] 32
 } -returnCodes error -result {trim code "32" is outside 0 to 31}
@@ -161,7 +216,7 @@ code = 12}}
 
 test trim-3 {a netlist that ngspice cannot read fails the bench} -body {
     run_bench trim.tcl [run_environment trim_broken SIGNOFF_NETLIST $broken_cells] {*}$stand_in_hints
-} -match glob -result {1 {trim: ngspice exited with status 1 on *trim_code16.sp*}}
+} -match glob -result {1 {trim: ngspice exited with status 1 on *trim_try1_code16.sp*}}
 
 test trim-4 {a bench outside signoff fails} -body {
     run_bench trim.tcl [dict remove [run_environment trim_no_header] SIGNOFF_HEADER]

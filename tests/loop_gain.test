@@ -474,7 +474,7 @@ test script-5 {missing tables fail} -body {
 
 test script-6 {no SIGNOFF_DIR and no folder fail} -body {
     run_post ""
-} -result {1 {loop_post: SIGNOFF_DIR is not set and no folder was given}}
+} -result {1 {loop_post: SIGNOFF_DIR is not set and no input was given}}
 
 # load-node capacitance
 proc rc_node {conductance capacitance frequencies} {

@@ -165,4 +165,39 @@ test box-9 {a zero reference fails} -body {
     measure::box_drift_ppm {-40 27 125} {1.199 0 1.2} 27
 } -returnCodes error -result {value at the reference temperature is zero}
 
+test input-1 {a named input is used as it is} -body {
+    measure::run_file /some/table.dat wake.dat
+} -result /some/table.dat
+
+test input-2 {without a name the run folder holds the input} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) /runs/tt
+} -body {
+    list [measure::run_file "" wake.dat] [measure::run_file "" ""]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result {/runs/tt/wake.dat /runs/tt}
+
+test input-3 {no run folder and no name fail} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    measure::run_file "" wake.dat
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -result {SIGNOFF_DIR is not set and no input was given}
+
+test core-supply-1 {VDD_CORE of the corner, 1.2 V when unset} -setup {
+    set saved [array get ::env SIGNOFF_VDD_CORE]
+} -body {
+    set ::env(SIGNOFF_VDD_CORE) 1.08
+    set corner [measure::core_supply]
+    unset ::env(SIGNOFF_VDD_CORE)
+    list $corner [measure::core_supply]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_VDD_CORE)
+    array set ::env $saved
+} -result {1.08 1.2}
+
 cleanupTests
