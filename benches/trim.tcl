@@ -312,8 +312,43 @@ proc trim::run_point {settings code} {
     return $result
 }
 
+# Every operating point of a run after the first starts from the converged
+# table of the nearest code already solved, because a mismatch sample can sit
+# too far from the typical table for Newton (sample 24 at tt).
+namespace eval trim {
+    variable solved [dict create]
+}
+
+proc trim::nearest_table {folder code} {
+    variable solved
+    if {![dict exists $solved $folder]} {
+        return {}
+    }
+    set best {}
+    set distance 32
+    dict for {other table} [dict get $solved $folder] {
+        if {abs($other - $code) < $distance} {
+            set distance [expr {abs($other - $code)}]
+            set best $table
+        }
+    }
+    return $best
+}
+
 proc trim::simulate {settings code} {
-    return [dict get [run_point $settings $code] vref]
+    variable solved
+    if {[dict get $settings analysis] ne "op"} {
+        return [dict get [run_point $settings $code] vref]
+    }
+    set folder [dict get $settings folder]
+    set table [nearest_table $folder $code]
+    if {$table ne ""} {
+        set settings [dict merge $settings [dict create table $table \
+                table_vdd [dict get $settings vdda] table_temp [dict get $settings temp]]]
+    }
+    set result [run_point $settings $code]
+    dict set solved $folder $code [dict get $result table]
+    return [dict get $result vref]
 }
 
 # Moves the operating point from the settings' table to another supply or

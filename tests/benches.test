@@ -167,6 +167,24 @@ test tries-4 {no try converges} -body {
     tries_with exit 9
 } -match glob -result {1 {no operating point converged in 5 tries; the last: ngspice exited with status 1 on trim_try5.sp}}
 
+test chain-1 {each operating point starts from the nearest code solved before} -setup {
+    rename trim::run_point trim::run_point_saved
+    set ::started {}
+    proc trim::run_point {settings code} {
+        lappend ::started $code [dict get $settings table]
+        return [dict create vref 1.2 table [dict create xdut.vb $code]]
+    }
+} -body {
+    set settings [deck_settings folder chain_[pid]]
+    foreach code {16 31 20 27} {
+        trim::simulate $settings $code
+    }
+    set ::started
+} -cleanup {
+    rename trim::run_point {}
+    rename trim::run_point_saved trim::run_point
+} -result {16 {} 31 {xdut.vb 16} 20 {xdut.vb 16} 27 {xdut.vb 31}}
+
 test deck-7 {a code outside 0 to 31 fails} -body {
     trim::deck [deck_settings] 32
 } -returnCodes error -result {trim code "32" is outside 0 to 31}
