@@ -219,7 +219,42 @@ Supply feedthrough through the Miller capacitor
     the mirror node to VSS gave 10 % and 26 %, and 1.2 pF from the output
     gate to VDDA gave 15 % and 27 %. A compensation node referred to ground
     (a common-gate NMOS into the output gate) cut the peak to 4.8 % but
-    oscillated at about 3 MHz after the step. This is still open.
+    oscillated at about 3 MHz after the step. This is still open; the
+    recorded attempts follow.
+
+Attempts at READY during supply steps
+    These runs were made on a working copy of the cells at tt with the
+    supply_step bench (row supply_step_ready_safe, 6.39 % on the cells in
+    main) and the loop bench. None of them is in cells/.
+
+    1. The ground-referenced compensation node above: peak 4.8 %, but the
+       loop rang at about 3 MHz after the step.
+    2. Cascode compensation through a separate common-gate buffer (CC into
+       its source, a 2 uA PMOS source into A1 and a 2 uA sink). With CC at
+       0.6 pF the loop kept 51 and 46 degrees into 1 and 5 pF but only 10.5
+       and 8.3 dB of gain margin, the DC gain fell from 75 to 48 dB for a
+       reason not traced, and the supply_step transient stopped on a
+       timestep error during wake-up. With 1.2 pF it was unstable into 1 pF.
+       These loop runs used the loop deck before review R19, so their
+       margins include the supply excitation.
+    3. A VDDA slew detector (a 4 pF capacitor from VDDA into a common-gate
+       node, two current comparators at about 0.25 V/us either way) whose
+       output is a fourth input of the window comparator's not_ready gate.
+       The row fell from 6.39 % to 1.33 %, but VREF leaves 0.5 % only 48 ns
+       into the up edge (about 29 mV of VDDA) and 40 ns into the down edge,
+       while the detector trips at about 70 ns. The gates from the detector
+       to the READY pin take only 4 ns; the lag is the common-gate node's
+       C/gm. A threshold lowered to trip in time also tripped statically at
+       3.6 V. The detector added about 20 uA of supply current and 0.2 us
+       of wake-up time, and it was not run at slow_cold or fast_hot.
+
+    The first stage can't slew the Miller capacitor at 0.6 V/us (2.4 pF
+    needs 1.44 uA against a 1 uA tail), and even in its linear range the
+    output gate must follow VDDA through the input pair's degenerated
+    transconductance. A PMOS output stage therefore turns every fast supply
+    edge into a VREF error. An NMOS follower output stage, whose gate needs
+    no supply reference, is the change we expect to meet the row; it needs
+    its own loop and headroom work and has not been built.
 
 Window sensing on the amplifier's source nodes
     Sensing the input pair's source nodes S1 and S2 instead of the load
