@@ -1,8 +1,9 @@
 # Local feedback loops of the macro, measured like the reference loop
 #
 # Every loop is broken inside a copy of the top netlist and measured by
-# scripts/loop_gain.tcl. The operating point starts from the corner's table
-# benches/op_hints_CORNER.txt at code 16, and both AC runs must land on it.
+# scripts/loop_gain.tcl. The injection is zero at DC, so the operating point
+# is that of the closed macro, reached by benches/trim.tcl's DC sweeps from
+# the typical table to the corner, and both AC runs must land on it.
 
 package require Tcl 8.6
 
@@ -10,6 +11,7 @@ namespace eval local_loops {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable loads {1p 5p}
+    variable code 16
 
     # Each loop is broken either where a net crosses between two cells
     # (split INSTANCE NET: the instance keeps the driving side) or at one
@@ -24,7 +26,7 @@ namespace eval local_loops {
     }
 }
 source [file join $local_loops::root scripts loop_gain.tcl]
-source [file join $local_loops::root scripts operating_point.tcl]
+source [file join $local_loops::root benches trim.tcl]
 
 proc local_loops::read_text {path} {
     if {![file isfile $path]} {
@@ -149,29 +151,21 @@ proc local_loops::subckt_text {text cell} {
     error "no subcircuit $cell in the cell netlist"
 }
 
-# Cell netlists from signoff, or from make netlists outside it, plus the
-# probed copy a loop needs
-proc local_loops::cells {loop} {
+# Cell netlists from signoff, or from make netlists outside it
+proc local_loops::cell_text {} {
     variable root
-    variable loops
     if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
-        set parts [list [read_text $::env(SIGNOFF_NETLIST)]]
-    } else {
-        set text [read_text [file join $root signoff incurveref.toml]]
-        if {![regexp {cells\s*=\s*\[([^\]]*)\]} $text -> names]} {
-            error "signoff/incurveref.toml lists no cells"
-        }
-        set parts {}
-        foreach cell [regexp -all -inline {[A-Za-z_0-9]+} $names] {
-            lappend parts [read_text [file join $root build cells $cell.spice]]
-        }
-        lappend parts [read_text [file join $root build rtl sequencer.spice]]
+        return [read_text $::env(SIGNOFF_NETLIST)]
     }
-    set break [dict get $loops $loop]
-    if {[lindex $break 0] eq "probe"} {
-        set cell [lindex $break 1]
-        lappend parts [probed_cell [subckt_text [join $parts \n] $cell] {*}[lrange $break 1 end]]
+    set text [read_text [file join $root signoff incurveref.toml]]
+    if {![regexp {cells\s*=\s*\[([^\]]*)\]} $text -> names]} {
+        error "signoff/incurveref.toml lists no cells"
     }
+    set parts {}
+    foreach cell [regexp -all -inline {[A-Za-z_0-9]+} $names] {
+        lappend parts [read_text [file join $root build cells $cell.spice]]
+    }
+    lappend parts [read_text [file join $root build rtl sequencer.spice]]
 
     # An .end inside an included file would end the deck there
     set lines {}
@@ -181,6 +175,17 @@ proc local_loops::cells {loop} {
         }
     }
     return [join $lines \n]\n
+}
+
+# The probed copy of a cell that a loop needs, or nothing for a split
+proc local_loops::probe_text {loop cells} {
+    variable loops
+    set break [dict get $loops $loop]
+    if {[lindex $break 0] ne "probe"} {
+        return ""
+    }
+    set cell [lindex $break 1]
+    return [probed_cell [subckt_text $cells $cell] {*}[lrange $break 1 end]]\n
 }
 
 # The top netlist as incurveref_loop, with the ports LOOP_DRIVE and the
@@ -213,11 +218,6 @@ proc local_loops::top {text loop} {
             set line [string map {".subckt incurveref " ".subckt incurveref_loop "} $line]
         } elseif {[lindex $words 0] eq ".ends"} {
             set line ".ends incurveref_loop"
-        } elseif {[lindex $words 0] eq "XSEQ"} {
-            # The sequencer's flip-flops have no defined state at an
-            # operating point and keep Newton from converging. It is out of
-            # every analog loop, so it is left out and READY floats.
-            continue
         } elseif {$kind eq "split" && [lindex $words 0] eq $instance} {
             set ports [lsearch -all -exact $words $net]
             if {[llength $ports] != 1} {
@@ -237,79 +237,126 @@ proc local_loops::top {text loop} {
     return [join $result \n]\n
 }
 
-# The bench around the broken macro, at code 16 like the reference loop
-proc local_loops::deck {loop corner cload {nodesets {}}} {
-    set lines [list "* local loop $loop at [dict get $corner name] into $cload" \
-            ".include header.spice" ".include cells.spice" ".include top.spice" ""]
-    lappend lines "VVDDA VDDA 0 {vdd}" "VVDDC VDD_CORE 0 {vdd_core}" "VT4 t4_drive 0 {vdd_core}"
-    lappend lines "RPD PD 0 1k" "RCLK CLK 0 1k" "RT4 t4_drive TRIM4 1k" \
-            "RT3 TRIM3 0 1k" "RT2 TRIM2 0 1k" "RT1 TRIM1 0 1k" "RT0 TRIM0 0 1k" ""
-    lappend lines "XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY drive load incurveref_loop" \
-            "VINJ drive inj DC 0 AC 1" "VSENSE inj load DC 0" "IINJ 0 inj DC 0 AC 0" \
-            "CLOAD VREF 0 $cload" ".options rshunt=1e11" ""
-    if {$nodesets ne ""} {
-        lappend lines $nodesets ""
+# Name of the broken net in a node table of the whole macro
+proc local_loops::break_node {text loop} {
+    variable loops
+    set break [dict get $loops $loop]
+    if {[lindex $break 0] eq "split"} {
+        return xdut.[string tolower [lindex $break 2]]
     }
-
-    # The transient fallback is cut to 1 ps, and ngspice::run fails any run
-    # that started it.
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-            "option keepopinfo" \
-            "optran 1 1 1 1p 1p 0" \
-            "op" \
-            "let vref_op_v = v(vref)" \
-            "let iq_op_ua = -i(vvdda) * 1e6" \
-            "let load_drop_v = v(vdda) - v(xdut.load1)" \
-            "print vref_op_v iq_op_ua load_drop_v" \
-            "if vref_op_v < 1.0 | vref_op_v > 1.4 | load_drop_v < 0.4 | load_drop_v > 1.8" \
-            "  echo \"local_loops: the operating point is not the working one\"" \
-            "  quit 1" \
-            "end" \
-            "ac dec 40 0.1 10g" \
-            "wrdata loop_voltage.dat v(drive) v(inj)" \
-            "setplot previous" \
-            "set voltage_run = \$curplot" \
-            "alter vinj acmag=0" \
-            "alter iinj acmag=1" \
-            "ac dec 40 0.1 10g" \
-            "wrdata loop_current.dat i(vinj) i(vsense)" \
-            "setplot previous" \
-            "set current_run = \$curplot" \
-            "setplot new" \
-            "let run = vector(2)" \
-            "let vref_op = vector(2)" \
-            "let supply_op = vector(2)" \
-            "let vref_op\[0\] = {\$voltage_run}.v(vref)" \
-            "let vref_op\[1\] = {\$current_run}.v(vref)" \
-            "let supply_op\[0\] = {\$voltage_run}.i(vvdda)" \
-            "let supply_op\[1\] = {\$current_run}.i(vvdda)" \
-            "wrdata loop_op.dat run vref_op supply_op"
-    lappend lines ".endc" ".end"
-    return [join $lines \n]\n
+    lassign $break -> cell device terminal net
+    set instances {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match X* [lindex $words 0]] && [lindex $words end] eq $cell} {
+            lappend instances [lindex $words 0]
+        }
+    }
+    if {[llength $instances] != 1} {
+        error "the top netlist holds [llength $instances] instances of $cell"
+    }
+    return [string tolower xdut.[lindex $instances 0].$net]
 }
 
-proc local_loops::prepare {folder loop corner} {
-    variable root
+# The node table of the closed macro moved onto the broken one: the broken
+# net is gone and both sides of the break start from its voltage
+proc local_loops::break_table {table node} {
+    if {![dict exists $table $node]} {
+        error "the node table holds no $node"
+    }
+    set value [dict get $table $node]
+    set table [dict remove $table $node]
+    dict set table drive $value
+    dict set table load $value
+    return $table
+}
+
+# The injection, in series with the break. It is zero at DC, so every
+# operating point is the working one of the closed macro.
+namespace eval local_loops {
+    variable extra {VINJ drive inj DC 0 AC 1
+VSENSE inj load DC 0
+IINJ 0 inj DC 0 AC 0}
+
+    variable control {set wr_singlescale
+set wr_vecnames
+option keepopinfo
+op
+let vref_op_v = v(vref)
+let iq_op_ua = -i(vvdda) * 1e6
+let load_drop_v = v(vdda) - v(xdut.load1)
+print vref_op_v iq_op_ua load_drop_v
+ac dec 40 0.1 10g
+wrdata loop_voltage.dat v(drive) v(inj)
+setplot previous
+set voltage_run = $curplot
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 0.1 10g
+wrdata loop_current.dat i(vinj) i(vsense)
+setplot previous
+set current_run = $curplot
+setplot new
+let run = vector(2)
+let vref_op = vector(2)
+let supply_op = vector(2)
+let vref_op[0] = {$voltage_run}.v(vref)
+let vref_op[1] = {$current_run}.v(vref)
+let supply_op[0] = {$voltage_run}.i(vvdda)
+let supply_op[1] = {$current_run}.i(vvdda)
+wrdata loop_op.dat run vref_op supply_op}
+}
+
+# Header and cells for a run outside signoff, where trim.tcl looks for them
+proc local_loops::standalone {base corner} {
     variable pdk_root
-    file mkdir $folder
-    if {[info exists ::env(SIGNOFF_HEADER)] && $::env(SIGNOFF_HEADER) ne ""} {
-        write_text [file join $folder header.spice] [read_text $::env(SIGNOFF_HEADER)]
-    } else {
-        write_text [file join $folder header.spice] [header $corner]
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        return
     }
-    write_text [file join $folder cells.spice] [cells $loop]
-    write_text [file join $folder top.spice] \
-            [top [read_text [file join $root netlist incurveref.spice]] $loop]
-    ngspice::write_spiceinit $folder $pdk_root
+    file mkdir $base
+    set path [file join $base header_[dict get $corner name].spice]
+    write_text $path [header $corner]
+    set ::env(SIGNOFF_HEADER) $path
+    set path [file join $base cells.spice]
+    write_text $path [cell_text]
+    set ::env(SIGNOFF_NETLIST) $path
+    set ::env(PDK_ROOT) $pdk_root
 }
 
-# Nodesets of a corner from its table at code 16
-proc local_loops::nodesets {corner} {
+# The closed macro at code 16, moved by DC sweeps from the typical table to
+# the corner, as the reference loop bench does
+proc local_loops::working_point {base corner} {
+    variable code
+    set folder [file join $base sweep [dict get $corner name]]
+    set settings [trim::settings $folder temp 27 vdda 3.3 \
+            vdd_core [dict get $corner param_vdd_core] stem sweep]
+    set settings [trim::sweep $settings $code vdda [dict get $corner vdd]]
+    return [trim::sweep $settings $code temp [dict get $corner temp]]
+}
+
+# Settings of one broken macro on top of the working point
+proc local_loops::loop_settings {folder loop cload working} {
     variable root
-    set name [dict get $corner name]
-    set table [operating_point::read_table [file join $root benches op_hints_$name.txt]]
-    operating_point::hints $table -code 16 -vdd [dict get $corner vdd] \
-            -vdd_core [dict get $corner param_vdd_core] -table_vdd [dict get $corner vdd]
+    variable extra
+    variable control
+    file mkdir $folder
+    ngspice::write_spiceinit $folder [trim::environment PDK_ROOT /opt/pdk]
+    set cosim [read_text [file join $root build netlist incurveref_cosim.spice]]
+    set top [top $cosim $loop]
+    write_text [file join $folder top.spice] $top
+    set netlist [trim::netlist_lines]
+    set probe [probe_text $loop [cell_text]]
+    if {$probe ne ""} {
+        write_text [file join $folder probe.spice] $probe
+        append netlist "\n.include \"[file join $folder probe.spice]\""
+    }
+    append netlist "\n.include \"[file join $folder top.spice]\""
+
+    # The op analysis leaves VDDA without AC, so only the injection drives.
+    set table [break_table [dict get $working table] [break_node $cosim $loop]]
+    return [dict merge $working [dict create folder $folder stem loop analysis op \
+            netlist $netlist dut "drive load incurveref_loop" cload $cload \
+            extra $extra control $control table $table]]
 }
 
 # The working state, or an error naming the run that missed it
@@ -322,19 +369,12 @@ proc local_loops::check_point {output deck} {
 
 # Figures of one loop at one corner and load, or peak_gain_db for a loop
 # that never reaches unity gain
-proc local_loops::measure {base loop corner cload nodesets} {
-    variable loops
+proc local_loops::measure {base loop corner cload working} {
+    variable code
     set folder [file join $base $loop [dict get $corner name] cload_$cload]
-    set break [dict get $loops $loop]
-    if {[lindex $break 0] eq "split"} {
-        set net [string tolower [lindex $break 2]]
-        set nodesets [regsub -all -line "^\\.nodeset v\\(xdut\\.$net\\)=(\\S+)$" $nodesets \
-                ".nodeset v(drive)=\\1\n.nodeset v(load)=\\1"]
-    }
-    prepare $folder $loop $corner
-    set deck [file join $folder loop.sp]
-    write_text $deck [deck $loop $corner $cload $nodesets]
-    set point [check_point [ngspice::run $deck] $deck]
+    set settings [loop_settings $folder $loop $cload $working]
+    set run [trim::run_tried $settings $code]
+    set point [check_point [dict get $run output] [dict get $run deck]]
     lassign [loop_gain::loop_gain $folder drive] frequencies gains
     if {[catch {loop_gain::margins $frequencies $gains} result]} {
         if {![string match "loop gain never crosses unity*" $result]} {
@@ -436,10 +476,15 @@ proc local_loops::main {arguments} {
             error "no corner \"$name\"; the corners are [dict keys $corners]"
         }
         set corner [dict get $corners $name]
-        set nodesets [nodesets $corner]
+        standalone $base $corner
+        if {[catch {working_point $base $corner} working]} {
+            puts "$name: failed, $working"
+            incr failures [expr {[llength $chosen_loops] * [llength $chosen_loads]}]
+            continue
+        }
         foreach loop $chosen_loops {
             foreach cload $chosen_loads {
-                if {[catch {measure $base $loop $corner $cload $nodesets} result]} {
+                if {[catch {measure $base $loop $corner $cload $working} result]} {
                     puts "$loop $name $cload: failed, $result"
                     incr failures
                     continue

@@ -43,7 +43,7 @@ Vtrim0 trim0_drive 0 DC @TRIM0@
 Rtrim0 trim0_drive TRIM0 1k
 
 * device under test and its load
-XDUT VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref @DUT_PARAMS@
+XDUT VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY @DUT@ @DUT_PARAMS@
 Cload VREF VSS @CLOAD@
 @EXTRA@
 
@@ -204,6 +204,7 @@ proc trim::deck {settings code {nodes nodes.txt}} {
             @CLK_SOURCE@ [dict get $analysis clk_source] \
             @ANALYSIS@ [expr {[dict exists $settings control] ? [dict get $settings control] : [dict get $analysis control]}] \
             @HINTS@ $hints \
+            @DUT@ [expr {[dict exists $settings dut] ? [dict get $settings dut] : "incurveref"}] \
             @DUT_PARAMS@ [expr {[dict exists $settings dut_params] ? [dict get $settings dut_params] : ""}] \
             @CLOAD@ [expr {[dict exists $settings cload] ? [dict get $settings cload] : "5p"}] \
             @EXTRA@ [expr {[dict exists $settings extra] ? [dict get $settings extra] : ""}] \

@@ -86,25 +86,90 @@ test probe-4 {a device that is there twice fails} -body {
 } -returnCodes error -result {core_frame holds 2 devices named XMTWICE}
 
 # decks
-test deck-1 {the loop deck breaks the macro where loop_gain.tcl expects it} -body {
-    set corner [dict get [local_loops::corners] tt]
-    set deck [local_loops::deck q4_follower $corner 5p ".nodeset v(xdut.c4)=1.25"]
-    lmap first {XDUT VINJ VSENSE IINJ CLOAD {.nodeset v(xdut.c4)=1.25} {optran 1 1 1 1p 1p 0}} {
-        expr {[line_of $deck $first] ne "" || [lsearch -exact [split $deck \n] $first] >= 0}
+test break-1 {the broken net as the node table names it} -body {
+    list [local_loops::break_node $top_text q4_follower] [local_loops::break_node $top_text startup_sense] \
+            [local_loops::break_node $top_text vi_converter]
+} -result {xdut.c4 xdut.sense xdut.xframe.s4}
+
+test break-2 {a probed cell that the top netlist does not hold once fails} -body {
+    local_loops::break_node $top_text window_upper_cross
+} -returnCodes error -result {the top netlist holds 0 instances of window_comp}
+
+test break-3 {both sides of the break start from the broken net's voltage} -body {
+    local_loops::break_table {xdut.vb 0.98 xdut.c4 1.25 xdut.sense 2.1} xdut.c4
+} -result {xdut.vb 0.98 xdut.sense 2.1 drive 1.25 load 1.25}
+
+test break-4 {a table without the broken net fails} -body {
+    local_loops::break_table {xdut.vb 0.98} xdut.c4
+} -returnCodes error -result {the node table holds no xdut.c4}
+
+# A stand-in project for the deck tests: the stand-in top as the cosim
+# netlist, the stand-in frame as the cells
+proc stand_in_root {} {
+    global scratch top_text cell_text
+    set folder [file join $scratch root]
+    file mkdir [file join $folder build netlist]
+    local_loops::write_text [file join $folder build netlist incurveref_cosim.spice] $top_text
+    local_loops::write_text [file join $folder cells.spice] [string map {"XMTWICE " "* "} $cell_text]
+    return $folder
+}
+
+proc loop_deck {loop} {
+    global scratch
+    set folder [stand_in_root]
+    set saved [list $local_loops::root $trim::root [array get ::env SIGNOFF_NETLIST]]
+    set local_loops::root $folder
+    set trim::root $folder
+    set ::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+    try {
+        set working [dict create folder $folder stem sweep header /kit/header.spice temp 125 \
+                vdda 3.6 vdd_core 1.2 analysis op table_vdd 3.6 table_temp 125 \
+                netlist [trim::netlist_lines] \
+                table {xdut.c4 1.25 xdut.sense 2.1 xdut.xframe.s4 0.3 xdut.t4 3.6}]
+        set settings [local_loops::loop_settings [file join $scratch $loop] $loop 1p $working]
+        return [trim::deck $settings 16]
+    } finally {
+        lassign $saved local_loops::root trim::root environment
+        array unset ::env SIGNOFF_NETLIST
+        array set ::env $environment
     }
-} -result {1 1 1 1 1 1 1}
+}
 
-test deck-2 {sources, tables and operating points of the loop deck} -body {
-    set deck [local_loops::deck q4_follower [dict get [local_loops::corners] tt] 1p]
-    set lines [split $deck \n]
+test deck-1 {the loop deck holds the broken macro and the injection where loop_gain.tcl expects it} -body {
+    set deck [loop_deck q4_follower]
     list [line_of $deck XDUT] [line_of $deck VINJ] [line_of $deck VSENSE] [line_of $deck IINJ] \
-            [lsearch -inline -glob $lines {wrdata loop_voltage.dat *}] \
-            [lsearch -inline -glob $lines {wrdata loop_current.dat *}] \
-            [lsearch -inline -glob $lines {wrdata loop_op.dat *}] [line_of $deck CLOAD] \
-            [lsearch -inline -glob $lines {print vref_op_v *}]
-} -result {{XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY drive load incurveref_loop} {VINJ drive inj DC 0 AC 1} {VSENSE inj load DC 0} {IINJ 0 inj DC 0 AC 0} {wrdata loop_voltage.dat v(drive) v(inj)} {wrdata loop_current.dat i(vinj) i(vsense)} {wrdata loop_op.dat run vref_op supply_op} {CLOAD VREF 0 1p} {print vref_op_v iq_op_ua load_drop_v}}
+            [line_of $deck Cload] [line_of $deck Vvdda]
+} -result {{XDUT VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY drive load incurveref_loop } {VINJ drive inj DC 0 AC 1} {VSENSE inj load DC 0} {IINJ 0 inj DC 0 AC 0} {Cload VREF VSS 1p} {Vvdda VDDA 0 DC 3.6}}
 
-test deck-3 {the window comparator's cross pair is broken at a drain} -body {
+test deck-2 {the loop deck starts both sides of the break from the broken net} -body {
+    set deck [loop_deck q4_follower]
+    lsearch -all -inline -glob [split $deck \n] {.nodeset *}
+} -result {{.nodeset v(drive)=1.25} {.nodeset v(load)=1.25} {.nodeset v(xdut.sense)=2.1} {.nodeset v(xdut.t4)=3.6} {.nodeset v(xdut.xframe.s4)=0.3}}
+
+test deck-3 {a probed loop includes its probed cell and the broken top} -body {
+    set deck [loop_deck vi_converter]
+    set includes [lsearch -all -inline -glob [split $deck \n] {.include *}]
+    set probe [local_loops::read_text [file join $scratch vi_converter probe.spice]]
+    list [llength $includes] [string match "*probe.spice\"" [lindex $includes end-1]] \
+            [string match "*top.spice\"" [lindex $includes end]] [line_of $probe .subckt] \
+            [lsearch -all -inline -regexp [split $deck \n] {^\.nodeset v\((drive|load|xdut\.xframe\.s4)\)}]
+} -result {5 1 1 {.subckt core_frame_probe VDDA VB VREF C4 N4 SENSE PB VSS PROBE_DRIVE S4} {{.nodeset v(drive)=0.3} {.nodeset v(load)=0.3}}}
+
+test deck-4 {the loop deck writes the tables loop_gain.tcl reads} -body {
+    set lines [split [loop_deck q4_follower] \n]
+    list [lsearch -inline -glob $lines {wrdata loop_voltage.dat *}] \
+            [lsearch -inline -glob $lines {wrdata loop_current.dat *}] \
+            [lsearch -inline -glob $lines {wrdata loop_op.dat *}] \
+            [lsearch -inline -glob $lines {print vref_op_v *}]
+} -result {{wrdata loop_voltage.dat v(drive) v(inj)} {wrdata loop_current.dat i(vinj) i(vsense)} {wrdata loop_op.dat run vref_op supply_op} {print vref_op_v iq_op_ua load_drop_v}}
+
+test deck-5 {the other benches keep the plain macro} -body {
+    set settings [dict create folder . stem trim header /kit/header.spice netlist {} temp 27 \
+            vdda 3.3 vdd_core 1.2 analysis op table {} table_vdd 3.3]
+    line_of [trim::deck $settings 16] XDUT
+} -result {XDUT VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref }
+
+test deck-6 {the window comparator's cross pair is broken at a drain} -body {
     set cell [local_loops::probed_cell [local_loops::subckt_text $window_text window_comp] \
             window_comp XMupper_cross_plus 1 upper_gain_plus]
     list [line_of $cell .subckt] [line_of $cell XMupper_cross_plus] [line_of $cell XMupper_diode_plus]
@@ -119,18 +184,7 @@ test subckt-2 {a missing subcircuit fails} -body {
     local_loops::subckt_text $window_text nothing
 } -returnCodes error -result {no subcircuit nothing in the cell netlist}
 
-# nodesets and operating points
-test nodesets-1 {the corner table at code 16 becomes nodesets} -body {
-    set corner [dict get [local_loops::corners] fast_hot]
-    set saved $local_loops::root
-    set local_loops::root [file join $scratch root]
-    file mkdir [file join $local_loops::root benches]
-    file copy -force [file join $cases hints_corner.txt] [file join $local_loops::root benches op_hints_fast_hot.txt]
-    set text [local_loops::nodesets $corner]
-    set local_loops::root $saved
-    split $text \n
-} -result {{.nodeset v(xdut.load1)=2.6} {.nodeset v(xdut.t0)=0} {.nodeset v(xdut.t4)=3.6}}
-
+# operating points
 test point-1 {the working state gives VREF and the supply current} -body {
     local_loops::check_point "vref_op_v = 1.201\niq_op_ua = 39.5\nload_drop_v = 1.02\n" run.sp
 } -result {vref 1.201 iq_ua 39.5}
@@ -178,6 +232,23 @@ test main-2 {under signoff a run needs its load} -body {
     array set ::env $saved
     list $status $message
 } -result {1 {SIGNOFF_CLOAD is not set}}
+
+test main-3 {a working point that fails is a failure of every loop} -body {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $scratch
+    set ::env(SIGNOFF_CORNER) fast_hot
+    set ::env(SIGNOFF_CLOAD) 5p
+    rename local_loops::working_point saved_working_point
+    proc local_loops::working_point {base corner} {
+        error "no operating point converged in 5 tries"
+    }
+    set status [catch {local_loops::main {}} message]
+    rename local_loops::working_point {}
+    rename saved_working_point local_loops::working_point
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list $status $message
+} -result {1 {5 runs gave no figures}}
 
 file delete -force $scratch
 cleanupTests
