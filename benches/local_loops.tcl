@@ -323,13 +323,39 @@ proc local_loops::standalone {base corner} {
     set ::env(PDK_ROOT) $pdk_root
 }
 
+# Nets of the drawn core from ngspice's "print all". The node tables leave
+# them out because extraction renames them, but one run holds the same names
+# throughout, and at 125 C Newton does not converge without them.
+proc local_loops::core_nodes {path} {
+    set table [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*(xdut\.xcore\.[a-z0-9_]+)\s*=\s*(\S+)\s*$} [string tolower $line] -> name value]
+                && [string is double -strict $value]} {
+            dict set table $name [expr {double($value)}]
+        }
+    }
+    if {[dict size $table] == 0} {
+        error "$path holds no net of the core"
+    }
+    return $table
+}
+
 # The closed macro at code 16, moved by DC sweeps from the typical table to
-# the corner, as the reference loop bench does
+# the corner, as the reference loop bench does. The core's own nets join the
+# table at the start of the sweeps.
 proc local_loops::working_point {base corner} {
     variable code
     set folder [file join $base sweep [dict get $corner name]]
     set settings [trim::settings $folder temp 27 vdda 3.3 \
-            vdd_core [dict get $corner param_vdd_core] stem sweep]
+            vdd_core [dict get $corner param_vdd_core] stem start]
+    set run [trim::run_tried $settings $code]
+    set figures [ngspice::figures [dict get $run output]]
+    operating_point::check_working [ngspice::figure $figures vref_sim] \
+            [ngspice::figure $figures drop_v] [dict get $run deck]
+    set table [dict merge [operating_point::read_table [dict get $run nodes]] \
+            [core_nodes [dict get $run nodes]]]
+
+    set settings [dict merge $settings [dict create table $table stem sweep]]
     set settings [trim::sweep $settings $code vdda [dict get $corner vdd]]
     return [trim::sweep $settings $code temp [dict get $corner temp]]
 }

@@ -185,6 +185,19 @@ test subckt-2 {a missing subcircuit fails} -body {
 } -returnCodes error -result {no subcircuit nothing in the cell netlist}
 
 # operating points
+test core-1 {the drawn core's own nets from print all, without device nodes or other cells} -body {
+    set path [file join $scratch core.nodes]
+    local_loops::write_text $path "xdut.xcore.net_26_17 = 1.250000e+00\nXDUT.XCORE.E = 6.5e-01\nxdut.xcore.x49.nr1 = 3.0\nxdut.vb = 9.8e-01\n"
+    local_loops::core_nodes $path
+} -result {xdut.xcore.net_26_17 1.25 xdut.xcore.e 0.65}
+
+test core-2 {a table without the core fails} -body {
+    set path [file join $scratch empty.nodes]
+    local_loops::write_text $path "xdut.vb = 9.8e-01\n"
+    catch {local_loops::core_nodes $path} message
+    string match "*holds no net of the core" $message
+} -result 1
+
 test point-1 {the working state gives VREF and the supply current} -body {
     local_loops::check_point "vref_op_v = 1.201\niq_op_ua = 39.5\nload_drop_v = 1.02\n" run.sp
 } -result {vref 1.201 iq_ua 39.5}
