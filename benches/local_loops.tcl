@@ -1,9 +1,10 @@
 # Local feedback loops of the macro, measured like the reference loop
 #
-# Every loop is broken inside a copy of the top netlist and measured by
-# scripts/loop_gain.tcl. The injection is zero at DC, so the operating point
-# is that of the closed macro, reached by benches/trim.tcl's DC sweeps from
-# the typical table to the corner, and both AC runs must land on it.
+# Every loop is broken in one copy of the top netlist and measured by
+# scripts/loop_gain.tcl. The injections are zero at DC, so the operating
+# point is that of the closed macro, reached by benches/trim.tcl's DC sweeps
+# from the typical table to the corner. It is solved once a run, and every
+# AC run, with one injection on, must land on it.
 
 package require Tcl 8.6
 
@@ -105,29 +106,46 @@ proc local_loops::header {corner} {
     return [join $lines \n]\n
 }
 
-# A copy of a cell netlist in which one device terminal moves to
-# PROBE_DRIVE. The copy has the ports PROBE_DRIVE and NET on top of the
-# cell's own.
-proc local_loops::probed_cell {text cell device terminal net} {
+# A copy of a cell netlist in which device terminals move to ports of their
+# own. BREAKS holds {DEVICE TERMINAL NET PORT} for each; the copy adds PORT
+# and NET to the cell's ports for every break, in that order.
+proc local_loops::probed_cell {text cell breaks} {
+    set ports {}
+    set found [dict create]
+    foreach break $breaks {
+        lassign $break device terminal net port
+        lappend ports $port $net
+        dict set found [string tolower $device] 0
+    }
     set result {}
-    set found 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
-            set line "[lreplace $words 1 1 ${cell}_probe] PROBE_DRIVE $net"
+            set line [join [concat [lreplace $words 1 1 ${cell}_probe] $ports]]
         } elseif {[lindex $words 0] eq ".ends"} {
             set line ".ends"
-        } elseif {[string equal -nocase [lindex $words 0] $device]} {
-            if {[lindex $words $terminal] ne $net} {
-                error "terminal $terminal of $device in $cell is [lindex $words $terminal], not $net"
+        } else {
+            foreach break $breaks {
+                lassign $break device terminal net port
+                if {![string equal -nocase [lindex $words 0] $device]} {
+                    continue
+                }
+                if {[lindex $words $terminal] ne $net} {
+                    error "terminal $terminal of $device in $cell is [lindex $words $terminal], not $net"
+                }
+                set words [lreplace $words $terminal $terminal $port]
+                set line [join $words]
+                dict incr found [string tolower $device]
             }
-            set line [join [lreplace $words $terminal $terminal PROBE_DRIVE]]
-            incr found
         }
         lappend result $line
     }
-    if {$found != 1} {
-        error "$cell holds $found devices named $device"
+    foreach break $breaks {
+        set device [lindex $break 0]
+        set count [dict get $found [string tolower $device]]
+        if {$count != 1} {
+            error "$cell holds $count devices named $device"
+        }
     }
     return [join $result \n]
 }
@@ -177,36 +195,55 @@ proc local_loops::cell_text {} {
     return [join $lines \n]\n
 }
 
-# The probed copy of a cell that a loop needs, or nothing for a split
-proc local_loops::probe_text {loop cells} {
+# Breaks of the chosen loops, grouped by probed cell, with the port that
+# each moved terminal gets
+proc local_loops::probe_breaks {chosen} {
     variable loops
-    set break [dict get $loops $loop]
-    if {[lindex $break 0] ne "probe"} {
-        return ""
+    set cells [dict create]
+    foreach loop $chosen {
+        set break [dict get $loops $loop]
+        if {[lindex $break 0] eq "probe"} {
+            lassign $break -> cell device terminal net
+            dict lappend cells $cell [list $device $terminal $net PROBE_DRIVE_$loop]
+        }
     }
-    set cell [lindex $break 1]
-    return [probed_cell [subckt_text $cells $cell] {*}[lrange $break 1 end]]\n
+    return $cells
 }
 
-# The top netlist as incurveref_loop, with the ports LOOP_DRIVE and the
-# load side of the break added
-proc local_loops::top {text loop} {
+# Probed copies of every cell that one of the chosen loops breaks inside
+proc local_loops::probe_text {chosen cells} {
+    set text ""
+    dict for {cell breaks} [probe_breaks $chosen] {
+        append text [probed_cell [subckt_text $cells $cell] $cell $breaks] \n
+    }
+    return $text
+}
+
+# The top netlist as incurveref_loop with every chosen loop broken. Each
+# loop adds two ports after READY: drive_LOOP on the driving side of the
+# break and its load side (the net itself for a split, load_LOOP for a
+# probe).
+proc local_loops::top {text chosen} {
     variable loops
     if {![regexp {(?w)^\.subckt incurveref .*?^\.ends incurveref} $text body]} {
         error "netlist/incurveref.spice has no subcircuit incurveref"
     }
-    set break [dict get $loops $loop]
-    lassign $break kind
-    if {$kind eq "split"} {
-        lassign $break -> instance net
-        set load_port $net
-    } else {
-        lassign $break -> cell device terminal net
-        set load_port LOOP_LOAD
+    set ports {}
+    set splits {}
+    foreach loop $chosen {
+        set break [dict get $loops $loop]
+        if {[lindex $break 0] eq "split"} {
+            lassign $break -> instance net
+            lappend ports drive_$loop $net
+            lappend splits $loop $instance $net
+        } else {
+            lappend ports drive_$loop load_$loop
+        }
     }
+    set probes [probe_breaks $chosen]
 
     set result {}
-    set found 0
+    set found [dict create]
     foreach line [split $body \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 0] eq ".subckt"} {
@@ -214,25 +251,41 @@ proc local_loops::top {text loop} {
             if {$at < 0} {
                 set at end
             }
-            set line [join [linsert $words $at LOOP_DRIVE $load_port]]
-            set line [string map {".subckt incurveref " ".subckt incurveref_loop "} $line]
+            set words [linsert $words $at {*}$ports]
+            set line [string map {".subckt incurveref " ".subckt incurveref_loop "} [join $words]]
         } elseif {[lindex $words 0] eq ".ends"} {
             set line ".ends incurveref_loop"
-        } elseif {$kind eq "split" && [lindex $words 0] eq $instance} {
-            set ports [lsearch -all -exact $words $net]
-            if {[llength $ports] != 1} {
-                error "$instance connects $net [llength $ports] times"
+        } else {
+            foreach {loop instance net} $splits {
+                if {[lindex $words 0] ne $instance} {
+                    continue
+                }
+                set at [lsearch -all -exact $words $net]
+                if {[llength $at] != 1} {
+                    error "$instance connects $net [llength $at] times"
+                }
+                set words [lreplace $words $at $at drive_$loop]
+                dict incr found $loop
             }
-            set line [join [lreplace $words $ports $ports LOOP_DRIVE]]
-            incr found
-        } elseif {$kind eq "probe" && [lindex $words end] eq $cell} {
-            set line [join [concat [lrange $words 0 end-1] LOOP_DRIVE LOOP_LOAD ${cell}_probe]]
-            incr found
+            set cell [lindex $words end]
+            if {[string match X* [lindex $words 0]] && [dict exists $probes $cell]} {
+                set added {}
+                foreach break [dict get $probes $cell] {
+                    set loop [string range [lindex $break 3] [string length PROBE_DRIVE_] end]
+                    lappend added drive_$loop load_$loop
+                    dict incr found $loop
+                }
+                set words [concat [lrange $words 0 end-1] $added ${cell}_probe]
+            }
+            set line [join $words]
         }
         lappend result $line
     }
-    if {$found != 1} {
-        error "the top netlist holds $found instances to break for $loop"
+    foreach loop $chosen {
+        set count [expr {[dict exists $found $loop] ? [dict get $found $loop] : 0}]
+        if {$count != 1} {
+            error "the top netlist holds $count instances to break for $loop"
+        }
     }
     return [join $result \n]\n
 }
@@ -258,53 +311,109 @@ proc local_loops::break_node {text loop} {
     return [string tolower xdut.[lindex $instances 0].$net]
 }
 
-# The node table of the closed macro moved onto the broken one: the broken
-# net is gone and both sides of the break start from its voltage
-proc local_loops::break_table {table node} {
-    if {![dict exists $table $node]} {
-        error "the node table holds no $node"
+# The node table of the closed macro moved onto the broken one: each broken
+# net is gone and both sides of its break start from its voltage
+proc local_loops::break_table {table nodes} {
+    foreach {loop node} $nodes {
+        if {![dict exists $table $node]} {
+            error "the node table holds no $node"
+        }
+        set value [dict get $table $node]
+        set table [dict remove $table $node]
+        dict set table drive_$loop $value
+        dict set table load_$loop $value
     }
-    set value [dict get $table $node]
-    set table [dict remove $table $node]
-    dict set table drive $value
-    dict set table load $value
     return $table
 }
 
-# The injection, in series with the break. It is zero at DC, so every
-# operating point is the working one of the closed macro.
-namespace eval local_loops {
-    variable extra {VINJ drive inj DC 0 AC 1
-VSENSE inj load DC 0
-IINJ 0 inj DC 0 AC 0}
+# The injections, one set in series with each break. They are zero at DC, so
+# the operating point is the working one of the closed macro, and every AC
+# magnitude starts at zero.
+proc local_loops::extra {chosen} {
+    set lines {}
+    foreach loop $chosen {
+        lappend lines "VINJ_$loop drive_$loop inj_$loop DC 0 AC 0" \
+                "VSENSE_$loop inj_$loop load_$loop DC 0" \
+                "IINJ_$loop 0 inj_$loop DC 0 AC 0"
+    }
+    return [join $lines \n]
+}
 
-    variable control {set wr_singlescale
-set wr_vecnames
-option keepopinfo
-op
-let vref_op_v = v(vref)
-let iq_op_ua = -i(vvdda) * 1e6
-let load_drop_v = v(vdda) - v(xdut.load1)
-print vref_op_v iq_op_ua load_drop_v
-ac dec 40 0.1 10g
-wrdata loop_voltage.dat v(drive) v(inj)
-setplot previous
-set voltage_run = $curplot
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 40 0.1 10g
-wrdata loop_current.dat i(vinj) i(vsense)
-setplot previous
-set current_run = $curplot
-setplot new
-let run = vector(2)
-let vref_op = vector(2)
-let supply_op = vector(2)
-let vref_op[0] = {$voltage_run}.v(vref)
-let vref_op[1] = {$current_run}.v(vref)
-let supply_op[0] = {$voltage_run}.i(vvdda)
-let supply_op[1] = {$current_run}.i(vvdda)
-wrdata loop_op.dat run vref_op supply_op}
+# One operating point, then two AC runs a loop with only that loop's voltage
+# or current injection on. Every AC run solves its operating point again, so
+# each is kept (keepopinfo) and written to op_runs.dat after the first, and
+# each loop's pair goes to its own loop_op.dat for loop_gain.tcl.
+proc local_loops::control {chosen} {
+    set lines {
+        set wr_singlescale
+        set wr_vecnames
+        option keepopinfo
+        op
+        let vref_op_v = v(vref)
+        let iq_op_ua = -i(vvdda) * 1e6
+        let load_drop_v = v(vdda) - v(xdut.load1)
+        print vref_op_v iq_op_ua load_drop_v
+        set first_run = $curplot
+    }
+    set lines [lmap line [split [string trim $lines] \n] {string trim $line}]
+    set runs {first_run}
+    foreach loop $chosen {
+        lappend lines "alter vinj_$loop acmag=1" \
+                "ac dec 40 0.1 10g" \
+                "wrdata $loop/loop_voltage.dat v(drive_$loop) v(inj_$loop)" \
+                "setplot previous" \
+                "set ${loop}_voltage = \$curplot" \
+                "alter vinj_$loop acmag=0" \
+                "alter iinj_$loop acmag=1" \
+                "ac dec 40 0.1 10g" \
+                "wrdata $loop/loop_current.dat i(vinj_$loop) i(vsense_$loop)" \
+                "setplot previous" \
+                "set ${loop}_current = \$curplot" \
+                "alter iinj_$loop acmag=0"
+        lappend runs ${loop}_voltage ${loop}_current
+    }
+
+    lappend lines "setplot new" "let run = vector(2)" "let vref_op = vector(2)" "let supply_op = vector(2)"
+    foreach loop $chosen {
+        foreach index {0 1} kind {voltage current} {
+            lappend lines "let vref_op\[$index\] = {\$${loop}_$kind}.v(vref)" \
+                    "let supply_op\[$index\] = {\$${loop}_$kind}.i(vvdda)"
+        }
+        lappend lines "wrdata $loop/loop_op.dat run vref_op supply_op"
+    }
+    set count [llength $runs]
+    lappend lines "setplot new" "let runs = vector($count)" "let vref_runs = vector($count)" "let supply_runs = vector($count)"
+    foreach name $runs index [lsearch -all $runs *] {
+        lappend lines "let vref_runs\[$index\] = {\$$name}.v(vref)" \
+                "let supply_runs\[$index\] = {\$$name}.i(vvdda)"
+    }
+    lappend lines "wrdata op_runs.dat runs vref_runs supply_runs"
+    return [join $lines \n]
+}
+
+# Every AC run must linearise the first operating point. The tolerance is
+# loop_gain.tcl's for the two runs of one loop.
+proc local_loops::check_runs {path count} {
+    set table [ngspice::read_wrdata $path 3]
+    set header [dict get $table header]
+    if {[llength $header] != 4} {
+        error "wrdata file $path has no vector names (set wr_vecnames)"
+    }
+    set expected {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend expected [expr {double($index)}]
+    }
+    if {[dict get $table scale] ne $expected} {
+        error "wrdata file $path must hold $count runs"
+    }
+    foreach name [lrange $header 2 end] values [lrange [dict get $table vectors] 1 end] {
+        set first [lindex $values 0]
+        foreach value [lrange $values 1 end] index [lrange $expected 1 end] {
+            if {abs($value - $first) > 1e-5 * max(abs($value), abs($first))} {
+                error "run [expr {int($index)}] in $path has another operating point: $name is $value, not $first"
+            }
+        }
+    }
 }
 
 # Header and cells for a run outside signoff, where trim.tcl looks for them
@@ -360,29 +469,36 @@ proc local_loops::working_point {base corner} {
     return [trim::sweep $settings $code temp [dict get $corner temp]]
 }
 
-# Settings of one broken macro on top of the working point
-proc local_loops::loop_settings {folder loop cload working} {
+# Settings of the macro with every chosen loop broken, on top of the
+# working point
+proc local_loops::loop_settings {folder chosen cload working} {
     variable root
-    variable extra
-    variable control
     file mkdir $folder
+    foreach loop $chosen {
+        file mkdir [file join $folder $loop]
+    }
     ngspice::write_spiceinit $folder [trim::environment PDK_ROOT /opt/pdk]
     set cosim [read_text [file join $root build netlist incurveref_cosim.spice]]
-    set top [top $cosim $loop]
-    write_text [file join $folder top.spice] $top
+    write_text [file join $folder top.spice] [top $cosim $chosen]
     set netlist [trim::netlist_lines]
-    set probe [probe_text $loop [cell_text]]
+    set probe [probe_text $chosen [cell_text]]
     if {$probe ne ""} {
         write_text [file join $folder probe.spice] $probe
         append netlist "\n.include \"[file join $folder probe.spice]\""
     }
     append netlist "\n.include \"[file join $folder top.spice]\""
 
-    # The op analysis leaves VDDA without AC, so only the injection drives.
-    set table [break_table [dict get $working table] [break_node $cosim $loop]]
-    return [dict merge $working [dict create folder $folder stem loop analysis op \
-            netlist $netlist dut "drive load incurveref_loop" cload $cload \
-            extra $extra control $control table $table]]
+    set nodes {}
+    foreach loop $chosen {
+        lappend nodes $loop [break_node $cosim $loop]
+    }
+    set ports [join [lmap loop $chosen {format "drive_%s load_%s" $loop $loop}]]
+
+    # The loop analysis leaves VDDA without AC, so only the injections drive.
+    return [dict merge $working [dict create folder $folder stem loop analysis loop \
+            netlist $netlist dut "$ports incurveref_loop" cload $cload \
+            extra [extra $chosen] control [control $chosen] \
+            table [break_table [dict get $working table] $nodes]]]
 }
 
 # The working state, or an error naming the run that missed it
@@ -393,15 +509,10 @@ proc local_loops::check_point {output deck} {
     return [dict create vref $vref iq_ua [ngspice::figure $figures iq_op_ua]]
 }
 
-# Figures of one loop at one corner and load, or peak_gain_db for a loop
-# that never reaches unity gain
-proc local_loops::measure {base loop corner cload working} {
-    variable code
-    set folder [file join $base $loop [dict get $corner name] cload_$cload]
-    set settings [loop_settings $folder $loop $cload $working]
-    set run [trim::run_tried $settings $code]
-    set point [check_point [dict get $run output] [dict get $run deck]]
-    lassign [loop_gain::loop_gain $folder drive] frequencies gains
+# Margins of one loop from its tables, or peak_gain_db for a loop that never
+# reaches unity gain
+proc local_loops::margins {folder loop} {
+    lassign [loop_gain::loop_gain [file join $folder $loop] drive_$loop _$loop] frequencies gains
     if {[catch {loop_gain::margins $frequencies $gains} result]} {
         if {![string match "loop gain never crosses unity*" $result]} {
             error $result
@@ -412,7 +523,27 @@ proc local_loops::measure {base loop corner cload working} {
         }
         set result [dict create peak_gain_db $peak]
     }
-    return [dict merge $result $point]
+    return $result
+}
+
+# One run of the broken macro at one corner and load. Returns the operating
+# point and, for each loop, its figures or the error that stopped them.
+proc local_loops::measure {base chosen corner cload working} {
+    variable code
+    set folder [file join $base loops [dict get $corner name] cload_$cload]
+    set settings [loop_settings $folder $chosen $cload $working]
+    set run [trim::run_tried $settings $code]
+    set point [check_point [dict get $run output] [dict get $run deck]]
+    check_runs [file join $folder op_runs.dat] [expr {1 + 2 * [llength $chosen]}]
+    set results [dict create]
+    foreach loop $chosen {
+        if {[catch {margins $folder $loop} result]} {
+            dict set results $loop [dict create error $result]
+        } else {
+            dict set results $loop [dict merge $result $point]
+        }
+    }
+    return $results
 }
 
 proc local_loops::describe {result} {
@@ -508,10 +639,15 @@ proc local_loops::main {arguments} {
             incr failures [expr {[llength $chosen_loops] * [llength $chosen_loads]}]
             continue
         }
-        foreach loop $chosen_loops {
-            foreach cload $chosen_loads {
-                if {[catch {measure $base $loop $corner $cload $working} result]} {
-                    puts "$loop $name $cload: failed, $result"
+        foreach cload $chosen_loads {
+            if {[catch {measure $base $chosen_loops $corner $cload $working} results]} {
+                puts "$name $cload: failed, $results"
+                incr failures [llength $chosen_loops]
+                continue
+            }
+            dict for {loop result} $results {
+                if {[dict exists $result error]} {
+                    puts "$loop $name $cload: failed, [dict get $result error]"
                     incr failures
                     continue
                 }

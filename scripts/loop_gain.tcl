@@ -250,12 +250,13 @@ proc loop_gain::check_operating_points {path} {
 # run with VINJ driven writes v(DRIVER) v(inj) to loop_voltage.dat, the run
 # with IINJ driven writes i(vinj) i(vsense) to loop_current.dat, both with
 # wr_singlescale and wr_vecnames, and loop_op.dat holds the operating point
-# of each run. Returns the frequencies and T as two lists.
-proc loop_gain::loop_gain {folder driver_node} {
+# of each run. Returns the frequencies and T as two lists. Where one deck
+# holds several breaks, each has its own SUFFIX on inj, vinj and vsense.
+proc loop_gain::loop_gain {folder driver_node {suffix ""}} {
     set voltage_table [file join $folder loop_voltage.dat]
     set current_table [file join $folder loop_current.dat]
-    set voltages [read_pair $voltage_table [list v($driver_node) v(inj)]]
-    set currents [read_pair $current_table {i(vinj) i(vsense)}]
+    set voltages [read_pair $voltage_table [list v($driver_node) v(inj$suffix)]]
+    set currents [read_pair $current_table [list i(vinj$suffix) i(vsense$suffix)]]
     check_operating_points [file join $folder loop_op.dat]
 
     set frequencies [dict get $voltages frequencies]

@@ -40,15 +40,15 @@ set top_text [local_loops::read_text [file join $cases local_top.spice]]
 set cell_text [local_loops::read_text [file join $cases local_cell.spice]]
 set window_text [local_loops::read_text [file join $cases local_window.spice]]
 
-test split-1 {the instance that drives the net keeps LOOP_DRIVE, the rest stays on the net} -body {
+test split-1 {the instance that drives the net keeps drive_LOOP, the rest stays on the net} -body {
     set top [local_loops::top $top_text q4_follower]
     list [line_of $top .subckt] [line_of $top XCORE] [line_of $top XFRAME] [line_of $top .ends]
-} -result {{.subckt incurveref_loop VDDA VSS VREF READY LOOP_DRIVE C4 params: rw_vref=2} {XCORE VDDA VB VREF E LOOP_DRIVE N4 VSS bgr_core} {XFRAME VDDA VB VREF C4 N4 SENSE PB VSS core_frame} {.ends incurveref_loop}}
+} -result {{.subckt incurveref_loop VDDA VSS VREF READY drive_q4_follower C4 params: rw_vref=2} {XCORE VDDA VB VREF E drive_q4_follower N4 VSS bgr_core} {XFRAME VDDA VB VREF C4 N4 SENSE PB VSS core_frame} {.ends incurveref_loop}}
 
 test split-2 {the start-up loop is driven from core_frame} -body {
     set top [local_loops::top $top_text startup_sense]
     list [line_of $top XFRAME] [line_of $top XSU]
-} -result {{XFRAME VDDA VB VREF C4 N4 LOOP_DRIVE PB VSS core_frame} {XSU SENSE PB VREF VDDA VSS startup}}
+} -result {{XFRAME VDDA VB VREF C4 N4 drive_startup_sense PB VSS core_frame} {XSU SENSE PB VREF VDDA VSS startup}}
 
 test split-3 {an instance that has the net twice fails} -body {
     set saved $local_loops::loops
@@ -66,23 +66,28 @@ test split-4 {a missing instance fails} -body {
     list $status $message
 } -result {1 {the top netlist holds 0 instances to break for missing}}
 
-test probe-1 {the follower source moves to PROBE_DRIVE in a renamed copy} -body {
-    set cell [local_loops::probed_cell [string map {"XMTWICE " "* "} $cell_text] core_frame XMZ 3 S4]
+test split-5 {all breaks of one cell instance go into one top, in the order of the loops} -body {
+    set top [local_loops::top $top_text {q4_follower vi_converter startup_sense}]
+    list [line_of $top .subckt] [line_of $top XCORE] [line_of $top XFRAME]
+} -result {{.subckt incurveref_loop VDDA VSS VREF READY drive_q4_follower C4 drive_vi_converter load_vi_converter drive_startup_sense SENSE params: rw_vref=2} {XCORE VDDA VB VREF E drive_q4_follower N4 VSS bgr_core} {XFRAME VDDA VB VREF C4 N4 drive_startup_sense PB VSS drive_vi_converter load_vi_converter core_frame_probe}}
+
+test probe-1 {the follower source moves to its port in a renamed copy} -body {
+    set cell [local_loops::probed_cell [string map {"XMTWICE " "* "} $cell_text] core_frame {{XMZ 3 S4 PROBE_DRIVE_vi_converter}}]
     list [line_of $cell .subckt] [line_of $cell XMZ] [line_of $cell XR4] [line_of $cell XMPB] \
             [expr {[line_of $cell .end] eq ""}]
-} -result {{.subckt core_frame_probe VDDA VB VREF C4 N4 SENSE PB VSS PROBE_DRIVE S4} {XMZ PZ OZ PROBE_DRIVE VSS sg13_hv_nmos w=4u l=1u ng=1 m=1} {XR4 S4 VSS VSS rppd w=0.5u l=482u m=1 b=0} {XMPB OZ S4 T4 VDDA sg13_hv_pmos w=4u l=2u ng=1 m=1} 1}
+} -result {{.subckt core_frame_probe VDDA VB VREF C4 N4 SENSE PB VSS PROBE_DRIVE_vi_converter S4} {XMZ PZ OZ PROBE_DRIVE_vi_converter VSS sg13_hv_nmos w=4u l=1u ng=1 m=1} {XR4 S4 VSS VSS rppd w=0.5u l=482u m=1 b=0} {XMPB OZ S4 T4 VDDA sg13_hv_pmos w=4u l=2u ng=1 m=1} 1}
 
 test probe-2 {the top netlist uses the probed copy with both sides as ports} -body {
     set top [local_loops::top $top_text vi_converter]
     list [line_of $top .subckt] [line_of $top XFRAME]
-} -result {{.subckt incurveref_loop VDDA VSS VREF READY LOOP_DRIVE LOOP_LOAD params: rw_vref=2} {XFRAME VDDA VB VREF C4 N4 SENSE PB VSS LOOP_DRIVE LOOP_LOAD core_frame_probe}}
+} -result {{.subckt incurveref_loop VDDA VSS VREF READY drive_vi_converter load_vi_converter params: rw_vref=2} {XFRAME VDDA VB VREF C4 N4 SENSE PB VSS drive_vi_converter load_vi_converter core_frame_probe}}
 
 test probe-3 {a terminal on another net fails} -body {
-    local_loops::probed_cell $cell_text core_frame XMZ 2 S4
+    local_loops::probed_cell $cell_text core_frame {{XMZ 2 S4 PROBE_DRIVE_vi_converter}}
 } -returnCodes error -result {terminal 2 of XMZ in core_frame is OZ, not S4}
 
 test probe-4 {a device that is there twice fails} -body {
-    local_loops::probed_cell $cell_text core_frame XMTWICE 3 S4
+    local_loops::probed_cell $cell_text core_frame {{XMTWICE 3 S4 PROBE_DRIVE_vi_converter}}
 } -returnCodes error -result {core_frame holds 2 devices named XMTWICE}
 
 # decks
@@ -95,12 +100,12 @@ test break-2 {a probed cell that the top netlist does not hold once fails} -body
     local_loops::break_node $top_text window_upper_cross
 } -returnCodes error -result {the top netlist holds 0 instances of window_comp}
 
-test break-3 {both sides of the break start from the broken net's voltage} -body {
-    local_loops::break_table {xdut.vb 0.98 xdut.c4 1.25 xdut.sense 2.1} xdut.c4
-} -result {xdut.vb 0.98 xdut.sense 2.1 drive 1.25 load 1.25}
+test break-3 {both sides of every break start from the broken net's voltage} -body {
+    local_loops::break_table {xdut.vb 0.98 xdut.c4 1.25 xdut.sense 2.1} {q4_follower xdut.c4 startup_sense xdut.sense}
+} -result {xdut.vb 0.98 drive_q4_follower 1.25 load_q4_follower 1.25 drive_startup_sense 2.1 load_startup_sense 2.1}
 
 test break-4 {a table without the broken net fails} -body {
-    local_loops::break_table {xdut.vb 0.98} xdut.c4
+    local_loops::break_table {xdut.vb 0.98} {q4_follower xdut.c4}
 } -returnCodes error -result {the node table holds no xdut.c4}
 
 # A stand-in project for the deck tests: the stand-in top as the cosim
@@ -114,7 +119,7 @@ proc stand_in_root {} {
     return $folder
 }
 
-proc loop_deck {loop} {
+proc loop_deck {chosen} {
     global scratch
     set folder [stand_in_root]
     set saved [list $local_loops::root $trim::root [array get ::env SIGNOFF_NETLIST]]
@@ -126,7 +131,7 @@ proc loop_deck {loop} {
                 vdda 3.6 vdd_core 1.2 analysis op table_vdd 3.6 table_temp 125 \
                 netlist [trim::netlist_lines] \
                 table {xdut.c4 1.25 xdut.sense 2.1 xdut.xframe.s4 0.3 xdut.t4 3.6}]
-        set settings [local_loops::loop_settings [file join $scratch $loop] $loop 1p $working]
+        set settings [local_loops::loop_settings [file join $scratch deck] $chosen 1p $working]
         return [trim::deck $settings 16]
     } finally {
         lassign $saved local_loops::root trim::root environment
@@ -135,45 +140,106 @@ proc loop_deck {loop} {
     }
 }
 
-test deck-1 {the loop deck holds the broken macro and the injection where loop_gain.tcl expects it} -body {
-    set deck [loop_deck q4_follower]
-    list [line_of $deck XDUT] [line_of $deck VINJ] [line_of $deck VSENSE] [line_of $deck IINJ] \
-            [line_of $deck Cload] [line_of $deck Vvdda]
-} -result {{XDUT VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY drive load incurveref_loop } {VINJ drive inj DC 0 AC 1} {VSENSE inj load DC 0} {IINJ 0 inj DC 0 AC 0} {Cload VREF VSS 1p} {Vvdda VDDA 0 DC 3.6}}
+set three {q4_follower vi_converter startup_sense}
 
-test deck-2 {the loop deck starts both sides of the break from the broken net} -body {
-    set deck [loop_deck q4_follower]
+test deck-1 {the loop deck holds the broken macro and one injection for each break} -body {
+    set deck [loop_deck $three]
+    list [line_of $deck XDUT] [line_of $deck VINJ_vi_converter] [line_of $deck VSENSE_vi_converter] \
+            [line_of $deck IINJ_vi_converter] [line_of $deck Cload] [line_of $deck Vvdda]
+} -result {{XDUT VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY drive_q4_follower load_q4_follower drive_vi_converter load_vi_converter drive_startup_sense load_startup_sense incurveref_loop } {VINJ_vi_converter drive_vi_converter inj_vi_converter DC 0 AC 0} {VSENSE_vi_converter inj_vi_converter load_vi_converter DC 0} {IINJ_vi_converter 0 inj_vi_converter DC 0 AC 0} {Cload VREF VSS 1p} {Vvdda VDDA 0 DC 3.6}}
+
+test deck-2 {the loop deck starts both sides of every break from the broken net} -body {
+    set deck [loop_deck $three]
     lsearch -all -inline -glob [split $deck \n] {.nodeset *}
-} -result {{.nodeset v(drive)=1.25} {.nodeset v(load)=1.25} {.nodeset v(xdut.sense)=2.1} {.nodeset v(xdut.t4)=3.6} {.nodeset v(xdut.xframe.s4)=0.3}}
+} -result {{.nodeset v(drive_q4_follower)=1.25} {.nodeset v(drive_startup_sense)=2.1} {.nodeset v(drive_vi_converter)=0.3} {.nodeset v(load_q4_follower)=1.25} {.nodeset v(load_startup_sense)=2.1} {.nodeset v(load_vi_converter)=0.3} {.nodeset v(xdut.t4)=3.6}}
 
-test deck-3 {a probed loop includes its probed cell and the broken top} -body {
-    set deck [loop_deck vi_converter]
+test deck-3 {the deck includes the probed cells and the broken top} -body {
+    set deck [loop_deck $three]
     set includes [lsearch -all -inline -glob [split $deck \n] {.include *}]
-    set probe [local_loops::read_text [file join $scratch vi_converter probe.spice]]
+    set probe [local_loops::read_text [file join $scratch deck probe.spice]]
     list [llength $includes] [string match "*probe.spice\"" [lindex $includes end-1]] \
-            [string match "*top.spice\"" [lindex $includes end]] [line_of $probe .subckt] \
-            [lsearch -all -inline -regexp [split $deck \n] {^\.nodeset v\((drive|load|xdut\.xframe\.s4)\)}]
-} -result {5 1 1 {.subckt core_frame_probe VDDA VB VREF C4 N4 SENSE PB VSS PROBE_DRIVE S4} {{.nodeset v(drive)=0.3} {.nodeset v(load)=0.3}}}
+            [string match "*top.spice\"" [lindex $includes end]] [line_of $probe .subckt]
+} -result {5 1 1 {.subckt core_frame_probe VDDA VB VREF C4 N4 SENSE PB VSS PROBE_DRIVE_vi_converter S4}}
 
-test deck-4 {the loop deck writes the tables loop_gain.tcl reads} -body {
-    set lines [split [loop_deck q4_follower] \n]
-    list [lsearch -inline -glob $lines {wrdata loop_voltage.dat *}] \
-            [lsearch -inline -glob $lines {wrdata loop_current.dat *}] \
-            [lsearch -inline -glob $lines {wrdata loop_op.dat *}] \
-            [lsearch -inline -glob $lines {print vref_op_v *}]
-} -result {{wrdata loop_voltage.dat v(drive) v(inj)} {wrdata loop_current.dat i(vinj) i(vsense)} {wrdata loop_op.dat run vref_op supply_op} {print vref_op_v iq_op_ua load_drop_v}}
+test deck-4 {each loop writes the tables loop_gain.tcl reads, into its own folder} -body {
+    set lines [split [loop_deck $three] \n]
+    list [lsearch -inline -glob $lines {wrdata vi_converter/loop_voltage.dat *}] \
+            [lsearch -inline -glob $lines {wrdata vi_converter/loop_current.dat *}] \
+            [lsearch -inline -glob $lines {wrdata vi_converter/loop_op.dat *}] \
+            [lsearch -inline -glob $lines {wrdata op_runs.dat *}] \
+            [llength [lsearch -all $lines {op}]] [llength [lsearch -all -glob $lines {ac *}]] \
+            [file isdirectory [file join $scratch deck startup_sense]]
+} -result {{wrdata vi_converter/loop_voltage.dat v(drive_vi_converter) v(inj_vi_converter)} {wrdata vi_converter/loop_current.dat i(vinj_vi_converter) i(vsense_vi_converter)} {wrdata vi_converter/loop_op.dat run vref_op supply_op} {wrdata op_runs.dat runs vref_runs supply_runs} 1 6 1}
 
-test deck-5 {the other benches keep the plain macro} -body {
+# The AC sources that are on in each AC run, from the deck's AC magnitudes
+# and the alter lines before each ac line
+proc ac_sources {deck} {
+    set magnitudes [dict create]
+    set runs {}
+    foreach line [split $deck \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[string match {[vi]*} [lindex $words 0]] && [lsearch $words ac] >= 0} {
+            dict set magnitudes [lindex $words 0] [lindex $words [expr {[lsearch $words ac] + 1}]]
+        } elseif {[lindex $words 0] eq "alter" && [regexp {^acmag=(\S+)$} [lindex $words 2] -> value]} {
+            dict set magnitudes [lindex $words 1] $value
+        } elseif {[lindex $words 0] eq "ac"} {
+            lappend runs [dict keys [dict filter $magnitudes script {name value} {expr {$value != 0}}]]
+        }
+    }
+    return $runs
+}
+
+test deck-5 {each AC run has its own loop's injection on and nothing else} -body {
+    ac_sources [loop_deck $three]
+} -result {vinj_q4_follower iinj_q4_follower vinj_vi_converter iinj_vi_converter vinj_startup_sense iinj_startup_sense}
+
+test deck-6 {the supply carries no AC in the loop deck} -body {
+    set deck [loop_deck $three]
+    list [string match -nocase "* ac*" [line_of $deck Vvdda]] \
+            [llength [lsearch -all -inline -regexp [split $deck \n] {(?i)^alter\s+vvdda}]]
+} -result {0 0}
+
+test deck-7 {the stand-in for ac_sources sees a source left on} -body {
+    ac_sources "VINJ_a x y DC 0 AC 0\nIINJ_a 0 y DC 0 AC 0\nVvdda VDDA 0 DC 3.3 AC 1\nalter vinj_a acmag=1\nac dec 1 1 10\nalter iinj_a acmag=1\nac dec 1 1 10"
+} -result {{vinj_a vvdda} {vinj_a iinj_a vvdda}}
+
+test deck-8 {the other benches keep the plain macro} -body {
     set settings [dict create folder . stem trim header /kit/header.spice netlist {} temp 27 \
             vdda 3.3 vdd_core 1.2 analysis op table {} table_vdd 3.3]
     line_of [trim::deck $settings 16] XDUT
 } -result {XDUT VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref }
 
-test deck-6 {the window comparator's cross pair is broken at a drain} -body {
-    set cell [local_loops::probed_cell [local_loops::subckt_text $window_text window_comp] \
-            window_comp XMupper_cross_plus 1 upper_gain_plus]
-    list [line_of $cell .subckt] [line_of $cell XMupper_cross_plus] [line_of $cell XMupper_diode_plus]
-} -result {{.subckt window_comp_probe LOAD1 LOAD2 VSS PROBE_DRIVE upper_gain_plus} {XMupper_cross_plus PROBE_DRIVE upper_gain_minus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1} {XMupper_diode_plus upper_gain_plus upper_gain_plus VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1}}
+test deck-9 {both cross pairs of the window comparator are broken at a drain in one copy} -body {
+    set cell [local_loops::probed_cell [local_loops::subckt_text $window_text window_comp] window_comp \
+            {{XMupper_cross_plus 1 upper_gain_plus PROBE_DRIVE_a} {XMupper_cross_minus 1 upper_gain_minus PROBE_DRIVE_b}}]
+    list [line_of $cell .subckt] [line_of $cell XMupper_cross_plus] [line_of $cell XMupper_cross_minus] \
+            [line_of $cell XMupper_diode_plus]
+} -result {{.subckt window_comp_probe LOAD1 LOAD2 VSS PROBE_DRIVE_a upper_gain_plus PROBE_DRIVE_b upper_gain_minus} {XMupper_cross_plus PROBE_DRIVE_a upper_gain_minus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1} {XMupper_cross_minus PROBE_DRIVE_b upper_gain_plus VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 m=1} {XMupper_diode_plus upper_gain_plus upper_gain_plus VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1}}
+
+# operating points of all runs
+test runs-1 {runs that share the first operating point pass} -body {
+    set path [file join $scratch op_same.dat]
+    local_loops::write_text $path " runs runs vref_runs supply_runs\n 0 0 1.2012537 -3.9e-05\n 1 1 1.2012537 -3.9e-05\n 2 2 1.2012538 -3.9e-05\n"
+    local_loops::check_runs $path 3
+} -result {}
+
+test runs-2 {a run on another operating point fails, naming it} -body {
+    set path [file join $scratch op_shifted.dat]
+    local_loops::write_text $path " runs runs vref_runs supply_runs\n 0 0 1.2012537 -3.9e-05\n 1 1 1.2012537 -3.9e-05\n 2 2 1.2013354 -3.9e-05\n"
+    local_loops::check_runs $path 3
+} -returnCodes error -match glob -result {run 2 in *op_shifted.dat has another operating point: vref_runs is 1.2013354, not 1.2012537}
+
+test runs-3 {a supply current of half the first fails} -body {
+    set path [file join $scratch op_half.dat]
+    local_loops::write_text $path " runs runs vref_runs supply_runs\n 0 0 1.2012537 -3.9e-05\n 1 1 1.2012537 -1.95e-05\n"
+    local_loops::check_runs $path 2
+} -returnCodes error -match glob -result {run 1 in * supply_runs is -1.95e-5, not -3.9e-5}
+
+test runs-4 {a table with a run missing fails} -body {
+    set path [file join $scratch op_short.dat]
+    local_loops::write_text $path " runs runs vref_runs supply_runs\n 0 0 1.2012537 -3.9e-05\n 1 1 1.2012537 -3.9e-05\n"
+    local_loops::check_runs $path 3
+} -returnCodes error -match glob -result {wrdata file * must hold 3 runs}
 
 test subckt-1 {one subcircuit is cut out of a netlist of several} -body {
     set text [local_loops::subckt_text $window_text window_comp]
