@@ -273,7 +273,9 @@ Attempts at the READY window budget
     These runs were made at tt on a working copy of the cells with the
     changes below, with the amp_offset and window_offset benches over 30
     mismatch samples and the loop bench. None of them is in cells/ yet,
-    because the full set of rows was not rerun on them.
+    because the full set of rows was not rerun on them. The loop figures of
+    attempts 1 to 3 come from the loop deck before review R19, whose supply
+    carried AC, so they read high.
 
     1. Amplifier mirror MP1/MP2 from 2u/4u to 4u/16u: amplifier offset
        2.87 mV to 2.32 mV sigma, loop at tt 77 degrees into 5 pF.
@@ -289,8 +291,36 @@ Attempts at the READY window budget
        the loop bench's operating point at fast_hot did not converge within
        10 minutes.
 
-    The best combination that kept the loop (attempt 2 with 14u/7u
-    followers) gives about 2.0 mV sigma in all, against about 1.5 mV that
+    4. MN1/MN2 20u/4u, MP1/MP2 4u/16u, followers 14u/7u and the window
+       resistors at 3.7 kOhm, with the full set of benches. At tt the
+       amplifier offset is 1.23 mV and the comparator's 1.68 mV sigma an
+       edge (2.08 mV in all), and the wake bench's 10 mismatch samples all
+       raise READY (ready_safe_mismatch 0.0175 %, wake_mismatch 7.05 us).
+       The vid_sweep edges with these sigmas reach 0.661 % (fast_hot) and
+       -0.152 % (slow_cold). But the load nodes grew from 150 to 275 fF, and
+       with the loop deck of review R19 the loop at fast_hot kept only 36.9
+       degrees and 9.0 dB into 5 pF, and READY at slow_cold took 7.20 us
+       (5.70 us before). A Miller capacitor of 3.2 pF gave 47.4 degrees and
+       12.2 dB, and 4.1 pF gave 55.8 degrees and 15.4 dB but 8.60 us at
+       slow_cold. A nulling resistor of twice the length gave 44.0 degrees,
+       and three and four times the length gave no operating point at
+       fast_hot within the bench's 10 minutes. The mirror back at 2u/4u
+       gave 6.80 us at slow_cold and 55.7 degrees at tt, but no operating
+       point at fast_hot from the node tables. None of these is in cells/.
+
+    The window edges in Vid grow from about 3.8 mV at slow_cold to 7.0 mV
+    at fast_hot, because the 1 uA through the window resistors follows the
+    PTAT bias, while 0.5 % of VREF stays near 10 mV of Vid. With that spread
+    a window holding 3 sigma on both sides at every corner needs about
+    1.0 mV sigma in all. At 3.0 V and 125 C the load nodes sit at 1.62 V
+    and the collector cascodes are at the edge of saturation (0.43 V across
+    XM1C at ss), so RL can't grow either. The next step is a window current
+    that does not follow temperature (VREF across a matched poly resistor),
+    which brings the need back to about 1.5 mV, together with offsets cut
+    in a way that leaves the load-node capacitance where it is.
+
+    Before attempt 4, the best combination that kept the loop (attempt 2 with 14u/7u
+    followers) gave about 2.0 mV sigma in all, against about 1.5 mV that
     a window holding 3 sigma on both sides of 0.5 % needs at code 31. The
     follower area that the budget needs costs more load-node capacitance
     than the loop has margin for at fast_hot, so a different structure is
