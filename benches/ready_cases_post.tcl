@@ -32,15 +32,17 @@ proc ready_cases::Max_after {times values start} {
     return $result
 }
 
+# The logic level, the time scale, READY and PD of a table
+proc ready_cases::Read {path vdd_core} {
+    set table [ngspice::vectors $path {v(ready) v(pd)}]
+    return [list [Level $vdd_core] [dict get $table scale] [dict get $table v(ready)] [dict get $table v(pd)]]
+}
+
 # Table of v(ready) v(pd): PD pulses high once while READY is high.
 # Returns drop_ns (pulse start to READY low) and rewake_us (pulse end to
 # READY high for good).
 proc ready_cases::pulse {path vdd_core} {
-    set level [Level $vdd_core]
-    set table [ngspice::vectors $path {v(ready) v(pd)}]
-    set times [dict get $table scale]
-    set ready [dict get $table v(ready)]
-    set pd [dict get $table v(pd)]
+    lassign [Read $path $vdd_core] level times ready pd
 
     set starts [measure::crossings $times $pd $level rising]
     set ends [measure::crossings $times $pd $level falling]
@@ -80,11 +82,7 @@ proc ready_cases::pulse {path vdd_core} {
 # Returns the highest READY from PD release to the end of the run.
 proc ready_cases::held_low {path vdd_core} {
     variable watch_us
-    set level [Level $vdd_core]
-    set table [ngspice::vectors $path {v(ready) v(pd)}]
-    set times [dict get $table scale]
-    set ready [dict get $table v(ready)]
-    set pd [dict get $table v(pd)]
+    lassign [Read $path $vdd_core] level times ready pd
 
     set releases [measure::crossings $times $pd $level falling]
     if {[llength $releases] == 0} {

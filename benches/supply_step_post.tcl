@@ -138,17 +138,8 @@ proc supply_step::main {arguments} {
     if {[llength $arguments] > 1} {
         error "usage: tclsh benches/supply_step_post.tcl ?TABLE?"
     }
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set path [file join $::env(SIGNOFF_DIR) supply_step.dat]
-    } else {
-        error "SIGNOFF_DIR is not set and no table was given"
-    }
-    set vdd_core 1.2
-    if {[info exists ::env(SIGNOFF_VDD_CORE)] && $::env(SIGNOFF_VDD_CORE) ne ""} {
-        set vdd_core $::env(SIGNOFF_VDD_CORE)
-    }
+    set path [measure::run_file [lindex $arguments 0] supply_step.dat]
+    set vdd_core [measure::core_supply]
 
     set result [figures $path $vdd_core]
     puts [format "step_error_pct = %.4f" [dict get $result error_pct]]

@@ -15,10 +15,11 @@ violation and 2 on an input that is missing, unreadable or has no Activ.
 """
 
 import math
-import os
 import sys
 
 import klayout.db as db
+
+import gds_top
 
 ACTIV, PSD, NSD_BLOCK, NWELL, CONT = (1, 0), (14, 0), (7, 21), (31, 0), (6, 0)
 REACH_UM = 20.0
@@ -30,24 +31,6 @@ def fail(message):
     sys.exit(2)
 
 
-def read(path, top_name):
-    if not os.path.isfile(path):
-        fail(f"no file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"cannot read {path}: {error}")
-    if top_name:
-        if not layout.has_cell(top_name):
-            fail(f"{path} has no cell {top_name}")
-        return layout, layout.cell(top_name)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        fail(f"{path} has {len(tops)} top cells; name one")
-    return layout, tops[0]
-
-
 def region(layout, cell, pair):
     return db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
 
@@ -55,7 +38,7 @@ def region(layout, cell, pair):
 def main(argv):
     if len(argv) not in (2, 3):
         fail("usage: check_latchup.py LAYOUT.gds [TOPCELL]")
-    layout, cell = read(argv[1], argv[2] if len(argv) == 3 else "")
+    layout, cell = gds_top.read(argv[1], argv[2] if len(argv) == 3 else "", fail)
     activ = region(layout, cell, ACTIV)
     if activ.is_empty():
         fail(f"{argv[1]} has no Activ (1/0) in {cell.name}, so there is nothing to check")

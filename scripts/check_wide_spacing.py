@@ -19,10 +19,11 @@ Prints the number of violations and where each is; exits 1 on a violation
 and 2 on an input that is missing, unreadable or has none of these layers.
 """
 
-import os
 import sys
 
 import klayout.db as db
+
+import gds_top
 
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 RULES = [
@@ -39,28 +40,10 @@ def fail(message):
     sys.exit(2)
 
 
-def read(path, top_name):
-    if not os.path.isfile(path):
-        fail(f"no file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"cannot read {path}: {error}")
-    if top_name:
-        if not layout.has_cell(top_name):
-            fail(f"{path} has no cell {top_name}")
-        return layout, layout.cell(top_name)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        fail(f"{path} has {len(tops)} top cells; name one")
-    return layout, tops[0]
-
-
 def main(argv):
     if len(argv) not in (2, 3):
         fail("usage: check_wide_spacing.py LAYOUT.gds [TOPCELL]")
-    layout, cell = read(argv[1], argv[2] if len(argv) == 3 else "")
+    layout, cell = gds_top.read(argv[1], argv[2] if len(argv) == 3 else "", fail)
     metal = {name: db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged() for name, pair in METALS.items()}
     if all(region.is_empty() for region in metal.values()):
         fail(f"{argv[1]} has no shape on {', '.join(METALS)} in {cell.name}, so there is nothing to check")
