@@ -242,16 +242,17 @@ proc trim::run_deck {settings code} {
 }
 
 # Options tried in turn where Newton does not converge from the nodesets
-# alone (at 125 C it often does not). Each is a DC method: smaller gmin
-# steps, or gmin stepping without the first direct iteration. ngspice's
+# alone (at 125 C it often does not). Each is a DC method: gmin stepping
+# without the first direct iteration (second, as the psrr deck at fast_hot
+# needs it), or smaller gmin steps. ngspice's
 # transient fallback is cut to 1 ps so that a failed try ends at once, and
 # the log check of ngspice::run rejects any run that used it.
 namespace eval trim {
     variable op_tries {
         {}
+        {option noopiter}
         {option gminfactor=2}
         {option gminfactor=1.5 noopiter}
-        {option noopiter}
         {option gminfactor=1.2 noopiter}
     }
 }
@@ -273,6 +274,9 @@ proc trim::run_tried {settings code} {
     foreach try $op_tries {
         incr index
         set lines [list "optran 1 1 1 1p 1p 0"]
+        if {[dict exists $settings newton_steps]} {
+            lappend lines "option itl1=[dict get $settings newton_steps]"
+        }
         if {$try ne ""} {
             lappend lines $try
         }
@@ -341,6 +345,9 @@ proc trim::simulate {settings code} {
     if {[dict get $settings analysis] ne "op"} {
         return [dict get [run_point $settings $code] vref]
     }
+    # Mismatch sample 24 at tt needs more than ngspice's 100 Newton steps
+    # at code 16.
+    dict set settings newton_steps 2000
     set folder [dict get $settings folder]
     set table [nearest_table $folder $code]
     if {$table ne ""} {

@@ -185,6 +185,29 @@ test chain-1 {each operating point starts from the nearest code solved before} -
     rename trim::run_point_saved trim::run_point
 } -result {16 {} 31 {xdut.vb 16} 20 {xdut.vb 16} 27 {xdut.vb 31}}
 
+test newton-1 {the trim search allows 2000 Newton steps, other operating points the default} -setup {
+    rename trim::run_deck trim::run_deck_saved
+    set ::controls {}
+    proc trim::run_deck {settings code} {
+        lappend ::controls [regexp -inline {option itl1=\d+} [dict get $settings control]]
+        return "vref_sim = 1.2"
+    }
+    rename trim::run_point trim::run_point_saved
+    proc trim::run_point {settings code} {
+        trim::run_tried $settings $code
+        return [dict create vref 1.2 table {}]
+    }
+} -body {
+    trim::run_tried [deck_settings] 16
+    trim::simulate [deck_settings folder newton_[pid]] 16
+    set ::controls
+} -cleanup {
+    rename trim::run_deck {}
+    rename trim::run_deck_saved trim::run_deck
+    rename trim::run_point {}
+    rename trim::run_point_saved trim::run_point
+} -result {{} {{option itl1=2000}}}
+
 test deck-7 {a code outside 0 to 31 fails} -body {
     trim::deck [deck_settings] 32
 } -returnCodes error -result {trim code "32" is outside 0 to 31}
