@@ -269,6 +269,29 @@ Vid sweeps near equilibrium
     so the settled point is where Vid is zero) and takes the edges from a
     copy of window_comp on fixed sources at the core's settled levels.
 
+Supply excitation in the loop deck
+    The loop bench took the psrr deck's sources, so VDDA carried AC 1 while
+    the loop was injected, and near crossover, where the supply rejection
+    is gone, the supply's share bent the measured loop. The gain margins
+    read 46 to 47 dB instead of 11.6 to 15.0 dB. The loop deck now has its
+    own analysis with a DC supply (review R19).
+
+A Newton step limit for every deck
+    Raising itl1 to 2000 in the configuration's options let mismatch
+    sample 24 trim, but every failing operating-point try then ran longer,
+    and the psrr deck at fast_hot, which needed its fourth try, ran past its
+    15 minutes. The limit is now raised only in the trim search, and plain
+    gmin stepping (noopiter), which that psrr deck needs, is tried second.
+
+Local loops at fast_hot
+    With the five loops broken for AC in one deck, tt and slow_cold take
+    25 to 30 CPU-s for both loads, but at fast_hot the broken deck's
+    operating point does not converge by any DC method from the swept node
+    table, while the unbroken macro converges from the 27 C table by
+    dynamic gmin stepping. Every ac analysis solves its operating point
+    again from scratch, so a DC sweep in the same deck does not carry over.
+    This is still open.
+
 Attempts at the READY window budget
     These runs were made at tt on a working copy of the cells with the
     changes below, with the amp_offset and window_offset benches over 30
