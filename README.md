@@ -52,22 +52,14 @@ open (see `signoff/pending`).
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-0001a44, configuration signoff/incurveref.toml, with bgr_core extracted
-(build/extracted/bgr_core_sim.spice) and every other block from its
-schematic. Limits are the specification's. That run took 36 minutes on 8
-cores and 163 CPU-minutes, of which 36 went to local_loops runs that timed
-out at fast_hot; the bench is now capped at 6 minutes a run. The verdict of
-that run was SIGNOFF FAIL, because three rows (vref_trimmed, vdda_absent_ready,
-supply_step_ready_safe) ended in errors that were not on the pending list.
-Two of those errors, a missing reason on a row that sets its own supply,
-were fixed after the run without a change to any circuit; the
-supply_step_ready_safe figures in the table come from `signoff sim
-signoff/incurveref.toml supply_step --corner CORNER` on the same circuit. The last `.ci/run`, on a clean clone of commit 03c5ff6 with an empty
-HOME, ended with SIGNOFF OPEN (everything that failed is on the pending
-list) and exit status 0, in 25 minutes on 8 cores and 144.1 CPU-minutes;
-it prints each bench's CPU time and longest run (the longest is the
-dead_core bench at slow_cold, 466 CPU-s). The circuits of that commit are
-those of 0001a44, so the figures above stand for it.
+64448e1 with an empty HOME, configuration signoff/incurveref.toml, with
+bgr_core extracted (build/extracted/bgr_core_sim.spice) and every other
+block from its schematic. Limits are the specification's. The run ended
+with SIGNOFF OPEN (everything that failed is on the pending list) and exit
+status 0, in 23 minutes on 8 cores and 124.3 CPU-minutes; it prints each
+bench's CPU time and longest run (the longest is the dead_core bench at
+slow_cold, 430 CPU-s). The commits after it change documents and
+signoff/pending only.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -75,7 +67,7 @@ those of 0001a44, so the figures above stand for it.
 | function_corners | 1.1625 to 1.2375 V at code 16 | 1.2013 | 1.2065 | 1.1964 | met |
 | ready_rises | at most 8 us | 4.90 | 5.70 | 4.65 | met |
 | iq_active | at most 80 uA | 39.5 | | | met |
-| vref_trimmed, 30 samples a corner | 1.197 to 1.203 V | sample 24 has no operating point | | | open |
+| vref_trimmed, 30 samples a corner | 1.197 to 1.203 V | 1.1988 to 1.2012 | 1.1987 to 1.2013 | 1.1989 to 1.2012 | met |
 | drift at 3.0 and 3.6 V | at most 25 ppm/C | 6.8, 6.0 | 14.6, 12.9 | 5.7, 6.7 | met |
 | drift_typical (stretch) | at most 10 ppm/C | 6.8, 6.0 | | | met |
 | wake, three ramps | at most 8 us | 4.90 | 5.75 | 4.65 | met |
@@ -85,18 +77,28 @@ those of 0001a44, so the figures above stand for it.
 | psrr, codes 0, 16 and 31 | at least 50 dB | 54.0 | 52.0 | 55.9 | met |
 | iq_powerdown | at most 0.5 uA | | | 0.022 | met |
 | logic_leakage | reported | | | 0.85 uA | reported |
-| loop_phase_margin, 1 and 5 pF | at least 45 degrees | 66.2 | 72.8 | 57.4 | met |
-| loop_gain_margin, 1 and 5 pF | at least 10 dB | 46.7 | 47.0 | 46.3 | met |
+| loop_phase_margin, 1 and 5 pF | at least 45 degrees | 61.7 | 67.5 | 54.1 | met |
+| loop_gain_margin, 1 and 5 pF | at least 10 dB | 13.4 | 15.0 | 11.6 | met |
 | startup, 100 ns and 50 us ramps | 1.1625 to 1.2375 V | 1.2013 | 1.2065 | 1.1964 | met |
 | trim_transient_agreement (own) | within 0.1 mV | 0.0 | 0.0 | 0.0 | met |
 | pd_pulse_drop (own) | at most 50 ns | 2.4 | 3.0 | 1.8 | met |
 | pd_pulse_rewake (own) | 1.6 to 8 us | 4.39 | 4.79 | 4.44 | met |
 | dead_core_ready (own) | READY within 0.1 V of 0 | 0 | 0 | 0 | met |
-| local loop margins (own) | 45 degrees, 10 dB | met | met | no operating point | open |
+| vdda_absent_ready (own) | READY within 0.1 V of 0 | 0 | 0 | 0 | met |
+| local loop margins (own) | 45 degrees, 10 dB | 79.9, 11.1 | 82.4, 10.6 | no operating point | open |
 | window_offset_safe (own) | at most 0.5 % | 0.79 | 0.71 | 0.85 | missed |
 | window_offset_rises (own) | at least 0 % | -0.33 | -0.38 | -0.25 | missed |
 | supply_step_ready_safe (own) | at most 0.5 % | 6.39 | 6.97 | 6.11 | missed |
 | model_agreement, logic and flow rows | | | | | not built yet |
+
+The loop margins are the worst of 1 and 5 pF. The psrr bench also prints
+the rejection at 100 kHz and 1 MHz (14.9 dB and -1.4 dB at tt, code 16).
+The local loop figures at tt and slow_cold are read from the bench's
+command logs in the same run, because the rows print no value while
+fast_hot has none. The specification's crossings (slow and cold
+at 3.6 V, fast and hot at 3.0 V, passives against transistors) were run
+once outside CI, and doc/crossings.rst gives every command and figure.
+The attempts at the open rows are in doc/design_notes.rst.
 
 The drawn core alone is signed off by `signoff run signoff/core.toml`
 (DRC, LVS, extraction and the VBE-difference row), which passed in the same
@@ -117,7 +119,9 @@ schematics out again after a device list in `cells/` has changed.
 latch-up (LU.b) and wide-metal spacing checks; `make pex` matches and
 extracts it and writes the netlist that the rows simulate. `make model` is
 not built yet and fails with a message. `make sim` prints its CPU time
-(about 90 s at tt, 200 s at slow_cold and -40 C).
+(about 90 s at tt, 210 s at slow_cold and -40 C). At slow_cold it exits
+2, because signoff sim also judges function_typical, a tt-only row, there
+(listed in signoff/pending).
 
 ## Files
 
