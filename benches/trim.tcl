@@ -231,12 +231,17 @@ proc trim::deck {settings code {nodes nodes.txt}} {
     return [string map $map $text]
 }
 
+# Deck of one run at one code; its log and node table sit beside it
+proc trim::deck_path {settings code} {
+    return [file join [dict get $settings folder] \
+            [format "%s_code%02d.sp" [dict get $settings stem] $code]]
+}
+
 # One ngspice run at one code, its deck and log named after the stem
 proc trim::run_deck {settings code} {
-    set stem [format "%s_code%02d" [dict get $settings stem] $code]
-    set path [file join [dict get $settings folder] $stem.sp]
+    set path [deck_path $settings $code]
     set channel [open $path w]
-    puts -nonewline $channel [deck $settings $code $stem.nodes]
+    puts -nonewline $channel [deck $settings $code [file tail [file rootname $path]].nodes]
     close $channel
     return [dict create output [ngspice::run $path] deck $path nodes [file rootname $path].nodes]
 }
@@ -288,8 +293,7 @@ proc trim::run_tried {settings code} {
         # A failed point either ends the control section (ngspice exits
         # non-zero) or is caught by the log check; both leave the fallback
         # in the log.
-        set log [file join [dict get $settings folder] \
-                [format "%s_code%02d.log" [dict get $attempt stem] $code]]
+        set log [file rootname [deck_path $attempt $code]].log
         if {![string match "*Transient op started*" $run] && !([file isfile $log]
                 && [string match "*Transient op started*" [read_file $log]])} {
             error $run
