@@ -276,6 +276,15 @@ Supply excitation in the loop deck
     read 46 to 47 dB instead of 11.6 to 15.0 dB. The loop deck now has its
     own analysis with a DC supply (review R19).
 
+Mismatch sample 24 at tt
+    The trim search found no operating point for this sample at codes 16,
+    22 and 31, so vref_trimmed had no figure there. Newton needed more than
+    its default 100 steps at code 16, and every code started from the
+    typical node table, which this sample sits far from. The trim search
+    now allows 2000 steps, tries each point in run_tried's five ways and
+    starts every code after the first from the solved table of the nearest
+    code (review R20).
+
 A Newton step limit for every deck
     Raising itl1 to 2000 in the configuration's options let mismatch
     sample 24 trim, but every failing operating-point try then ran longer,
