@@ -301,6 +301,17 @@ Local loops at fast_hot
     again from scratch, so a DC sweep in the same deck does not carry over.
     This is still open.
 
+Hang in a loop deck
+    In one whole CI run (commit db66f21) the loop deck at slow_cold into
+    5 pF did not finish within the bench's 10 minutes. It had written both
+    loop-gain tables, so it stopped in the load-node AC runs, and the same
+    deck finished in 3 s when run again by hand. The other whole runs of
+    this circuit finished that deck in about 30 s. After its first analysis
+    the Icarus sequencer reports that its simulation can't be reused, and
+    every later analysis of the deck solves its operating point with the
+    co-simulation in that state; we suspect that hand-over, but it has not
+    been traced. This is still open.
+
 Attempts at the READY window budget
     These runs were made at tt on a working copy of the cells with the
     changes below, with the amp_offset and window_offset benches over 30
