@@ -306,7 +306,7 @@ Hang in a loop deck
     5 pF did not finish within the bench's 10 minutes. It had written both
     loop-gain tables, so it stopped in the load-node AC runs, and the same
     deck finished in 3 s when run again by hand. The other whole runs of
-    this circuit finished that deck in about 30 s. After its first analysis
+    this circuit finished that deck in under 30 s. After its first analysis
     the Icarus sequencer reports that its simulation can't be reused, and
     every later analysis of the deck solves its operating point with the
     co-simulation in that state; we suspect that hand-over, but it has not
