@@ -58,8 +58,11 @@ block from its schematic. Limits are the specification's. The run ended
 with SIGNOFF OPEN (everything that failed is on the pending list) and exit
 status 0, in 23 minutes on 8 cores and 124.3 CPU-minutes; it prints each
 bench's CPU time and longest run (the longest is the dead_core bench at
-slow_cold, 430 CPU-s). The commits after it change documents and
-signoff/pending only.
+slow_cold, 430 CPU-s). The last whole run, on a clean clone of commit
+c43d569 with an empty HOME, also ended SIGNOFF OPEN with exit status 0, in
+23 minutes and 122.8 CPU-minutes; its circuits are those of 64448e1. A run
+between the two, on db66f21, failed because one loop deck did not finish
+(see the design notes, "Hang in a loop deck").
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
