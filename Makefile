@@ -14,12 +14,13 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 SEQUENCER := build/rtl/sequencer.spice
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COSIM_TOP := build/netlist/incurveref_cosim.spice
+STATIC_TOP := build/netlist/incurveref_static.spice
 
 .PHONY: all netlists schematics sim trim tc wake test layout pex model clean
 
 all: netlists
 
-netlists: $(NETLISTS) $(SEQUENCER) $(COSIM_TOP) build/extracted/bgr_core_sim.spice
+netlists: $(NETLISTS) $(SEQUENCER) $(COSIM_TOP) $(STATIC_TOP) build/extracted/bgr_core_sim.spice
 
 # Schematics are typed out from the device lists; run after editing a .cir
 schematics: $(CELLS:%=cells/%.sch)
@@ -54,6 +55,13 @@ $(COSIM_TOP): netlist/incurveref.spice netlist/sequencer_cosim.spice build/rtl/s
 	sed 's/^\(XSEQ .*\) sequencer$$/\1 sequencer_cosim/' netlist/incurveref.spice > $@
 	sed 's#@VVP@#$(CURDIR)/build/rtl/sequencer.vvp#' netlist/sequencer_cosim.spice >> $@
 	@grep -q '^XSEQ .* sequencer_cosim$$' $@ || { echo "no cosim sequencer in $@" >&2; exit 1; }
+
+# Top level with the sequencer held settled, for operating points and AC runs
+$(STATIC_TOP): netlist/incurveref.spice netlist/sequencer_static.spice
+	@mkdir -p build/netlist
+	sed 's/^\(XSEQ .*\) sequencer$$/\1 sequencer_static/' netlist/incurveref.spice > $@
+	cat netlist/sequencer_static.spice >> $@
+	@grep -q '^XSEQ .* sequencer_static$$' $@ || { echo "no static sequencer in $@" >&2; exit 1; }
 
 # Whole macro at one corner, supply and temperature
 sim: netlists

@@ -478,9 +478,9 @@ proc local_loops::loop_settings {folder chosen cload working} {
         file mkdir [file join $folder $loop]
     }
     ngspice::write_spiceinit $folder [trim::environment PDK_ROOT /opt/pdk]
-    set cosim [read_text [file join $root build netlist incurveref_cosim.spice]]
-    write_text [file join $folder top.spice] [top $cosim $chosen]
-    set netlist [trim::netlist_lines]
+    set static [read_text [file join $root build netlist incurveref_static.spice]]
+    write_text [file join $folder top.spice] [top $static $chosen]
+    set netlist [trim::netlist_lines static]
     set probe [probe_text $chosen [cell_text]]
     if {$probe ne ""} {
         write_text [file join $folder probe.spice] $probe
@@ -490,7 +490,7 @@ proc local_loops::loop_settings {folder chosen cload working} {
 
     set nodes {}
     foreach loop $chosen {
-        lappend nodes $loop [break_node $cosim $loop]
+        lappend nodes $loop [break_node $static $loop]
     }
     set ports [join [lmap loop $chosen {format "drive_%s load_%s" $loop $loop}]]
 

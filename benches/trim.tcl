@@ -138,10 +138,15 @@ proc trim::defines_subckt {path name {depth 0}} {
 # Netlist lines of the deck. ngspice keeps the first definition of a
 # subcircuit without a word, so the project netlist is left out whenever the
 # netlist from signoff (which may be extracted) already defines incurveref.
-# The project netlist is the one with the sequencer in Icarus, because the
-# transistor flip-flops hold no defined state at an operating point.
-proc trim::netlist_lines {} {
+# The project netlist of a transient has the sequencer in Icarus, because the
+# transistor flip-flops hold no defined state at an operating point. That of
+# an operating point or AC run (kind static) holds the sequencer settled,
+# because the Icarus one can't be reused after a deck's first analysis.
+proc trim::netlist_lines {{kind cosim}} {
     variable root
+    if {$kind ni {cosim static}} {
+        error "netlist kind must be cosim or static, not \"$kind\""
+    }
     set lines {}
     set defined 0
     if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
@@ -153,7 +158,7 @@ proc trim::netlist_lines {} {
         set defined [defines_subckt $path incurveref]
     }
     if {!$defined} {
-        set top [file join $root build netlist incurveref_cosim.spice]
+        set top [file join $root build netlist incurveref_$kind.spice]
         if {![file isfile $top]} {
             error "$top is missing; run make netlists"
         }
@@ -172,7 +177,6 @@ proc trim::settings {folder args} {
             folder $folder \
             stem trim \
             header [file normalize [environment SIGNOFF_HEADER]] \
-            netlist [netlist_lines] \
             temp [environment SIGNOFF_TEMP 27] \
             vdda [environment SIGNOFF_VDD 3.3] \
             vdd_core [environment SIGNOFF_VDD_CORE 1.2] \
@@ -216,7 +220,8 @@ proc trim::deck {settings code {nodes nodes.txt}} {
             @CLOAD@ [expr {[dict exists $settings cload] ? [dict get $settings cload] : "5p"}] \
             @EXTRA@ [expr {[dict exists $settings extra] ? [dict get $settings extra] : ""}] \
             @HEADER@ [dict get $settings header] \
-            @NETLIST@ [dict get $settings netlist]]
+            @NETLIST@ [expr {[dict exists $settings netlist] ? [dict get $settings netlist]
+                    : [netlist_lines [expr {[dict get $settings analysis] eq "tran" ? "cosim" : "static"}]]}]]
     set text [string map $map $deck_template]
 
     set map [list \

@@ -305,12 +305,24 @@ Hang in a loop deck
     In one whole CI run (commit db66f21) the loop deck at slow_cold into
     5 pF did not finish within the bench's 10 minutes. It had written both
     loop-gain tables, so it stopped in the load-node AC runs, and the same
-    deck finished in 3 s when run again by hand. The other whole runs of
-    this circuit finished that deck in under 30 s. After its first analysis
-    the Icarus sequencer reports that its simulation can't be reused, and
-    every later analysis of the deck solves its operating point with the
-    co-simulation in that state; we suspect that hand-over, but it has not
-    been traced. This is still open.
+    deck finished in 3 s when run again by hand.
+
+    Cause: the deck ran five analyses with the sequencer co-simulated in
+    Icarus. After the first one the co-simulation reports "This VVP
+    simulation has already run and can not be reused" and then "mismatched
+    XSPICE/co-simulator input counts: 3/0", and under load its hand-over
+    can stall. The deck of that bench, run 160 times in 16 parallel loops of
+    ten on the 8 cores (each run with a 60 s time-out), hung 7 times, each
+    time after such a message; alone it never hung in 100 runs.
+
+    Fix: operating points and AC runs take build/netlist/incurveref_static.spice,
+    in which the sequencer is held settled (READY high through the same
+    VDD_CORE buffer; nothing in the analog macro reads READY), and only
+    transients co-simulate it (trim::netlist_lines, tests/benches.test
+    netlist-4 to netlist-6). The same 160 runs on the new deck all finished,
+    in at most 8 s, and the loop, psrr, trim, trim_agree, drift and
+    local_loops figures at tt and the loop figures at slow_cold are the same
+    to the printed digit as before.
 
 Attempts at the READY window budget
     These runs were made at tt on a working copy of the cells with the

@@ -240,6 +240,31 @@ test netlist-3 {a missing cells file fails} -body {
     list $status $message
 } -result [list 1 "SIGNOFF_NETLIST [file join $scratch no_cells.spice] is missing"]
 
+test netlist-4 {operating points and AC runs take the settled sequencer} -body {
+    set saved [array get ::env SIGNOFF_NETLIST]
+    set ::env(SIGNOFF_NETLIST) [file join $cases cells_other.spice]
+    set lines [trim::netlist_lines static]
+    array unset ::env SIGNOFF_NETLIST
+    array set ::env $saved
+    lindex [split $lines \n] end
+} -result ".include \"[file join $root build netlist incurveref_static.spice]\""
+
+test netlist-5 {an unknown netlist kind fails} -body {
+    trim::netlist_lines clocked
+} -returnCodes error -result {netlist kind must be cosim or static, not "clocked"}
+
+test netlist-6 {only the transient deck co-simulates the sequencer} -body {
+    set saved [array get ::env SIGNOFF_NETLIST]
+    set ::env(SIGNOFF_NETLIST) [file join $cases cells_other.spice]
+    set included [lmap analysis {op ac loop tran} {
+        file tail [lindex [regexp -inline -line {^\.include "(.*incurveref_.*)"$} \
+                [trim::deck [dict remove [deck_settings analysis $analysis] netlist] 16]] 1]
+    }]
+    array unset ::env SIGNOFF_NETLIST
+    array set ::env $saved
+    set included
+} -result {incurveref_static.spice incurveref_static.spice incurveref_static.spice incurveref_cosim.spice}
+
 # trim bench, stand-in at 1.210 V for code 16
 test trim-1 {trim finds code 12 in at most 6 operating points} -body {
     set result [run_bench trim.tcl [run_environment trim_op] {*}$stand_in_hints]

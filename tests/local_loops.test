@@ -108,13 +108,13 @@ test break-4 {a table without the broken net fails} -body {
     local_loops::break_table {xdut.vb 0.98} {q4_follower xdut.c4}
 } -returnCodes error -result {the node table holds no xdut.c4}
 
-# A stand-in project for the deck tests: the stand-in top as the cosim
+# A stand-in project for the deck tests: the stand-in top as the static
 # netlist, the stand-in frame as the cells
 proc stand_in_root {} {
     global scratch top_text cell_text
     set folder [file join $scratch root]
     file mkdir [file join $folder build netlist]
-    local_loops::write_text [file join $folder build netlist incurveref_cosim.spice] $top_text
+    local_loops::write_text [file join $folder build netlist incurveref_static.spice] $top_text
     local_loops::write_text [file join $folder cells.spice] [string map {"XMTWICE " "* "} $cell_text]
     return $folder
 }
@@ -129,7 +129,7 @@ proc loop_deck {chosen} {
     try {
         set working [dict create folder $folder stem sweep header /kit/header.spice temp 125 \
                 vdda 3.6 vdd_core 1.2 analysis op table_vdd 3.6 table_temp 125 \
-                netlist [trim::netlist_lines] \
+                netlist [trim::netlist_lines static] \
                 table {xdut.c4 1.25 xdut.sense 2.1 xdut.xframe.s4 0.3 xdut.t4 3.6}]
         set settings [local_loops::loop_settings [file join $scratch deck] $chosen 1p $working]
         return [trim::deck $settings 16]
