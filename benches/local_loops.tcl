@@ -391,31 +391,6 @@ proc local_loops::control {chosen} {
     return [join $lines \n]
 }
 
-# Every AC run must linearise the first operating point. The tolerance is
-# loop_gain.tcl's for the two runs of one loop.
-proc local_loops::check_runs {path count} {
-    set table [ngspice::read_wrdata $path 3]
-    set header [dict get $table header]
-    if {[llength $header] != 4} {
-        error "wrdata file $path has no vector names (set wr_vecnames)"
-    }
-    set expected {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend expected [expr {double($index)}]
-    }
-    if {[dict get $table scale] ne $expected} {
-        error "wrdata file $path must hold $count runs"
-    }
-    foreach name [lrange $header 2 end] values [lrange [dict get $table vectors] 1 end] {
-        set first [lindex $values 0]
-        foreach value [lrange $values 1 end] index [lrange $expected 1 end] {
-            if {abs($value - $first) > 1e-5 * max(abs($value), abs($first))} {
-                error "run [expr {int($index)}] in $path has another operating point: $name is $value, not $first"
-            }
-        }
-    }
-}
-
 # Header and cells for a run outside signoff, where trim.tcl looks for them
 proc local_loops::standalone {base corner} {
     variable pdk_root
@@ -432,26 +407,10 @@ proc local_loops::standalone {base corner} {
     set ::env(PDK_ROOT) $pdk_root
 }
 
-# Nets of the drawn core from ngspice's "print all". The node tables leave
-# them out because extraction renames them, but one run holds the same names
-# throughout, and at 125 C Newton does not converge without them.
-proc local_loops::core_nodes {path} {
-    set table [dict create]
-    foreach line [split [read_text $path] \n] {
-        if {[regexp {^\s*(xdut\.xcore\.[a-z0-9_]+)\s*=\s*(\S+)\s*$} [string tolower $line] -> name value]
-                && [string is double -strict $value]} {
-            dict set table $name [expr {double($value)}]
-        }
-    }
-    if {[dict size $table] == 0} {
-        error "$path holds no net of the core"
-    }
-    return $table
-}
-
 # The closed macro at code 16, moved by DC sweeps from the typical table to
-# the corner, as the reference loop bench does. The core's own nets join the
-# table at the start of the sweeps.
+# the corner, as the reference loop bench does. The drawn core's nets stay
+# out of the table: at 125 C their nodesets kept every DC method from
+# converging.
 proc local_loops::working_point {base corner} {
     variable code
     set folder [file join $base sweep [dict get $corner name]]
@@ -461,8 +420,7 @@ proc local_loops::working_point {base corner} {
     set figures [ngspice::figures [dict get $run output]]
     operating_point::check_working [ngspice::figure $figures vref_sim] \
             [ngspice::figure $figures drop_v] [dict get $run deck]
-    set table [dict merge [operating_point::read_table [dict get $run nodes]] \
-            [core_nodes [dict get $run nodes]]]
+    set table [operating_point::read_table [dict get $run nodes]]
 
     set settings [dict merge $settings [dict create table $table stem sweep]]
     set settings [trim::sweep $settings $code vdda [dict get $corner vdd]]
@@ -534,7 +492,7 @@ proc local_loops::measure {base chosen corner cload working} {
     set settings [loop_settings $folder $chosen $cload $working]
     set run [trim::run_tried $settings $code]
     set point [check_point [dict get $run output] [dict get $run deck]]
-    check_runs [file join $folder op_runs.dat] [expr {1 + 2 * [llength $chosen]}]
+    loop_gain::check_operating_points [file join $folder op_runs.dat] [expr {1 + 2 * [llength $chosen]}]
     set results [dict create]
     foreach loop $chosen {
         if {[catch {margins $folder $loop} result]} {

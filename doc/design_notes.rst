@@ -295,11 +295,26 @@ A Newton step limit for every deck
 Local loops at fast_hot
     With the five loops broken for AC in one deck, tt and slow_cold take
     25 to 30 CPU-s for both loads, but at fast_hot the broken deck's
-    operating point does not converge by any DC method from the swept node
-    table, while the unbroken macro converges from the 27 C table by
+    operating point did not converge by any DC method from the swept node
+    table, while the unbroken macro converges from the same sweeps by
     dynamic gmin stepping. Every ac analysis solves its operating point
     again from scratch, so a DC sweep in the same deck does not carry over.
-    This is still open.
+
+    Cause: the local_loops bench, unlike the loop bench, added the drawn
+    core's own nets to the node table. With those nodesets the deck of
+    fast_hot into 5 pF failed dynamic gmin, gmin and source stepping, and
+    only ngspice's transient fallback (which the log check rejects) reached
+    the point after about 60 s; without them true gmin stepping converged
+    in 12 s. Nodesets at the exact solution of every net, floating nets
+    included, did not help either, so it is the core's nodesets themselves
+    and not their values.
+
+    Fix: the table leaves the core's nets out, as the other benches do. At
+    fast_hot every loop now has its figures (worst 78.8 degrees and
+    11.5 dB, the window comparator's cross-coupled pairs), in about 150 s
+    a run against the bench's 6 minutes, and tt and slow_cold are
+    unchanged (signoff sim local_loops at each corner on commit 29f4f06
+    with this change).
 
 Hang in a loop deck
     In one whole CI run (commit db66f21) the loop deck at slow_cold into

@@ -221,25 +221,29 @@ proc loop_gain::margins {frequencies gains} {
     return $result
 }
 
-# Both AC runs must linearise the same operating point. Two solves of one
-# operating point agree to far better than the tolerance below, while
+# Every AC run of a deck (two by default) must linearise the same operating
+# point. Two solves of one operating point agree to far better than the tolerance below, while
 # ngspice's fallbacks can land on points 1e-4 apart, at which the macro's
 # loop gain differs even in sign at low frequency.
-proc loop_gain::check_operating_points {path} {
+proc loop_gain::check_operating_points {path {count 2}} {
     set table [ngspice::read_wrdata $path 3]
     set header [dict get $table header]
     if {[llength $header] != 4} {
         error "wrdata file $path has no vector names (set wr_vecnames)"
     }
-    if {[dict get $table scale] ne {0.0 1.0}} {
-        error "wrdata file $path must hold one row for each of the two runs"
+    set expected {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend expected [expr {double($index)}]
+    }
+    if {[dict get $table scale] ne $expected} {
+        error "wrdata file $path must hold one row for each of the $count runs"
     }
     foreach name [lrange $header 2 end] values [lrange [dict get $table vectors] 1 end] {
-        lassign $values voltage_run current_run
-        set scale [expr {max(abs($voltage_run), abs($current_run))}]
-        if {abs($voltage_run - $current_run) > 1e-5 * $scale} {
-            error "the two runs have different operating points: $name is $voltage_run\
-                    and $current_run in $path"
+        set first [lindex $values 0]
+        foreach value [lrange $values 1 end] index [lrange $expected 1 end] {
+            if {abs($value - $first) > 1e-5 * max(abs($value), abs($first))} {
+                error "run [expr {int($index)}] in $path has another operating point: $name is $value, not $first"
+            }
         }
     }
 }

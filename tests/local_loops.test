@@ -220,26 +220,26 @@ test deck-9 {both cross pairs of the window comparator are broken at a drain in 
 test runs-1 {runs that share the first operating point pass} -body {
     set path [file join $scratch op_same.dat]
     local_loops::write_text $path " runs runs vref_runs supply_runs\n 0 0 1.2012537 -3.9e-05\n 1 1 1.2012537 -3.9e-05\n 2 2 1.2012538 -3.9e-05\n"
-    local_loops::check_runs $path 3
+    loop_gain::check_operating_points $path 3
 } -result {}
 
 test runs-2 {a run on another operating point fails, naming it} -body {
     set path [file join $scratch op_shifted.dat]
     local_loops::write_text $path " runs runs vref_runs supply_runs\n 0 0 1.2012537 -3.9e-05\n 1 1 1.2012537 -3.9e-05\n 2 2 1.2013354 -3.9e-05\n"
-    local_loops::check_runs $path 3
+    loop_gain::check_operating_points $path 3
 } -returnCodes error -match glob -result {run 2 in *op_shifted.dat has another operating point: vref_runs is 1.2013354, not 1.2012537}
 
 test runs-3 {a supply current of half the first fails} -body {
     set path [file join $scratch op_half.dat]
     local_loops::write_text $path " runs runs vref_runs supply_runs\n 0 0 1.2012537 -3.9e-05\n 1 1 1.2012537 -1.95e-05\n"
-    local_loops::check_runs $path 2
+    loop_gain::check_operating_points $path 2
 } -returnCodes error -match glob -result {run 1 in * supply_runs is -1.95e-5, not -3.9e-5}
 
 test runs-4 {a table with a run missing fails} -body {
     set path [file join $scratch op_short.dat]
     local_loops::write_text $path " runs runs vref_runs supply_runs\n 0 0 1.2012537 -3.9e-05\n 1 1 1.2012537 -3.9e-05\n"
-    local_loops::check_runs $path 3
-} -returnCodes error -match glob -result {wrdata file * must hold 3 runs}
+    loop_gain::check_operating_points $path 3
+} -returnCodes error -match glob -result {wrdata file * must hold one row for each of the 3 runs}
 
 test subckt-1 {one subcircuit is cut out of a netlist of several} -body {
     set text [local_loops::subckt_text $window_text window_comp]
@@ -251,19 +251,6 @@ test subckt-2 {a missing subcircuit fails} -body {
 } -returnCodes error -result {no subcircuit nothing in the cell netlist}
 
 # operating points
-test core-1 {the drawn core's own nets from print all, without device nodes or other cells} -body {
-    set path [file join $scratch core.nodes]
-    local_loops::write_text $path "xdut.xcore.net_26_17 = 1.250000e+00\nXDUT.XCORE.E = 6.5e-01\nxdut.xcore.x49.nr1 = 3.0\nxdut.vb = 9.8e-01\n"
-    local_loops::core_nodes $path
-} -result {xdut.xcore.net_26_17 1.25 xdut.xcore.e 0.65}
-
-test core-2 {a table without the core fails} -body {
-    set path [file join $scratch empty.nodes]
-    local_loops::write_text $path "xdut.vb = 9.8e-01\n"
-    catch {local_loops::core_nodes $path} message
-    string match "*holds no net of the core" $message
-} -result 1
-
 test point-1 {the working state gives VREF and the supply current} -body {
     local_loops::check_point "vref_op_v = 1.201\niq_op_ua = 39.5\nload_drop_v = 1.02\n" run.sp
 } -result {vref 1.201 iq_ua 39.5}

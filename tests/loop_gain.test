@@ -406,11 +406,11 @@ test op-1 {runs at one operating point pass} -body {
 
 test op-2 {runs at operating points 82 uV apart fail} -body {
     loop_gain::check_operating_points [file join $cases loop_op_shifted.dat]
-} -returnCodes error -match glob -result {the two runs have different operating points: vref_op is 1.2012537679 and 1.2013354858 in *loop_op_shifted.dat}
+} -returnCodes error -match glob -result {run 1 in *loop_op_shifted.dat has another operating point: vref_op is 1.2013354858, not 1.2012537679}
 
 test op-3 {a table with a third run fails} -body {
     loop_gain::check_operating_points [file join $cases loop_op_three_rows.dat]
-} -returnCodes error -match glob -result {wrdata file *loop_op_three_rows.dat must hold one row for each of the two runs}
+} -returnCodes error -match glob -result {wrdata file *loop_op_three_rows.dat must hold one row for each of the 2 runs}
 
 test op-4 {a good break with shifted operating points fails} -body {
     set case [run_case loop_two_pole_stiff]
@@ -418,7 +418,7 @@ test op-4 {a good break with shifted operating points fails} -body {
             loop_voltage.dat [file join $case loop_voltage.dat] \
             loop_current.dat [file join $case loop_current.dat] \
             loop_op.dat [file join $cases loop_op_shifted.dat]]] y
-} -returnCodes error -match glob -result {the two runs have different operating points: *}
+} -returnCodes error -match glob -result {run 1 in * has another operating point: *}
 
 # the post script as signoff runs it
 proc run_post {folder args} {
