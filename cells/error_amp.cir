@@ -1,5 +1,8 @@
-* Two-stage Miller error amplifier
-.subckt error_amp INP INN OUT NB FLOOR PD_HV PD_HVB VDDA VSS
+* Error amplifier, one gain stage into an NMOS follower
+* The follower gate A1 is referred to VSS, so a VDDA edge does not have to
+* move it. A1 follows INN (the XMN1 side), so INN is listed first and takes
+* LOAD2, the input that must raise VREF.
+.subckt error_amp INN INP OUT NB FLOOR PD_HV PD_HVB VDDA VSS
 * first stage, referenced to VDDA
 XMT TAIL NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1 ; 1 uA PTAT tail
 XMFL TAIL FLOOR VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 m=1 ; wake-up floor, off once running
@@ -10,12 +13,12 @@ XRS1 S1 TAIL VSS rppd w=0.5u l=196u b=0 m=1 ; 100 kOhm
 XRS2 S2 TAIL VSS rppd w=0.5u l=196u b=0 m=1 ; matched to RS1
 XMP1 X X VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
 XMP2 A1 X VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
-* output stage
-XMPO OUT A1 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 m=1 ; drives divider, replica and 5 pF
-XMNO OUT NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1 ; 2 uA pull-down
-XRZ A1 AZ VSS rppd w=0.5u l=40u b=0 m=1 ; nulling resistor
-XCC AZ OUT cap_cmim w=40u l=40u m=1 ; Miller capacitor, 2.4 pF for a 0.5 MHz crossover
+* dominant pole on the follower gate
+XCA A1 VSS cap_cmim w=40u l=40u m=1 ; 2.4 pF
+* output follower
+XMF VDDA A1 OUT VSS sg13_hv_nmos w=10u l=1u ng=2 m=1 ; gate near 2.2 V at ss and -40 C
+XMNO OUT NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1 ; 2 uA sink
 * power-down
-XSA1 A1 PD_HVB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; output device off
+XSA1 A1 PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; follower off
 XSX X PD_HVB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; mirror gate to its rail
 .ends

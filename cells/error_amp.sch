@@ -5,13 +5,17 @@ V {}
 S {}
 E {}
 T {error_amp: typed out by scripts/typeout_sch.tcl from cells/error_amp.cir, edit the device list and type it out again} 0 -160 0 0 0.3 0.3 {}
-T {Two-stage Miller error amplifier} 0 -120 0 0 0.25 0.25 {}
-T {first stage, referenced to VDDA} 0 -90 0 0 0.25 0.25 {}
-T {degeneration caps the transconductance when the floor is on} 0 -60 0 0 0.25 0.25 {}
-T {output stage} 0 -30 0 0 0.25 0.25 {}
-T {power-down} 0 0 0 0 0.25 0.25 {}
-C {iopin.sym} -200 0 0 0 {name=p0 lab=INP}
-C {iopin.sym} -200 30 0 0 {name=p1 lab=INN}
+T {Error amplifier, one gain stage into an NMOS follower} 0 -120 0 0 0.25 0.25 {}
+T {The follower gate A1 is referred to VSS, so a VDDA edge does not have to} 0 -90 0 0 0.25 0.25 {}
+T {move it. A1 follows INN (the XMN1 side), so INN is listed first and takes} 0 -60 0 0 0.25 0.25 {}
+T {LOAD2, the input that must raise VREF.} 0 -30 0 0 0.25 0.25 {}
+T {first stage, referenced to VDDA} 0 0 0 0 0.25 0.25 {}
+T {degeneration caps the transconductance when the floor is on} 0 30 0 0 0.25 0.25 {}
+T {dominant pole on the follower gate} 0 60 0 0 0.25 0.25 {}
+T {output follower} 0 90 0 0 0.25 0.25 {}
+T {power-down} 0 120 0 0 0.25 0.25 {}
+C {iopin.sym} -200 0 0 0 {name=p0 lab=INN}
+C {iopin.sym} -200 30 0 0 {name=p1 lab=INP}
 C {iopin.sym} -200 60 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -200 90 0 0 {name=p3 lab=NB}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=FLOOR}
@@ -63,35 +67,31 @@ C {lab_pin.sym} 400 570 0 0 {name=p34 lab=X}
 C {lab_pin.sym} 440 540 0 0 {name=p35 lab=VDDA}
 C {lab_pin.sym} 440 570 0 0 {name=p36 lab=VDDA}
 T {mirror load} 460 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 570 0 0 {name=MPO model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=2 m=1}
-C {lab_pin.sym} 860 600 0 0 {name=p37 lab=OUT}
-C {lab_pin.sym} 820 570 0 0 {name=p38 lab=A1}
-C {lab_pin.sym} 860 540 0 0 {name=p39 lab=VDDA}
-C {lab_pin.sym} 860 570 0 0 {name=p40 lab=VDDA}
-T {drives divider, replica and 5 pF} 880 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 570 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=4u l=4u ng=1 m=1}
-C {lab_pin.sym} 1280 540 0 0 {name=p41 lab=OUT}
-C {lab_pin.sym} 1240 570 0 0 {name=p42 lab=NB}
-C {lab_pin.sym} 1280 600 0 0 {name=p43 lab=VSS}
-C {lab_pin.sym} 1280 570 0 0 {name=p44 lab=VSS}
-T {2 uA pull-down} 1300 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/rppd.sym} 1680 570 0 0 {name=RZ model=rppd spiceprefix=X w=0.5u l=40u b=0 m=1 body=VSS}
-C {lab_pin.sym} 1680 540 0 0 {name=p45 lab=A1}
-C {lab_pin.sym} 1680 600 0 0 {name=p46 lab=AZ}
-T {nulling resistor} 1720 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2100 570 0 0 {name=CC model=cap_cmim spiceprefix=X w=40u l=40u m=1}
-C {lab_pin.sym} 2100 540 0 0 {name=p47 lab=AZ}
-C {lab_pin.sym} 2100 600 0 0 {name=p48 lab=OUT}
-T {Miller capacitor, 2.4 pF for a 0.5 MHz crossover} 2140 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 770 0 0 {name=SA1 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 800 0 0 {name=p49 lab=A1}
-C {lab_pin.sym} -20 770 0 0 {name=p50 lab=PD_HVB}
-C {lab_pin.sym} 20 740 0 0 {name=p51 lab=VDDA}
-C {lab_pin.sym} 20 770 0 0 {name=p52 lab=VDDA}
-T {output device off} 40 815 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 770 0 0 {name=SX model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 440 800 0 0 {name=p53 lab=X}
-C {lab_pin.sym} 400 770 0 0 {name=p54 lab=PD_HVB}
-C {lab_pin.sym} 440 740 0 0 {name=p55 lab=VDDA}
-C {lab_pin.sym} 440 770 0 0 {name=p56 lab=VDDA}
-T {mirror gate to its rail} 460 815 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 840 570 0 0 {name=CA model=cap_cmim spiceprefix=X w=40u l=40u m=1}
+C {lab_pin.sym} 840 540 0 0 {name=p37 lab=A1}
+C {lab_pin.sym} 840 600 0 0 {name=p38 lab=VSS}
+T {2.4 pF} 880 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 570 0 0 {name=MF model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=2 m=1}
+C {lab_pin.sym} 1280 540 0 0 {name=p39 lab=VDDA}
+C {lab_pin.sym} 1240 570 0 0 {name=p40 lab=A1}
+C {lab_pin.sym} 1280 600 0 0 {name=p41 lab=OUT}
+C {lab_pin.sym} 1280 570 0 0 {name=p42 lab=VSS}
+T {gate near 2.2 V at ss and -40 C} 1300 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 570 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=4u l=4u ng=1 m=1}
+C {lab_pin.sym} 1700 540 0 0 {name=p43 lab=OUT}
+C {lab_pin.sym} 1660 570 0 0 {name=p44 lab=NB}
+C {lab_pin.sym} 1700 600 0 0 {name=p45 lab=VSS}
+C {lab_pin.sym} 1700 570 0 0 {name=p46 lab=VSS}
+T {2 uA sink} 1720 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 570 0 0 {name=SA1 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 2120 540 0 0 {name=p47 lab=A1}
+C {lab_pin.sym} 2080 570 0 0 {name=p48 lab=PD_HV}
+C {lab_pin.sym} 2120 600 0 0 {name=p49 lab=VSS}
+C {lab_pin.sym} 2120 570 0 0 {name=p50 lab=VSS}
+T {follower off} 2140 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 770 0 0 {name=SX model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 20 800 0 0 {name=p51 lab=X}
+C {lab_pin.sym} -20 770 0 0 {name=p52 lab=PD_HVB}
+C {lab_pin.sym} 20 740 0 0 {name=p53 lab=VDDA}
+C {lab_pin.sym} 20 770 0 0 {name=p54 lab=VDDA}
+T {mirror gate to its rail} 40 815 0 0 0.15 0.15 {layer=8}
