@@ -9,8 +9,8 @@ XMFL TAIL FLOOR VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 m=1 ; wake-up floor, off 
 XMN1 X INN S1 VSS sg13_hv_nmos w=10u l=2u ng=1 m=1 ; area for offset, small load-node capacitance
 XMN2 A1 INP S2 VSS sg13_hv_nmos w=10u l=2u ng=1 m=1 ; matched to MN1
 * degeneration caps the transconductance when the floor is on
-XRS1 S1 TAIL VSS rppd w=0.5u l=196u b=0 m=1 ; 100 kOhm
-XRS2 S2 TAIL VSS rppd w=0.5u l=196u b=0 m=1 ; matched to RS1
+XRS1 S1 D1 VSS rppd w=0.5u l=196u b=0 m=1 ; 100 kOhm
+XRS2 S2 D2 VSS rppd w=0.5u l=196u b=0 m=1 ; matched to RS1
 XMP1 X X VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
 XMP2 A1 X VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
 * dominant pole on the follower gate
@@ -21,4 +21,8 @@ XMNO OUT NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1 ; 2 uA sink
 * power-down
 XSA1 A1 PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; follower off
 XSX X PD_HVB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; mirror gate to its rail
+* With A1 held low, the pair would pass about 10 uA from X through both
+* degeneration resistors into A1, so the tail path is opened instead.
+XSD1 D1 PD_HVB TAIL VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ; a few kOhm in series with RS1
+XSD2 D2 PD_HVB TAIL VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ; matched to SD1
 .ends

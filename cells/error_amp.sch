@@ -14,6 +14,8 @@ T {degeneration caps the transconductance when the floor is on} 0 30 0 0 0.25 0.
 T {dominant pole on the follower gate} 0 60 0 0 0.25 0.25 {}
 T {output follower} 0 90 0 0 0.25 0.25 {}
 T {power-down} 0 120 0 0 0.25 0.25 {}
+T {With A1 held low, the pair would pass about 10 uA from X through both} 0 150 0 0 0.25 0.25 {}
+T {degeneration resistors into A1, so the tail path is opened instead.} 0 180 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=INN}
 C {iopin.sym} -200 30 0 0 {name=p1 lab=INP}
 C {iopin.sym} -200 60 0 0 {name=p2 lab=OUT}
@@ -49,11 +51,11 @@ C {lab_pin.sym} 1280 370 0 0 {name=p24 lab=VSS}
 T {matched to MN1} 1300 415 0 0 0.15 0.15 {layer=8}
 C {sg13g2_pr/rppd.sym} 1680 370 0 0 {name=RS1 model=rppd spiceprefix=X w=0.5u l=196u b=0 m=1 body=VSS}
 C {lab_pin.sym} 1680 340 0 0 {name=p25 lab=S1}
-C {lab_pin.sym} 1680 400 0 0 {name=p26 lab=TAIL}
+C {lab_pin.sym} 1680 400 0 0 {name=p26 lab=D1}
 T {100 kOhm} 1720 415 0 0 0.15 0.15 {layer=8}
 C {sg13g2_pr/rppd.sym} 2100 370 0 0 {name=RS2 model=rppd spiceprefix=X w=0.5u l=196u b=0 m=1 body=VSS}
 C {lab_pin.sym} 2100 340 0 0 {name=p27 lab=S2}
-C {lab_pin.sym} 2100 400 0 0 {name=p28 lab=TAIL}
+C {lab_pin.sym} 2100 400 0 0 {name=p28 lab=D2}
 T {matched to RS1} 2140 415 0 0 0.15 0.15 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 570 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=2u l=4u ng=1 m=1}
 C {lab_pin.sym} 20 600 0 0 {name=p29 lab=X}
@@ -95,3 +97,15 @@ C {lab_pin.sym} -20 770 0 0 {name=p52 lab=PD_HVB}
 C {lab_pin.sym} 20 740 0 0 {name=p53 lab=VDDA}
 C {lab_pin.sym} 20 770 0 0 {name=p54 lab=VDDA}
 T {mirror gate to its rail} 40 815 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 770 0 0 {name=SD1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 440 740 0 0 {name=p55 lab=D1}
+C {lab_pin.sym} 400 770 0 0 {name=p56 lab=PD_HVB}
+C {lab_pin.sym} 440 800 0 0 {name=p57 lab=TAIL}
+C {lab_pin.sym} 440 770 0 0 {name=p58 lab=VSS}
+T {a few kOhm in series with RS1} 460 815 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 770 0 0 {name=SD2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 860 740 0 0 {name=p59 lab=D2}
+C {lab_pin.sym} 820 770 0 0 {name=p60 lab=PD_HVB}
+C {lab_pin.sym} 860 800 0 0 {name=p61 lab=TAIL}
+C {lab_pin.sym} 860 770 0 0 {name=p62 lab=VSS}
+T {matched to SD1} 880 815 0 0 0.15 0.15 {layer=8}
