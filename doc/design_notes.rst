@@ -219,13 +219,14 @@ Supply feedthrough through the Miller capacitor
     the mirror node to VSS gave 10 % and 26 %, and 1.2 pF from the output
     gate to VDDA gave 15 % and 27 %. A compensation node referred to ground
     (a common-gate NMOS into the output gate) cut the peak to 4.8 % but
-    oscillated at about 3 MHz after the step. This is still open; the
-    recorded attempts follow.
+    oscillated at about 3 MHz after the step. The NMOS follower output
+    stage of attempt 4 below closed it.
 
 Attempts at READY during supply steps
-    These runs were made on a working copy of the cells at tt with the
-    supply_step bench (row supply_step_ready_safe, 6.39 % on the cells in
-    main) and the loop bench. None of them is in cells/.
+    These runs were made with the supply_step bench (row
+    supply_step_ready_safe, 6.39 % at tt with the two-stage amplifier) and
+    the loop bench. Attempts 1 to 3 were made on a working copy of the
+    cells at tt and are not in cells/; attempts 4 and 5 are.
 
     1. The ground-referenced compensation node above: peak 4.8 %, but the
        loop rang at about 3 MHz after the step.
@@ -248,13 +249,31 @@ Attempts at READY during supply steps
        3.6 V. The detector added about 20 uA of supply current and 0.2 us
        of wake-up time, and it was not run at slow_cold or fast_hot.
 
-    The first stage can't slew the Miller capacitor at 0.6 V/us (2.4 pF
-    needs 1.44 uA against a 1 uA tail), and even in its linear range the
-    output gate must follow VDDA through the input pair's degenerated
-    transconductance. A PMOS output stage therefore turns every fast supply
-    edge into a VREF error. An NMOS follower output stage, whose gate needs
-    no supply reference, is the change we expect to meet the row; it needs
-    its own loop and headroom work and has not been built.
+    4. An NMOS follower output stage (commit 1e13333). The amplifier is
+       one gain stage whose output A1 drives the gate of a high-voltage
+       NMOS follower from VDDA, with a 2 uA sink on OUT and 2.4 pF from A1
+       to VSS as the dominant pole. A VDDA edge no longer has to move A1,
+       so the row fell to 0.359 % at tt, 0.398 % at slow_cold and 0.310 %
+       at fast_hot with READY high throughout. The loop kept at least 69
+       degrees and 14 dB into 1 and 5 pF at every corner, with crossovers
+       of 370 to 575 kHz. A1 sits at 2.26 V at 3.0 V, ss and -40 C, which
+       leaves 0.74 V for the mirror. The cost is DC gain, which fell from
+       about 80 dB to 50 dB. A1 holds still while XMP2's source-drain
+       voltage follows VDDA, so the 1 kHz rejection is now set by the
+       amplifier, at 50.7 to 52.7 dB against 52.0 to 55.9 dB before, while
+       at 100 kHz it rose from 14.9 to 45 dB. Trim and drift did not move.
+    5. Power-down with the follower. With A1 held at VSS the input pair
+       passed 10.1 uA from X through both degeneration resistors into A1.
+       NMOS switches on PD_HVB now open the tail path (commit 1798c66), and
+       the power-down current is 2.1 nA at tt.
+
+    The first stage could not slew the Miller capacitor at 0.6 V/us
+    (2.4 pF needs 1.44 uA against a 1 uA tail), so the PMOS output stage
+    turned every fast supply edge into a VREF error. The follower's gate
+    needs no supply reference, which is what met the row. The 1 kHz
+    rejection is now the row with the least margin; a cascode on XMP2 or a
+    larger first-stage transconductance (with a larger XCA) would restore
+    the DC gain.
 
 Window sensing on the amplifier's source nodes
     Sensing the input pair's source nodes S1 and S2 instead of the load
