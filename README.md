@@ -12,9 +12,10 @@ nonlinear part of VBE.
 
 Every block is built at transistor level and bgr_core is drawn (npn array in
 common centroid, rppd network interdigitated, dummies around both), so every
-row simulates the extracted core. The READY window's offset budget, READY
-during fast supply steps, the real-number model and the logic flow are still
-open (see `signoff/pending`).
+row simulates the extracted core. The error amplifier is one gain stage into
+an NMOS follower, so a fast VDDA edge does not reach VREF through a Miller
+capacitor. The READY window's offset budget, the real-number model and the
+logic flow are still open (see `signoff/pending`).
 
 ## Block diagram
 
@@ -28,7 +29,7 @@ open (see `signoff/pending`).
    └── SENSE (Q3S)       zero-TC feed of Q4        R1, R2, Rnl, loads, Ra, Rb)
                                                      │ LOAD1, LOAD2 │ VB
                                    error_amp <───────┘              │
-                                   two-stage Miller ──> VREF ───────┘ (5 pF)
+                                   NMOS follower ──> VREF ──────────┘ (5 pF)
                                                      │
                        window_comp: |Vid| < Vwin, VREF off the rails,
                        CORE_OK, level-down ──> WIN
