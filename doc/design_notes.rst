@@ -109,6 +109,16 @@ factor of two between that estimate and the sweeps has not been traced to a
 single device. The rise of about 1 mV between 110 and 125 C is still there
 and is most of the 6 ppm/C left at tt.
 
+The table above was taken on the schematic core. On the extracted core with
+the follower amplifier (drift bench, signoff sim on commit e10e85e) the
+figures are 5.7 and 5.2 ppm/C at tt, 15.3 and 12.3 at slow_cold and 5.6 and
+8.4 at fast_hot, at 3.0 and 3.6 V. The worst corner misses the aim of
+12 ppm/C that would leave room for the 10 ppm/C stretch at every corner,
+though every drift row is met. At slow_cold the two supplies differ by
+3 ppm/C, which points at headroom at 3.0 V and -40 C rather than at the
+curvature; this has not been traced, and the retune that the aim needs
+would also redraw the core.
+
 Failures met on the way
 -----------------------
 
