@@ -54,8 +54,8 @@ the sign-off configurations and add only corners.
      - 125 C
      - 1.32 V
 
-Every run was made by ``bash scripts/crossings.sh CORNER`` on commit
-ba0c927, with bgr_core extracted and the other blocks from their
+Every run was made by ``bash scripts/crossings.sh CORNER ...`` on commit
+e10e85e (the follower amplifier), with bgr_core extracted and the other blocks from their
 schematics. The script runs, for each corner::
 
     signoff sim signoff/core_crossings.toml dvbe --corner CORNER
@@ -90,78 +90,79 @@ Results
      - -0.017 %
      - -0.011 %
    * - trim code and trimmed VREF (1.197 to 1.203 V)
-     - 13, 1.2001 V
-     - 17, 1.1995 V
-     - 13, 1.2001 V
+     - 13, 1.2003 V
+     - 17, 1.2001 V
+     - 13, 1.2003 V
      - 11, 1.2008 V
-     - 19, 1.1989 V
+     - 19, 1.1997 V
    * - loop phase margin, 1 and 5 pF (45 degrees)
-     - 77.9, 67.2
-     - 69.9, 54.9
-     - 75.0, 62.2
-     - 73.1, 60.3
-     - no operating point
+     - 80.3, 75.7
+     - 77.1, 69.9
+     - 80.0, 74.4
+     - 77.6, 71.8
+     - 79.9, 74.0
    * - loop gain margin, 1 and 5 pF (10 dB)
-     - 17.1, 14.8
-     - 14.0, 11.9
-     - 16.3, 14.1
-     - 14.8, 12.6
-     - no operating point
+     - 18.4, 16.0
+     - 17.3, 14.4
+     - 19.3, 16.5
+     - 16.7, 14.3
+     - 18.7, 16.0
    * - power-down supply current (0.5 uA)
-     - 0.0017 uA
+     - 0.0016 uA
      - 0.018 uA
-     - 0.0057 uA
-     - 0.0012 uA
+     - 0.0054 uA
+     - 0.0011 uA
      - 0.022 uA
    * - VREF at code 16 (1.1625 to 1.2375 V)
-     - 1.2065 V
-     - 1.1967 V
-     - 1.2119 V
-     - 1.2107 V
-     - 1.1887 V
+     - 1.2075 V
+     - 1.1966 V
+     - 1.2114 V
+     - 1.2099 V
+     - 1.1902 V
    * - READY after PD release (8 us)
-     - 5.25 us
-     - 5.00 us
-     - 5.85 us
-     - 5.60 us
-     - 4.80 us
+     - 5.30 us
+     - 4.50 us
+     - 5.35 us
+     - 5.05 us
+     - 4.35 us
    * - supply current (80 uA)
-     - 30.5 uA
+     - 30.6 uA
      - 53.4 uA
-     - 43.7 uA
-     - 37.0 uA
-     - 44.0 uA
+     - 43.6 uA
+     - 36.9 uA
+     - 44.1 uA
+   * - Vid gain at codes 0, 16 and 31
+     - 2.23, 1.99, 1.81
+     - 2.27, 2.05, 1.88
+     - 2.26, 2.05, 1.88
+     - 2.23, 2.07, 1.89
+     - 2.28, 2.06, 1.90
    * - window_offset_safe (0.5 %)
-     - 0.640 %
+     - 0.750 %
      - 0.861 %
      - 0.866 %
      - 0.725 %
      - 0.856 %
    * - window_offset_rises (0 %)
-     - -0.321 %
+     - -0.380 %
      - -0.246 %
      - -0.234 %
      - -0.386 %
      - -0.251 %
 
 The whole macro starts, settles and raises READY at every crossing, and
-every row that the crossings reach is met except the three below. signoff
-sim also prints function_typical as missed at the crossings; that row
-belongs to tt only.
+every row that the crossings reach is met except the two READY window rows,
+which miss by about as much as at the sign-off corners and are open for the
+offset budget of review R15. signoff sim also prints function_typical as
+missed at the crossings; that row belongs to tt only.
 
-* The READY window rows miss at every crossing by about as much as at the
-  sign-off corners. They are open for the offset budget of review R15.
-* At fast_slow_passives the loop bench found no operating point within its
-  10 minutes, so the loop has no margin figure there. The whole macro at
-  the same corner settles to 1.1887 V, so the point exists; the DC sweeps
-  from the typical table did not reach it.
-* At slow_cold_3v6 the vid_sweep bench gives Vid gains of 11.9 and 18.8 at
-  codes 16 and 31 (2.25 at code 0, and 1.9 to 2.3 at every other crossing)
-  with the load nodes at 2.8 to 3.1 V. That bench forces VB with the
-  amplifier left out, and this looks like its forced point leaving the
-  working state rather than the macro, which settles normally there; it
-  has not been traced.
-
-The last two are listed in signoff/pending under crossings_outside_ci.
-The wake bench was run once before at ss, 125 C and 3.0 V (5.85 us, on the
-cells of commit 0001a44).
+The run before, on commit ba0c927 with the two-stage Miller amplifier, had
+two more misses. The loop bench found no operating point at
+fast_slow_passives within its 10 minutes, and at slow_cold_3v6 vid_sweep
+gave Vid gains of 11.9 and 18.8 at codes 16 and 31 with the load nodes at
+2.8 to 3.1 V. With the follower amplifier and the DC decks that hold the
+sequencer settled, the loop converges there (74.0 degrees, 16.0 dB into
+5 pF), and the same vid_sweep deck gives gains of 1.99 and 1.81 with the
+load nodes at 2.81 V. The cause of the vid_sweep anomaly was not traced; the
+deck leaves the amplifier out, so it did not come from the amplifier
+change.
