@@ -274,38 +274,96 @@ proc trim::read_file {path} {
     return $text
 }
 
-# run_deck with the operating point tried in each of those ways in turn
+# run_deck with the operating point tried in each of those ways in turn.
+# After the first failure, an operating point (not an AC or loop deck) is
+# also tried from the state that ngspice's transient settles to, which
+# reached mismatch sample 13 at tt.
 proc trim::run_tried {settings code} {
     variable op_tries
     set control [expr {[dict exists $settings control] ? [dict get $settings control]
             : [dict get $trim::analyses [dict get $settings analysis] control]}]
+    set stem [dict get $settings stem]
+    set settled [expr {[dict get $settings analysis] ne "op"}]
     set failures {}
     set index 0
     foreach try $op_tries {
         incr index
-        set lines [list "optran 1 1 1 1p 1p 0"]
-        if {[dict exists $settings newton_steps]} {
-            lappend lines "option itl1=[dict get $settings newton_steps]"
-        }
-        if {$try ne ""} {
-            lappend lines $try
-        }
-        set attempt [dict merge $settings [dict create control [join [concat $lines [list $control]] \n] \
-                stem [format "%s_try%d" [dict get $settings stem] $index]]]
-        if {![catch {run_deck $attempt $code} run]} {
+        lassign [attempt $settings $code $control $try ${stem}_try$index] converged run
+        if {$converged} {
             return $run
         }
-        # A failed point either ends the control section (ngspice exits
-        # non-zero) or is caught by the log check; both leave the fallback
-        # in the log.
-        set log [file rootname [deck_path $attempt $code]].log
-        if {![string match "*Transient op started*" $run] && !([file isfile $log]
-                && [string match "*Transient op started*" [read_file $log]])} {
-            error $run
+        lappend failures $run
+        if {$settled} {
+            continue
+        }
+        set settled 1
+        if {[catch {settle $settings $code} table]} {
+            lappend failures $table
+            continue
+        }
+        set start [dict merge $settings [dict create table $table \
+                table_vdd [dict get $settings vdda] table_temp [dict get $settings temp]]]
+        lassign [attempt $start $code $control "" ${stem}_settled] converged run
+        if {$converged} {
+            return $run
         }
         lappend failures $run
     }
-    error "no operating point converged in [llength $op_tries] tries; the last: [lindex $failures end]"
+    error "no operating point converged in [llength $failures] tries; the last: [lindex $failures end]"
+}
+
+# One try: {1 output} when it converged, {0 message} when the operating
+# point needed the fallback, and an error for any other failure
+proc trim::attempt {settings code control try stem} {
+    set lines [list "optran 1 1 1 1p 1p 0"]
+    if {[dict exists $settings newton_steps]} {
+        lappend lines "option itl1=[dict get $settings newton_steps]"
+    }
+    if {$try ne ""} {
+        lappend lines $try
+    }
+    set settings [dict merge $settings [dict create control [join [concat $lines [list $control]] \n] \
+            stem $stem]]
+    if {![catch {run_deck $settings $code} run]} {
+        return [list 1 $run]
+    }
+    # A failed point either ends the control section (ngspice exits
+    # non-zero) or is caught by the log check; both leave the fallback in
+    # the log.
+    set log [file rootname [deck_path $settings $code]].log
+    if {![string match "*Transient op started*" $run] && !([file isfile $log]
+            && [string match "*Transient op started*" [read_file $log]])} {
+        error $run
+    }
+    return [list 0 $run]
+}
+
+# Node table of the state that ngspice's transient fallback settles to, as a
+# start for a true operating point. This run alone may use the fallback.
+proc trim::settle {settings code} {
+    set settings [dict merge $settings [dict create analysis op \
+            stem [dict get $settings stem]_settle \
+            control "optran 0 0 0 100n 12u 0\nop\nprint all > @NODES@"]]
+    set path [deck_path $settings $code]
+    set nodes [file rootname $path].nodes
+    set channel [open $path w]
+    puts -nonewline $channel [deck $settings $code [file tail $nodes]]
+    close $channel
+    file delete $nodes
+    set here [pwd]
+    cd [file dirname $path]
+    try {
+        set status [catch {exec ngspice -b [file tail $path] 2>@1} output]
+    } finally {
+        cd $here
+    }
+    set channel [open [file rootname $path].log w]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        error "the settling run failed on $path (log [file rootname $path].log)"
+    }
+    return [operating_point::read_table $nodes]
 }
 
 # One point at one code. An operating point is tried in each of the ways

@@ -9,8 +9,7 @@
 # 3.3 V and code 16, then solve a true operating point from that state,
 # which must converge without the fallback. A corner's table is reached from
 # the tt table by DC sweeps of the supply and the temperature in the
-# corner's models. Every table is also written into the nodeset block of
-# benches/loop.sp.
+# corner's models.
 
 package require Tcl 8.6
 
@@ -44,32 +43,17 @@ proc cell_netlist {folder} {
 }
 
 proc typical_table {folder} {
-    set pdk_root [trim::environment PDK_ROOT /opt/pdk]
     set header [file join $folder header.spice]
     write_text $header [local_loops::header [dict get [local_loops::corners] tt]]
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_NETLIST) [cell_netlist $folder]
 
     # working state by the transient fallback
-    set settings [trim::settings $folder temp 27 vdda 3.3 vdd_core 1.2 stem settle table {}]
-    set deck [trim::deck [dict replace $settings analysis tran] 16]
-    set deck [regsub {\.control.*\.endc} $deck ".control\noptran 0 0 0 100n 12u 0\nop\nprint all > settle.nodes\n.endc"]
-    set deck [regsub -all -line {^(Vvdda VDDA 0 ).*$} $deck "\\1DC 3.3"]
-    set deck [regsub -all -line {^(Vvdd_core VDD_CORE 0 ).*$} $deck "\\1DC 1.2"]
-    write_text [file join $folder settle.sp] $deck
-    set here [pwd]
-    cd $folder
-    try {
-        set log [exec ngspice -b settle.sp 2>@1]
-    } finally {
-        cd $here
-    }
-    write_text [file join $folder settle.log] $log
-    set table [operating_point::read_table [file join $folder settle.nodes]]
+    set settings [trim::settings $folder temp 27 vdda 3.3 vdd_core 1.2 stem hints table {}]
+    set table [trim::settle $settings 16]
 
     # true operating point from that state
     dict set settings table $table
-    dict set settings stem hints
     return [trim::run_point $settings 16]
 }
 

@@ -119,20 +119,23 @@ test deck-8 {only the supply rejection deck drives VDDA with AC} -body {
 } -result {{Vvdda VDDA 0 DC 3.3} {Vvdda VDDA 0 DC 3.3 AC 1} {Vvdda VDDA 0 DC 3.3}}
 
 # run_tried with run_deck stood in: each try writes its log and fails as
-# ngspice would, until the try given succeeds
-proc tries_with {failure success_try} {
+# ngspice would, until the try whose stem ends as given succeeds. The
+# settling run is stood in as well, failing or giving a one-node table.
+proc tries_with {failure success {settle fail}} {
     set folder [file join $::scratch tries_[incr ::tries_count]]
     file mkdir $folder
+    set ::tables {}
     rename trim::run_deck trim::run_deck_saved
-    proc trim::run_deck {settings code} [string map [list @FAILURE@ $failure @SUCCESS@ $success_try] {
+    proc trim::run_deck {settings code} [string map [list @FAILURE@ $failure @SUCCESS@ $success] {
         set stem [dict get $settings stem]
+        lappend ::tables [dict get $settings table]
         set log [file join [dict get $settings folder] [format "%s_code%02d.log" $stem $code]]
         set channel [open $log w]
         if {"@FAILURE@" ne "other"} {
             puts $channel "Note: Starting true gmin stepping\nNote: Transient op started"
         }
         close $channel
-        if {[string match *_try@SUCCESS@ $stem]} {
+        if {[string match *@SUCCESS@ $stem]} {
             return "vref_sim = 1.2"
         }
         switch -- @FAILURE@ {
@@ -141,31 +144,65 @@ proc tries_with {failure success_try} {
             other {error "ngspice did not run on $stem.sp"}
         }
     }]
+    rename trim::settle trim::settle_saved
+    proc trim::settle {settings code} [string map [list @SETTLE@ $settle] {
+        if {"@SETTLE@" eq "fail"} {
+            error "the settling run failed on [dict get $settings stem]_settle.sp"
+        }
+        return {xdut.vb 1.03}
+    }]
     try {
         set result [list [catch {trim::run_tried [deck_settings folder $folder] 22} output] $output]
     } finally {
         rename trim::run_deck {}
         rename trim::run_deck_saved trim::run_deck
+        rename trim::settle {}
+        rename trim::settle_saved trim::settle
     }
     return $result
 }
 set tries_count 0
 
 test tries-1 {a failed point that exits non-zero goes on to the next try} -body {
-    tries_with exit 3
+    tries_with exit _try3
 } -result {0 {vref_sim = 1.2}}
 
 test tries-2 {a point caught by the log check goes on to the next try} -body {
-    tries_with log 2
+    tries_with log _try2
 } -result {0 {vref_sim = 1.2}}
 
 test tries-3 {a run that did not start fails at once} -body {
-    tries_with other 2
+    tries_with other _try2
 } -result {1 {ngspice did not run on trim_try1.sp}}
 
-test tries-4 {no try converges} -body {
-    tries_with exit 9
-} -match glob -result {1 {no operating point converged in 5 tries; the last: ngspice exited with status 1 on trim_try5.sp}}
+test tries-4 {no try converges and the settling run fails} -body {
+    tries_with exit _try9
+} -match glob -result {1 {no operating point converged in 6 tries; the last: ngspice exited with status 1 on trim_try5.sp}}
+
+test tries-5 {after the first failed try the point moves from the settled state} -body {
+    list [tries_with exit _settled table] [lindex $::tables end]
+} -result {{0 {vref_sim = 1.2}} {xdut.vb 1.03}}
+
+test tries-6 {a settled point that fails goes on to the other tries, settling once} -body {
+    list [tries_with exit _try3 table] [lmap table $::tables {llength $table}]
+} -result {{0 {vref_sim = 1.2}} {0 2 0 0}}
+
+test tries-7 {only an operating point is settled} -body {
+    set ::settled 0
+    rename trim::run_deck trim::run_deck_saved
+    proc trim::run_deck {settings code} {error "ngspice reported \"Note: Transient op started\" on x.sp"}
+    rename trim::settle trim::settle_saved
+    proc trim::settle {settings code} {incr ::settled; return {xdut.vb 1.03}}
+    try {
+        set caught [catch {trim::run_tried [deck_settings analysis loop folder [file join $::scratch tries_loop]] 16} message]
+    } finally {
+        rename trim::run_deck {}
+        rename trim::run_deck_saved trim::run_deck
+        rename trim::settle {}
+        rename trim::settle_saved trim::settle
+    }
+    list $::settled $caught [string match "no operating point converged in 5 tries*" $message]
+} -result {0 1 1}
 
 test chain-1 {each operating point starts from the nearest code solved before} -setup {
     rename trim::run_point trim::run_point_saved
