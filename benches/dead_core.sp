@@ -1,13 +1,17 @@
 * incurveref with the core held dead, clock running, READY must stay low
 .include "build/netlist/incurveref_cosim.spice"
 
-* A 0 V source holds the PTAT mirror gate at VDDA, so no mirror conducts,
-* the kick cannot start the core and the loop never runs.
+* 0 V sources hold the PTAT mirror gate at VDDA, so no mirror conducts and
+* the kick cannot start the core, and the npn bases at VSS. With the mirrors
+* alone held, the follower amplifier lifts VREF and with it VB, every npn
+* saturates against its dead collector and ngspice stopped on a timestep
+* too small (fast_hot) or ran past 10 minutes (slow_cold).
 .param t_release = 2u
 
 VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})
 VVDDA VDDA 0 PWL(0 0 1u {vdd})
 VDEAD VDDA xdut.pb 0
+VDEADB xdut.vb 0 0
 VPD pd_drive 0 PWL(0 0 0.2u {vdd_core} {t_release} {vdd_core} {t_release + 2n} 0)
 RPD pd_drive PD 1k
 VCLK clk_drive 0 PULSE(0 {vdd_core} {t_release - 0.2u} 2n 2n 23n 50n)

@@ -368,11 +368,26 @@ Hang in a loop deck
     local_loops figures at tt and the loop figures at slow_cold are the same
     to the printed digit as before.
 
+Dead core with the follower amplifier
+    The first whole CI run with the follower amplifier (commit 72ad2ee)
+    lost the dead_core row at fast_hot and slow_cold. The bench held the
+    PTAT mirror gate at VDDA, so no collector current could flow, but the
+    amplifier, its inputs both at VDDA, now drives VREF up through the
+    follower instead of letting it fall, to 1.27 V at tt and 1.48 V at
+    fast_hot. VB followed through the divider and the npns saturated
+    against their dead collectors, and ngspice stopped on a timestep too
+    small at a Q1 unit (fast_hot) or ran past the bench's 10 minutes
+    (slow_cold). reltol 1e-3, rshunt or trapezoidal integration did not
+    help. A core that is really dead draws no npn current, so the bench now
+    holds the npn bases at VSS as well; the runs take 24 s (fast_hot) and
+    87 s (slow_cold), and READY stays at 0 V. In a zero-current state that
+    is not forced, the follower lifting VB is what starts the core.
+
 Attempts at the READY window budget
-    These runs were made at tt on a working copy of the cells with the
+    These runs were made at tt on working copies of the cells with the
     changes below, with the amp_offset and window_offset benches over 30
-    mismatch samples and the loop bench. None of them is in cells/ yet,
-    because the full set of rows was not rerun on them. The loop figures of
+    mismatch samples and the loop bench. None of them is in cells/,
+    because none met every row. The loop figures of
     attempts 1 to 3 come from the loop deck before review R19, whose supply
     carried AC, so they read high.
 
@@ -407,21 +422,77 @@ Attempts at the READY window budget
        gave 6.80 us at slow_cold and 55.7 degrees at tt, but no operating
        point at fast_hot from the node tables. None of these is in cells/.
 
-    The window edges in Vid grow from about 3.8 mV at slow_cold to 7.0 mV
-    at fast_hot, because the 1 uA through the window resistors follows the
+    The window edges in Vid grew from about 3.8 mV at slow_cold to 7.0 mV
+    at fast_hot, because the 1 uA through the window resistors followed the
     PTAT bias, while 0.5 % of VREF stays near 10 mV of Vid. With that spread
     a window holding 3 sigma on both sides at every corner needs about
     1.0 mV sigma in all. At 3.0 V and 125 C the load nodes sit at 1.62 V
     and the collector cascodes are at the edge of saturation (0.43 V across
-    XM1C at ss), so RL can't grow either. The next step is a window current
-    that does not follow temperature (VREF across a matched poly resistor),
-    which brings the need back to about 1.5 mV, together with offsets cut
-    in a way that leaves the load-node capacitance where it is.
+    XM1C at ss), so RL can't grow either.
 
-    Before attempt 4, the best combination that kept the loop (attempt 2 with 14u/7u
-    followers) gave about 2.0 mV sigma in all, against about 1.5 mV that
-    a window holding 3 sigma on both sides of 0.5 % needs at code 31. The
-    follower area that the budget needs costs more load-node capacitance
-    than the loop has margin for at fast_hot, so a different structure is
-    needed (a higher Vid gain, or the comparator on a buffered copy of the
-    load nodes).
+    5. A window current set by VREF across six 0.5u/192u rppd segments
+       (about 600 kOhm), held by a small NMOS-input amplifier and mirrored
+       as 2 uA into nbias, with window resistors 0.5 um wide to match. The
+       drop edges in Vid then lie between 4.8 and 5.5 mV at every corner
+       and code. With the comparator's preamp and second stage at twice the
+       area, MN1/MN2 at 14u/3u and MP1/MP2 at 4u/16u, the offsets at tt are
+       1.34 mV (comparator) and 1.64 mV (amplifier), 2.12 mV in all, and the
+       window rows give 0.598 % and -0.101 % at tt, 0.592 % and -0.098 % at
+       fast_hot, 0.575 % and -0.101 % at slow_cold, against 1.39 mV in all
+       that these edges need. The window-current loop itself kept 79.9
+       degrees and 43.7 dB (local_loops, broken at the drive's source). On
+       the two-stage amplifier the loop at fast_hot had no operating point
+       from the node tables. Branch h-window5, not in cells/.
+    6. The same on the follower amplifier, with the amplifier pair and the
+       comparator followers enlarged (amp_offset and window_offset, 30
+       samples, and the loop bench into 5 pF, each at tt):
+
+       .. list-table::
+          :header-rows: 1
+
+          * - MN1/MN2, MP1/MP2, followers
+            - amplifier sigma
+            - loop
+            - load nodes
+          * - 14u/3u, 2u/4u, 10u/5u
+            - 2.35 mV
+            - 71.5 deg, 14.8 dB
+            - 179 fF
+          * - 14u/3u, 2u/16u, 10u/5u
+            - 1.64 mV
+            - 66.1 deg, 14.4 dB
+            - 179 fF
+          * - 20u/4u, 2u/16u, 10u/5u
+            - 1.24 mV
+            - 63.8 deg, 13.9 dB
+            - 219 fF
+          * - 28u/4u, 2u/16u, 10u/5u
+            - 1.08 mV
+            - 61.6 deg, 13.5 dB
+            - 251 fF
+          * - 28u/4u, 2u/24u, 14u/7u
+            - 1.02 mV
+            - 56.7 deg, 13.7 dB
+            - 323 fF
+
+       The last gives 1.50 mV in all (comparator 1.01 and 1.10 mV on its
+       two edges), the closest to 1.39 mV, and keeps the loop at every
+       corner (51.1 degrees and 12.4 dB at fast_hot), but the macro no
+       longer starts: VREF stops at 0.82 V at tt. The stall follows the long
+       narrow mirror (it stays with MP1/MP2 at 2u/16u and the rest back),
+       whose larger gate-source voltage we expect takes MN1 out of
+       saturation during start-up; this was not traced. With MP1/MP2 at
+       3u/16u (about 1.54 mV in all) the macro starts at tt (READY 7.60 us)
+       but not at slow_cold. A wide long mirror (4u/16u) instead puts the
+       pole of node X near crossover (49.0 degrees at tt). Branch h-window6,
+       not in cells/.
+
+    Six attempts show where the budget goes. The input pair has about
+    9.9 mV um as a pair in this kit, so 0.95 mV needs 110 um2 or more; the
+    comparator keeps 0.73 mV with ideal followers, and its followers cost
+    about 0.85 fF per um2 of load-node capacitance whatever their shape, so
+    halving their share costs about 180 fF a load node; and the mirror's
+    share falls only with a long device, which either slows node X or
+    stalls the start-up. The next step is to take the mirror's offset out
+    with source degeneration of MP1/MP2 rather than length, with the
+    enlarged pair and followers of attempt 6.
