@@ -281,9 +281,16 @@ Attempts at READY during supply steps
     (2.4 pF needs 1.44 uA against a 1 uA tail), so the PMOS output stage
     turned every fast supply edge into a VREF error. The follower's gate
     needs no supply reference, which is what met the row. The 1 kHz
-    rejection is now the row with the least margin; a cascode on XMP2 or a
-    larger first-stage transconductance (with a larger XCA) would restore
-    the DC gain.
+    rejection is now the row with the least margin. The lower gain also
+    leaves a systematic input offset: A1 sits away from the mirror's diode
+    node X (2.07 against 2.74 V at fast_hot), so XMP2 and XMP1 carry
+    different currents, and the node tables of write_hints show Vid of
+    0.9 mV at tt, 3.0 mV at fast_hot and -1.0 mV at slow_cold, where the
+    two-stage amplifier left 0.3 mV. That adds to the READY window's offset
+    budget (mismatch sample 7 at tt now also ends with READY low). A
+    cascode on XMP2 does not fit the 0.74 V above A1 at 3.0 V, ss and
+    -40 C; a longer mirror or a larger first-stage transconductance (with a
+    larger XCA) would cut both the gain loss and the offset.
 
 Window sensing on the amplifier's source nodes
     Sensing the input pair's source nodes S1 and S2 instead of the load
