@@ -289,8 +289,11 @@ Attempts at READY during supply steps
     two-stage amplifier left 0.3 mV. That adds to the READY window's offset
     budget (mismatch sample 7 at tt now also ends with READY low). A
     cascode on XMP2 does not fit the 0.74 V above A1 at 3.0 V, ss and
-    -40 C; a longer mirror or a larger first-stage transconductance (with a
-    larger XCA) would cut both the gain loss and the offset.
+    -40 C. A mirror of 2u/8u (write_hints tables on a working copy) gave
+    0.4 mV at tt, 2.2 mV at fast_hot and -1.4 mV at slow_cold, because X
+    moves from 1.94 V to 2.57 V over the corners while A1 stays near
+    2.1 to 2.3 V, so it was not kept. A larger first-stage transconductance
+    (with a larger XCA) would cut both the gain loss and the offset.
 
 Window sensing on the amplifier's source nodes
     Sensing the input pair's source nodes S1 and S2 instead of the load
