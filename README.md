@@ -53,13 +53,14 @@ logic flow are still open (see `signoff/pending`).
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-cbe4a80 with an empty HOME, configuration signoff/incurveref.toml, with
+521d9ba with an empty HOME, configuration signoff/incurveref.toml, with
 bgr_core extracted (build/extracted/bgr_core_sim.spice) and every other
 block from its schematic. Limits are the specification's. The run ended
-with SIGNOFF OPEN (everything that failed is on the pending list), in
-22 minutes on 8 cores and 121.2 CPU-minutes; it prints each bench's CPU
-time and longest run (the longest is the pd_pulse bench at slow_cold,
-337 CPU-s).
+with SIGNOFF OPEN (everything that failed is on the pending list) and exit
+status 0, in 20 minutes on 8 cores and 109.1 CPU-minutes; it prints each
+bench's CPU time and longest run (the longest is the pd_pulse bench at
+slow_cold, 315 CPU-s). The run before it, on commit cbe4a80 with the same
+circuits, gave every figure the same.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -118,7 +119,7 @@ schematics out again after a device list in `cells/` has changed.
 latch-up (LU.b) and wide-metal spacing checks; `make pex` matches and
 extracts it and writes the netlist that the rows simulate. `make model` is
 not built yet and fails with a message. `make sim` prints its CPU time
-(64 s at tt on commit cbe4a80, 201 s at slow_cold and -40 C in the CI
+(64 s at tt on commit cbe4a80, 184 s at slow_cold and -40 C in the CI
 run above). At slow_cold it exits
 2, because signoff sim also judges function_typical, a tt-only row, there
 (listed in signoff/pending).
@@ -130,6 +131,7 @@ run above). At slow_cold it exits
 | cells/NAME.cir | device list of each leaf cell, with the reason for every size |
 | cells/NAME.sch | xschem schematic typed out from the device list by scripts/typeout_sch.tcl |
 | netlist/incurveref.spice | top level, written by hand |
+| netlist/sequencer_cosim.spice, netlist/sequencer_static.spice | the sequencer in Icarus for transients, and held settled for operating points and AC runs |
 | rtl/sequencer.sv, synth/synth.tcl | sequencer and its synthesis onto sg13g2_stdcell |
 | benches/ | ngspice decks and Tcl command benches, benches/blocks/ for single blocks |
 | scripts/ | trim search, measurements, ngspice output reader, schematic and netlist generators |
