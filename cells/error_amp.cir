@@ -11,8 +11,12 @@ XMN2 A1 INP S2 VSS sg13_hv_nmos w=10u l=2u ng=1 m=1 ; matched to MN1
 * degeneration caps the transconductance when the floor is on
 XRS1 S1 D1 VSS rppd w=0.5u l=196u b=0 m=1 ; 100 kOhm
 XRS2 S2 D2 VSS rppd w=0.5u l=196u b=0 m=1 ; matched to RS1
-XMP1 X X VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
-XMP2 A1 X VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
+* Degenerating the mirror divides its Vt mismatch by about 1 + gm R and
+* raises its output resistance, so the gap between A1 and X costs less Vid.
+XMP1 X X P1 VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
+XMP2 A1 X P2 VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
+XRP1 VDDA P1 VSS rppd w=0.5u l=392u b=0 m=1 ; 200 kOhm
+XRP2 VDDA P2 VSS rppd w=0.5u l=392u b=0 m=1 ; matched to RP1
 * dominant pole on the follower gate
 XCA A1 VSS cap_cmim w=40u l=40u m=1 ; 2.4 pF
 * output follower

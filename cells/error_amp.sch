@@ -11,11 +11,13 @@ T {move it. A1 follows INN (the XMN1 side), so INN is listed first and takes} 0 
 T {LOAD2, the input that must raise VREF.} 0 -30 0 0 0.25 0.25 {}
 T {first stage, referenced to VDDA} 0 0 0 0 0.25 0.25 {}
 T {degeneration caps the transconductance when the floor is on} 0 30 0 0 0.25 0.25 {}
-T {dominant pole on the follower gate} 0 60 0 0 0.25 0.25 {}
-T {output follower} 0 90 0 0 0.25 0.25 {}
-T {power-down} 0 120 0 0 0.25 0.25 {}
-T {With A1 held low, the pair would pass about 10 uA from X through both} 0 150 0 0 0.25 0.25 {}
-T {degeneration resistors into A1, so the tail path is opened instead.} 0 180 0 0 0.25 0.25 {}
+T {Degenerating the mirror divides its Vt mismatch by about 1 + gm R and} 0 60 0 0 0.25 0.25 {}
+T {raises its output resistance, so the gap between A1 and X costs less Vid.} 0 90 0 0 0.25 0.25 {}
+T {dominant pole on the follower gate} 0 120 0 0 0.25 0.25 {}
+T {output follower} 0 150 0 0 0.25 0.25 {}
+T {power-down} 0 180 0 0 0.25 0.25 {}
+T {With A1 held low, the pair would pass about 10 uA from X through both} 0 210 0 0 0.25 0.25 {}
+T {degeneration resistors into A1, so the tail path is opened instead.} 0 240 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=INN}
 C {iopin.sym} -200 30 0 0 {name=p1 lab=INP}
 C {iopin.sym} -200 60 0 0 {name=p2 lab=OUT}
@@ -60,52 +62,60 @@ T {matched to RS1} 2140 415 0 0 0.15 0.15 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 570 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=2u l=4u ng=1 m=1}
 C {lab_pin.sym} 20 600 0 0 {name=p29 lab=X}
 C {lab_pin.sym} -20 570 0 0 {name=p30 lab=X}
-C {lab_pin.sym} 20 540 0 0 {name=p31 lab=VDDA}
+C {lab_pin.sym} 20 540 0 0 {name=p31 lab=P1}
 C {lab_pin.sym} 20 570 0 0 {name=p32 lab=VDDA}
 T {mirror load} 40 615 0 0 0.15 0.15 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 570 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X w=2u l=4u ng=1 m=1}
 C {lab_pin.sym} 440 600 0 0 {name=p33 lab=A1}
 C {lab_pin.sym} 400 570 0 0 {name=p34 lab=X}
-C {lab_pin.sym} 440 540 0 0 {name=p35 lab=VDDA}
+C {lab_pin.sym} 440 540 0 0 {name=p35 lab=P2}
 C {lab_pin.sym} 440 570 0 0 {name=p36 lab=VDDA}
 T {mirror load} 460 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 840 570 0 0 {name=CA model=cap_cmim spiceprefix=X w=40u l=40u m=1}
-C {lab_pin.sym} 840 540 0 0 {name=p37 lab=A1}
-C {lab_pin.sym} 840 600 0 0 {name=p38 lab=VSS}
-T {2.4 pF} 880 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 570 0 0 {name=MF model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=2 m=1}
-C {lab_pin.sym} 1280 540 0 0 {name=p39 lab=VDDA}
-C {lab_pin.sym} 1240 570 0 0 {name=p40 lab=A1}
-C {lab_pin.sym} 1280 600 0 0 {name=p41 lab=OUT}
-C {lab_pin.sym} 1280 570 0 0 {name=p42 lab=VSS}
-T {gate near 2.2 V at ss and -40 C} 1300 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 570 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=4u l=4u ng=1 m=1}
-C {lab_pin.sym} 1700 540 0 0 {name=p43 lab=OUT}
-C {lab_pin.sym} 1660 570 0 0 {name=p44 lab=NB}
-C {lab_pin.sym} 1700 600 0 0 {name=p45 lab=VSS}
-C {lab_pin.sym} 1700 570 0 0 {name=p46 lab=VSS}
-T {2 uA sink} 1720 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 570 0 0 {name=SA1 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 2120 540 0 0 {name=p47 lab=A1}
-C {lab_pin.sym} 2080 570 0 0 {name=p48 lab=PD_HV}
-C {lab_pin.sym} 2120 600 0 0 {name=p49 lab=VSS}
-C {lab_pin.sym} 2120 570 0 0 {name=p50 lab=VSS}
-T {follower off} 2140 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 770 0 0 {name=SX model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 800 0 0 {name=p51 lab=X}
-C {lab_pin.sym} -20 770 0 0 {name=p52 lab=PD_HVB}
-C {lab_pin.sym} 20 740 0 0 {name=p53 lab=VDDA}
-C {lab_pin.sym} 20 770 0 0 {name=p54 lab=VDDA}
-T {mirror gate to its rail} 40 815 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 770 0 0 {name=SD1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 440 740 0 0 {name=p55 lab=D1}
-C {lab_pin.sym} 400 770 0 0 {name=p56 lab=PD_HVB}
-C {lab_pin.sym} 440 800 0 0 {name=p57 lab=TAIL}
-C {lab_pin.sym} 440 770 0 0 {name=p58 lab=VSS}
-T {a few kOhm in series with RS1} 460 815 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 770 0 0 {name=SD2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 860 740 0 0 {name=p59 lab=D2}
-C {lab_pin.sym} 820 770 0 0 {name=p60 lab=PD_HVB}
-C {lab_pin.sym} 860 800 0 0 {name=p61 lab=TAIL}
-C {lab_pin.sym} 860 770 0 0 {name=p62 lab=VSS}
-T {matched to SD1} 880 815 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/rppd.sym} 840 570 0 0 {name=RP1 model=rppd spiceprefix=X w=0.5u l=392u b=0 m=1 body=VSS}
+C {lab_pin.sym} 840 540 0 0 {name=p37 lab=VDDA}
+C {lab_pin.sym} 840 600 0 0 {name=p38 lab=P1}
+T {200 kOhm} 880 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/rppd.sym} 1260 570 0 0 {name=RP2 model=rppd spiceprefix=X w=0.5u l=392u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1260 540 0 0 {name=p39 lab=VDDA}
+C {lab_pin.sym} 1260 600 0 0 {name=p40 lab=P2}
+T {matched to RP1} 1300 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1680 570 0 0 {name=CA model=cap_cmim spiceprefix=X w=40u l=40u m=1}
+C {lab_pin.sym} 1680 540 0 0 {name=p41 lab=A1}
+C {lab_pin.sym} 1680 600 0 0 {name=p42 lab=VSS}
+T {2.4 pF} 1720 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 570 0 0 {name=MF model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=2 m=1}
+C {lab_pin.sym} 2120 540 0 0 {name=p43 lab=VDDA}
+C {lab_pin.sym} 2080 570 0 0 {name=p44 lab=A1}
+C {lab_pin.sym} 2120 600 0 0 {name=p45 lab=OUT}
+C {lab_pin.sym} 2120 570 0 0 {name=p46 lab=VSS}
+T {gate near 2.2 V at ss and -40 C} 2140 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 770 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=4u l=4u ng=1 m=1}
+C {lab_pin.sym} 20 740 0 0 {name=p47 lab=OUT}
+C {lab_pin.sym} -20 770 0 0 {name=p48 lab=NB}
+C {lab_pin.sym} 20 800 0 0 {name=p49 lab=VSS}
+C {lab_pin.sym} 20 770 0 0 {name=p50 lab=VSS}
+T {2 uA sink} 40 815 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 770 0 0 {name=SA1 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 440 740 0 0 {name=p51 lab=A1}
+C {lab_pin.sym} 400 770 0 0 {name=p52 lab=PD_HV}
+C {lab_pin.sym} 440 800 0 0 {name=p53 lab=VSS}
+C {lab_pin.sym} 440 770 0 0 {name=p54 lab=VSS}
+T {follower off} 460 815 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 770 0 0 {name=SX model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 860 800 0 0 {name=p55 lab=X}
+C {lab_pin.sym} 820 770 0 0 {name=p56 lab=PD_HVB}
+C {lab_pin.sym} 860 740 0 0 {name=p57 lab=VDDA}
+C {lab_pin.sym} 860 770 0 0 {name=p58 lab=VDDA}
+T {mirror gate to its rail} 880 815 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 770 0 0 {name=SD1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1280 740 0 0 {name=p59 lab=D1}
+C {lab_pin.sym} 1240 770 0 0 {name=p60 lab=PD_HVB}
+C {lab_pin.sym} 1280 800 0 0 {name=p61 lab=TAIL}
+C {lab_pin.sym} 1280 770 0 0 {name=p62 lab=VSS}
+T {a few kOhm in series with RS1} 1300 815 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 770 0 0 {name=SD2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1700 740 0 0 {name=p63 lab=D2}
+C {lab_pin.sym} 1660 770 0 0 {name=p64 lab=PD_HVB}
+C {lab_pin.sym} 1700 800 0 0 {name=p65 lab=TAIL}
+C {lab_pin.sym} 1700 770 0 0 {name=p66 lab=VSS}
+T {matched to SD1} 1720 815 0 0 0.15 0.15 {layer=8}
