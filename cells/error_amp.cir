@@ -6,8 +6,8 @@
 * first stage, referenced to VDDA
 XMT TAIL NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1 ; 1 uA PTAT tail
 XMFL TAIL FLOOR VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 m=1 ; wake-up floor, off once running
-XMN1 X INN S1 VSS sg13_hv_nmos w=20u l=4u ng=1 m=1 ; area for offset, small load-node capacitance
-XMN2 A1 INP S2 VSS sg13_hv_nmos w=20u l=4u ng=1 m=1 ; matched to MN1
+XMN1 X INN S1 VSS sg13_hv_nmos w=28u l=4u ng=1 m=1 ; area for offset, small load-node capacitance
+XMN2 A1 INP S2 VSS sg13_hv_nmos w=28u l=4u ng=1 m=1 ; matched to MN1
 * degeneration caps the transconductance when the floor is on
 XRS1 S1 D1 VSS rppd w=0.5u l=196u b=0 m=1 ; 100 kOhm
 XRS2 S2 D2 VSS rppd w=0.5u l=196u b=0 m=1 ; matched to RS1
@@ -15,8 +15,8 @@ XRS2 S2 D2 VSS rppd w=0.5u l=196u b=0 m=1 ; matched to RS1
 * raises its output resistance, so the gap between A1 and X costs less Vid.
 XMP1 X X P1 VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
 XMP2 A1 X P2 VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
-XRP1 VDDA P1 VSS rppd w=0.5u l=392u b=0 m=1 ; 200 kOhm
-XRP2 VDDA P2 VSS rppd w=0.5u l=392u b=0 m=1 ; matched to RP1
+XRP1 VDDA P1 VSS rppd w=0.5u l=588u b=0 m=1 ; 300 kOhm
+XRP2 VDDA P2 VSS rppd w=0.5u l=588u b=0 m=1 ; matched to RP1
 * dominant pole on the follower gate
 XCA A1 VSS cap_cmim w=40u l=40u m=1 ; 2.4 pF
 * output follower

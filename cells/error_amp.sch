@@ -39,13 +39,13 @@ C {lab_pin.sym} 400 370 0 0 {name=p14 lab=FLOOR}
 C {lab_pin.sym} 440 400 0 0 {name=p15 lab=VSS}
 C {lab_pin.sym} 440 370 0 0 {name=p16 lab=VSS}
 T {wake-up floor, off once running} 460 415 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 370 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X w=20u l=4u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 370 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X w=28u l=4u ng=1 m=1}
 C {lab_pin.sym} 860 340 0 0 {name=p17 lab=X}
 C {lab_pin.sym} 820 370 0 0 {name=p18 lab=INN}
 C {lab_pin.sym} 860 400 0 0 {name=p19 lab=S1}
 C {lab_pin.sym} 860 370 0 0 {name=p20 lab=VSS}
 T {area for offset, small load-node capacitance} 880 415 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 370 0 0 {name=MN2 model=sg13_hv_nmos spiceprefix=X w=20u l=4u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 370 0 0 {name=MN2 model=sg13_hv_nmos spiceprefix=X w=28u l=4u ng=1 m=1}
 C {lab_pin.sym} 1280 340 0 0 {name=p21 lab=A1}
 C {lab_pin.sym} 1240 370 0 0 {name=p22 lab=INP}
 C {lab_pin.sym} 1280 400 0 0 {name=p23 lab=S2}
@@ -71,11 +71,11 @@ C {lab_pin.sym} 400 570 0 0 {name=p34 lab=X}
 C {lab_pin.sym} 440 540 0 0 {name=p35 lab=P2}
 C {lab_pin.sym} 440 570 0 0 {name=p36 lab=VDDA}
 T {mirror load} 460 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/rppd.sym} 840 570 0 0 {name=RP1 model=rppd spiceprefix=X w=0.5u l=392u b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 840 570 0 0 {name=RP1 model=rppd spiceprefix=X w=0.5u l=588u b=0 m=1 body=VSS}
 C {lab_pin.sym} 840 540 0 0 {name=p37 lab=VDDA}
 C {lab_pin.sym} 840 600 0 0 {name=p38 lab=P1}
-T {200 kOhm} 880 615 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/rppd.sym} 1260 570 0 0 {name=RP2 model=rppd spiceprefix=X w=0.5u l=392u b=0 m=1 body=VSS}
+T {300 kOhm} 880 615 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/rppd.sym} 1260 570 0 0 {name=RP2 model=rppd spiceprefix=X w=0.5u l=588u b=0 m=1 body=VSS}
 C {lab_pin.sym} 1260 540 0 0 {name=p39 lab=VDDA}
 C {lab_pin.sym} 1260 600 0 0 {name=p40 lab=P2}
 T {matched to RP1} 1300 615 0 0 0.15 0.15 {layer=8}
