@@ -17,6 +17,15 @@ XMP1 X X P1 VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
 XMP2 A1 X P2 VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
 XRP1 VDDA P1 VSS rppd w=0.5u l=588u b=0 m=1 ; 300 kOhm
 XRP2 VDDA P2 VSS rppd w=0.5u l=588u b=0 m=1 ; matched to RP1
+* The floor raises the mirror current to about 2 uA, and across the
+* degeneration that would put X below the sources of the pair, where the
+* loop stalls near VREF 0.8 V. The resistors are shorted while FLOOR is up,
+* and the inverter releases them only below about 1 V, where the floor
+* carries nothing.
+XFN FLOORB FLOOR VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ; strong, for a low threshold
+XFP FLOORB FLOOR VDDA VDDA sg13_hv_pmos w=0.3u l=10u ng=1 m=1 ; weak
+XBP1 P1 FLOORB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; bypass of RP1
+XBP2 P2 FLOORB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; matched to BP1
 * dominant pole on the follower gate
 XCA A1 VSS cap_cmim w=40u l=40u m=1 ; 2.4 pF
 * output follower
