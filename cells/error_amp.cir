@@ -6,13 +6,12 @@
 * first stage, referenced to VDDA
 XMT TAIL NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1 ; 1 uA PTAT tail
 XMFL TAIL FLOOR VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 m=1 ; wake-up floor, off once running
-XMN1 X INN S1 VSS sg13_hv_nmos w=28u l=4u ng=1 m=1 ; area for offset, small load-node capacitance
+XMN1 X INN S1 VSS sg13_hv_nmos w=28u l=4u ng=1 m=1 ; area for offset, and the long channel halves the Vid that the A1-to-X gap costs
 XMN2 A1 INP S2 VSS sg13_hv_nmos w=28u l=4u ng=1 m=1 ; matched to MN1
 * degeneration caps the transconductance when the floor is on
 XRS1 S1 D1 VSS rppd w=0.5u l=196u b=0 m=1 ; 100 kOhm
 XRS2 S2 D2 VSS rppd w=0.5u l=196u b=0 m=1 ; matched to RS1
-* Degenerating the mirror divides its Vt mismatch by about 1 + gm R and
-* raises its output resistance, so the gap between A1 and X costs less Vid.
+* Degeneration divides the mirror's Vt mismatch by 1 + gm R, about 2 here.
 XMP1 X X P1 VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
 XMP2 A1 X P2 VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; mirror load
 XRP1 VDDA P1 VSS rppd w=0.5u l=588u b=0 m=1 ; 300 kOhm
@@ -20,8 +19,8 @@ XRP2 VDDA P2 VSS rppd w=0.5u l=588u b=0 m=1 ; matched to RP1
 * The floor raises the mirror current to about 2 uA, and across the
 * degeneration that would put X below the sources of the pair, where the
 * loop stalls near VREF 0.8 V. The resistors are shorted while FLOOR is up,
-* and the inverter releases them only below about 1 V, where the floor
-* carries nothing.
+* and the inverter releases them only below 0.5 to 0.7 V, where the floor
+* carries almost nothing.
 XFN FLOORB FLOOR VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ; strong, for a low threshold
 XFP FLOORB FLOOR VDDA VDDA sg13_hv_pmos w=0.3u l=10u ng=1 m=1 ; weak
 XBP1 P1 FLOORB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; bypass of RP1
