@@ -112,7 +112,9 @@ and is most of the 6 ppm/C left at tt.
 The table above was taken on the schematic core. On the extracted core with
 the follower amplifier (drift bench, signoff sim on commit e10e85e) the
 figures are 5.7 and 5.2 ppm/C at tt, 15.3 and 12.3 at slow_cold and 5.6 and
-8.4 at fast_hot, at 3.0 and 3.6 V. The worst corner misses the aim of
+8.4 at fast_hot, at 3.0 and 3.6 V. With the amplifier of the seventh
+window attempt (whole CI run on commit 386a968) they are 6.4 and 5.7, 13.8
+and 11.5, and 6.6 and 8.6 ppm/C. The worst corner misses the aim of
 12 ppm/C that would leave room for the 10 ppm/C stretch at every corner,
 though every drift row is met. At slow_cold the two supplies differ by
 3 ppm/C, which points at headroom at 3.0 V and -40 C rather than at the
@@ -292,8 +294,11 @@ Attempts at READY during supply steps
     -40 C. A mirror of 2u/8u (write_hints tables on a working copy) gave
     0.4 mV at tt, 2.2 mV at fast_hot and -1.4 mV at slow_cold, because X
     moves from 1.94 V to 2.57 V over the corners while A1 stays near
-    2.1 to 2.3 V, so it was not kept. A larger first-stage transconductance
-    (with a larger XCA) would cut both the gain loss and the offset.
+    2.1 to 2.3 V, so it was not kept. Attempt 7 of the READY window budget
+    below (a longer input pair and source degeneration of the mirror) cut
+    it to -0.04, -0.79 and +0.69 mV, raised the DC gain to about 57 dB and
+    the 1 kHz rejection to 58.6 dB at worst, and moved the supply step to
+    0.43, 0.48 and 0.37 % at tt, slow_cold and fast_hot.
 
 Window sensing on the amplifier's source nodes
     Sensing the input pair's source nodes S1 and S2 instead of the load
@@ -396,8 +401,8 @@ Dead core with the follower amplifier
 Attempts at the READY window budget
     These runs were made at tt on working copies of the cells with the
     changes below, with the amp_offset and window_offset benches over 30
-    mismatch samples and the loop bench. None of them is in cells/,
-    because none met every row. The loop figures of
+    mismatch samples and the loop bench. Attempts 1 to 6 are not in cells/,
+    because none met every row; attempt 7 is. The loop figures of
     attempts 1 to 3 come from the loop deck before review R19, whose supply
     carried AC, so they read high.
 
@@ -497,12 +502,52 @@ Attempts at the READY window budget
        pole of node X near crossover (49.0 degrees at tt). Branch h-window6,
        not in cells/.
 
-    Six attempts show where the budget goes. The input pair has about
-    9.9 mV um as a pair in this kit, so 0.95 mV needs 110 um2 or more; the
-    comparator keeps 0.73 mV with ideal followers, and its followers cost
-    about 0.85 fF per um2 of load-node capacitance whatever their shape, so
-    halving their share costs about 180 fF a load node; and the mirror's
-    share falls only with a long device, which either slows node X or
-    stalls the start-up. The next step is to take the mirror's offset out
-    with source degeneration of MP1/MP2 rather than length, with the
-    enlarged pair and followers of attempt 6.
+    7. Source degeneration of the amplifier mirror and a longer input
+       pair, with MP1/MP2 kept at 2u/4u. An operating point of the
+       amplifier alone at tt showed that the pair, not the mirror, sets the
+       gain that turns the gap between A1 and X into Vid: MN2 had 49 nS of
+       drain conductance and MP2 only 1.9 nS, while MP2's gm was 3.5 uS at
+       0.51 uA, so gm R stays near 1. With 200 kOhm under each mirror
+       device and the pair at 10u/2u the node tables gave a systematic Vid
+       of +0.24, -1.50 and +1.99 mV at tt, slow_cold and fast_hot; with the
+       pair at 20u/4u, +0.12, -0.74 and +0.96 mV. The amp_offset bench
+       (30 samples, tt) gave:
+
+       .. list-table::
+          :header-rows: 1
+
+          * - mirror degeneration, MN1/MN2
+            - amplifier sigma
+          * - 200 kOhm, 20u/4u
+            - 1.46 mV
+          * - 200 kOhm, 28u/4u
+            - 1.30 mV
+          * - 300 kOhm, 20u/4u
+            - 1.36 mV
+          * - 300 kOhm, 28u/4u
+            - 1.20 mV
+
+       With 300 kOhm and 28u/4u the systematic Vid is -0.04, -0.79 and
+       +0.69 mV, A1 stays 0.74 V below VDDA at slow_cold, and the loop
+       keeps 66.2, 69.5 and 61.7 degrees and 13.9, 15.0 and 12.6 dB into
+       5 pF with about 245 fF on the load nodes. The macro first stalled at
+       VREF 0.82 V at tt, as with the long narrow mirror: with FLOOR at
+       VDDA the floor drew 2.1 uA through each mirror side, and 0.63 V
+       across each resistor put X level with MN1's source, so MN1 sat in
+       triode. A skewed inverter on FLOOR now drives a PMOS across each
+       resistor, which shorts the degeneration until FLOOR has fallen to
+       0.50 to 0.72 V. This version is in the cells (commits 1792e8e to
+       7318ada).
+
+    With attempt 7 in the cells, the whole CI run of commit 386a968 met
+    ready_safe_mismatch and wake_mismatch on all 10 samples (worst
+    6.70 us), every other locked row at every corner, the supply step
+    (0.48 % at slow_cold) and the loop (61.7 degrees and 12.6 dB at
+    fast_hot). The two window rows stay missed at 0.68 % and -0.21 %: with
+    the amplifier at 1.20 mV sigma they need about 1.15 mV in all at
+    fast_hot, and the comparator alone is 2.03 mV. Its followers carry
+    about 1.1 mV of that and cost about 0.85 fF per um2 on the load nodes
+    whatever their shape, and the comparator keeps 0.73 mV with ideal
+    followers. The next step is a comparator whose input devices do not
+    hang on LOAD1 and LOAD2, for example one that samples a buffered copy
+    of the load nodes, now that the loop has margin for about 100 fF more.
