@@ -14,8 +14,8 @@ Every block is built at transistor level and bgr_core is drawn (npn array in
 common centroid, rppd network interdigitated, dummies around both), so every
 row simulates the extracted core. The error amplifier is one gain stage into
 an NMOS follower, so a fast VDDA edge does not reach VREF through a Miller
-capacitor. The READY window's offset budget, the real-number model and the
-logic flow are still open (see `signoff/pending`).
+capacitor. The project's own READY window rows, the real-number model and
+the logic flow are still open (see `signoff/pending`).
 
 ## Block diagram
 
@@ -53,51 +53,52 @@ logic flow are still open (see `signoff/pending`).
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-521d9ba with an empty HOME, configuration signoff/incurveref.toml, with
+199f557 with an empty HOME, configuration signoff/incurveref.toml, with
 bgr_core extracted (build/extracted/bgr_core_sim.spice) and every other
 block from its schematic. Limits are the specification's. The run ended
 with SIGNOFF OPEN (everything that failed is on the pending list) and exit
-status 0, in 20 minutes on 8 cores and 109.1 CPU-minutes; it prints each
-bench's CPU time and longest run (the longest is the pd_pulse bench at
-slow_cold, 315 CPU-s). The run before it, on commit cbe4a80 with the same
-circuits, gave every figure the same.
+status 0, in 33 minutes on 8 cores and 145.5 CPU-minutes; it prints each
+bench's CPU time and longest run (the longest is the pd_pulse bench at slow_cold, 372 CPU-s). That is close to the 150 CPU-minute budget; the run on
+521d9ba, before the last amplifier change, took 109.1.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_typical | 1.195 to 1.205 V at code 16 | 1.2017 | | | met |
-| function_corners | 1.1625 to 1.2375 V at code 16 | 1.2017 | 1.2059 | 1.1978 | met |
-| ready_rises | at most 8 us | 4.65 | 5.85 | 4.05 | met |
+| function_typical | 1.195 to 1.205 V at code 16 | 1.2011 | | | met |
+| function_corners | 1.1625 to 1.2375 V at code 16 | 1.2011 | 1.2060 | 1.1965 | met |
+| ready_rises | at most 8 us | 4.85 | 5.75 | 4.30 | met |
 | iq_active | at most 80 uA | 39.5 | | | met |
-| vref_trimmed, 30 samples a corner | 1.197 to 1.203 V | 1.1988 to 1.2012 | 1.1987 to 1.2013 | 1.1988 to 1.2015 | met |
-| drift at 3.0 and 3.6 V | at most 25 ppm/C | 5.7, 5.2 | 15.3, 12.3 | 5.6, 8.4 | met |
-| drift_typical (stretch) | at most 10 ppm/C | 5.7, 5.2 | | | met |
-| wake, three ramps | at most 8 us | 4.70 | 5.95 | 4.60 | met |
-| wake_typical (stretch) | at most 3 us | 4.70 | | | missed |
-| ready_safe at 3.0 V, three ramps | at most 0.5 % | 0.001 | 0.0001 | 0.003 | met |
-| ready_safe_mismatch, wake_mismatch, 10 samples | 0.5 %, 8 us | samples 1, 2 and 7 end with READY low | | | open |
-| psrr, codes 0, 16 and 31 | at least 50 dB | 51.2 | 52.7 | 50.7 | met |
-| iq_powerdown | at most 0.5 uA | | | 0.022 | met |
+| vref_trimmed, 30 samples a corner | 1.197 to 1.203 V | 1.1987 to 1.2010 | 1.1987 to 1.2013 | 1.1985 to 1.2013 | met |
+| drift at 3.0 and 3.6 V | at most 25 ppm/C | 6.4, 5.7 | 13.8, 11.5 | 6.6, 8.6 | met |
+| drift_typical (stretch) | at most 10 ppm/C | 6.4, 5.7 | | | met |
+| wake, three ramps | at most 8 us | 4.85 | 5.75 | 4.50 | met |
+| wake_typical (stretch) | at most 3 us | 4.85 | | | missed |
+| ready_safe at 3.0 V, three ramps | at most 0.5 % | 0.002 | 0.023 | 0.097 | met |
+| ready_safe_mismatch, 10 samples | at most 0.5 % | 0.0004 | | | met |
+| wake_mismatch, 10 samples | at most 8 us | 6.70 | | | met |
+| psrr, codes 0, 16 and 31 | at least 50 dB | 59.1 | 61.4 | 58.6 | met |
+| iq_powerdown | at most 0.5 uA | | | 0.023 | met |
 | logic_leakage | reported | | | 0.85 uA | reported |
-| loop_phase_margin, 1 and 5 pF | at least 45 degrees | 73.1 | 75.9 | 69.4 | met |
-| loop_gain_margin, 1 and 5 pF | at least 10 dB | 15.2 | 16.2 | 14.1 | met |
-| startup, 100 ns and 50 us ramps | 1.1625 to 1.2375 V | 1.2017 | 1.2059 | 1.1978 | met |
-| trim_transient_agreement (own) | within 0.1 mV | 0.0 | 0.0 | 0.0 | met |
+| loop_phase_margin, 1 and 5 pF | at least 45 degrees | 66.2 | 69.5 | 61.7 | met |
+| loop_gain_margin, 1 and 5 pF | at least 10 dB | 13.9 | 15.0 | 12.6 | met |
+| startup, 100 ns and 50 us ramps | 1.1625 to 1.2375 V | 1.2011 | 1.2060 | 1.1965 | met |
+| trim_transient_agreement (own) | within 0.1 mV | -0.001 | 0.0 | 0.0 | met |
 | local_loop_phase_margin (own) | at least 45 degrees | 79.9 | 82.4 | 78.7 | met |
-| local_loop_gain_margin (own) | at least 10 dB | 11.0 | 10.5 | 11.5 | met |
+| local_loop_gain_margin (own) | at least 10 dB | 11.1 | 10.5 | 11.5 | met |
 | pd_pulse_drop (own) | at most 50 ns | 2.4 | 3.0 | 1.8 | met |
-| pd_pulse_rewake (own) | 1.6 to 8 us | 4.19 | 5.84 | 3.84 | met |
+| pd_pulse_rewake (own) | 1.6 to 8 us | 4.39 | 5.64 | 4.14 | met |
 | dead_core_ready (own) | READY within 0.1 V of 0 | 0 | 0 | 0 | met |
 | vdda_absent_ready (own) | READY within 0.1 V of 0 | 0 | 0 | 0 | met |
-| supply_step_ready_safe (own) | at most 0.5 % | 0.36 | 0.40 | 0.31 | met |
-| window_offset_safe (own) | at most 0.5 % | 0.79 | 0.71 | 0.85 | missed |
-| window_offset_rises (own) | at least 0 % | -0.33 | -0.38 | -0.25 | missed |
+| supply_step_ready_safe (own) | at most 0.5 % | 0.43 | 0.48 | 0.37 | met |
+| window_offset_safe (own) | at most 0.5 % | 0.61 | 0.53 | 0.68 | missed |
+| window_offset_rises (own) | at least 0 % | -0.15 | -0.21 | -0.08 | missed |
 | model_agreement, logic and flow rows | | | | | not built yet |
 
 The loop and local loop margins are the worst of 1 and 5 pF. The psrr
-bench also prints the rejection at 100 kHz and 1 MHz (47.0 dB and 35.9 dB
+bench also prints the rejection at 100 kHz and 1 MHz (45.7 dB and 32.6 dB
 at tt, code 16). The specification's crossings (slow and cold at 3.6 V,
 fast and hot at 3.0 V, passives against transistors) were run once outside
-CI on commit e10e85e, and doc/crossings.rst gives every command and figure.
+CI on commit e10e85e, before the last change to the amplifier, and
+doc/crossings.rst gives every command and figure.
 The attempts at the open rows are in doc/design_notes.rst.
 
 The drawn core alone is signed off by `signoff run signoff/core.toml`
@@ -119,7 +120,7 @@ schematics out again after a device list in `cells/` has changed.
 latch-up (LU.b) and wide-metal spacing checks; `make pex` matches and
 extracts it and writes the netlist that the rows simulate. `make model` is
 not built yet and fails with a message. `make sim` prints its CPU time
-(64 s at tt on commit cbe4a80, 184 s at slow_cold and -40 C in the CI
+(64 s at tt on commit cbe4a80, 231 s at slow_cold and -40 C in the CI
 run above). At slow_cold it exits
 2, because signoff sim also judges function_typical, a tt-only row, there
 (listed in signoff/pending).
