@@ -12,9 +12,16 @@ nonlinear part of VBE.
 
 Every block is built at transistor level and bgr_core is drawn (npn array in
 common centroid, rppd network interdigitated, dummies around both), so every
-row simulates the extracted core. The error amplifier is one gain stage into
-an NMOS follower, so a fast VDDA edge does not reach VREF through a Miller
-capacitor. The project's own READY window rows, the real-number model and
+row simulates the extracted core.
+
+The error amplifier departs from the specification's architecture, which
+names a two-stage Miller amplifier. It is one gain stage into an NMOS
+follower whose gate is referred to VSS, because with the Miller capacitor a
+0.6 V VDDA step in 1 us moved VREF by 6.39, 6.97 and 6.11 % at tt, slow_cold
+and fast_hot with READY high. With the follower the same steps move it by
+0.43, 0.48 and 0.37 % (supply_step_ready_safe, limit 0.5 %). The price is
+DC gain, about 57 dB against about 80 dB, and a systematic input offset of
+-0.79 to +0.69 mV over the corners against 0.3 mV (design review R18, R30). The project's own READY window rows, the real-number model and
 the logic flow are still open (see `signoff/pending`).
 
 ## Block diagram
