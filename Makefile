@@ -16,7 +16,7 @@ STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COSIM_TOP := build/netlist/incurveref_cosim.spice
 STATIC_TOP := build/netlist/incurveref_static.spice
 
-.PHONY: all netlists schematics sim trim tc wake test layout pex model clean
+.PHONY: all netlists schematics sim trim tc wake wake-mismatch test layout pex model clean
 
 all: netlists
 
@@ -88,6 +88,15 @@ wake: netlists
 	@for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) wake --corner $$corner --samples 0 || exit 1; \
 	done
+
+# Wake-up across 10 mismatch samples at the extreme corners, 1 us ramp to
+# 3.0 V. The sign-off runs these samples at tt only; this record is kept
+# in doc/wake_mismatch.rst, failures included.
+wake-mismatch: netlists
+	@status=0; for corner in slow_cold fast_hot; do \
+	    signoff sim $(CONFIG) wake --corner $$corner --samples 10 \
+	        --at vdd=3.0 --at ramp=1u || status=1; \
+	done; exit $$status
 
 test: netlists layout-rules
 	tclsh tests/all.tcl

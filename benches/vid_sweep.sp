@@ -42,7 +42,8 @@ VFORCE VREF 0 1.2
 
 * Every dc run opens a new plot, so results are carried in variables.
 * Each code prints one vid_point line for the post script: the settled
-* VREF and VB, Vid and VB at +-0.5 % of VREF, and the four edges in Vid.
+* VREF and VB, Vid and VB at +-0.5 % of VREF, the four edges in Vid and the
+* load drop at the settled point.
 .control
 set num_threads=1
 let half = 0.5 * vdd_core
@@ -76,7 +77,9 @@ foreach code 0 16 31
   meas dc vb_hi find v(vb) at=hi
   meas dc cm0 find v(load1) when vid=0
   meas dc pb0 find v(pb) when vid=0
+  let drop0 = vdd - cm0
   set point = "$&vref0 $&vb0 $&vid_lo $&vid_hi $&vb_lo $&vb_hi"
+  set drop0 = "$&drop0"
 
   * edges at the settled point, up then down
   alter vforce dc = $&vref0
@@ -101,7 +104,7 @@ foreach code 0 16 31
     quit 1
   end
 
-  echo "vid_point $code $point $&lower_drop $upper_drop $lower_assert $&upper_assert"
+  echo "vid_point $code $point $&lower_drop $upper_drop $lower_assert $&upper_assert $drop0"
 end
 .endc
 .end

@@ -4,12 +4,14 @@ package require Tcl 8.6
 
 namespace eval vid_sweep {
     variable codes {0 16 31}
-    variable safe_pct 0.5
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
+source [file join $vid_sweep::root scripts measure.tcl]
+source [file join $vid_sweep::root scripts operating_point.tcl]
 
 # vid_point lines of a run log, as a dict from code to its fields
 proc vid_sweep::points {text} {
-    set fields {vref0 vb0 vid_lo vid_hi vb_lo vb_hi lower_drop upper_drop lower_assert upper_assert}
+    set fields {vref0 vb0 vid_lo vid_hi vb_lo vb_hi lower_drop upper_drop lower_assert upper_assert drop0}
     set result [dict create]
     foreach line [split $text \n] {
         if {![regexp {^vid_point\s+(.*)$} [string trim $line] -> rest]} {
@@ -65,26 +67,25 @@ proc vid_sweep::code_figures {point offset_mv} {
     return $result
 }
 
-# 3 sigma of amplifier and comparator offset, root-sum-square
-proc vid_sweep::offset_3sigma {amplifier_sigma_mv comparator_sigma_mv} {
-    foreach value [list $amplifier_sigma_mv $comparator_sigma_mv] {
+# Offset left for the window, root-sum-square of the amplifier's and the
+# comparator's 3 sigma allocations. Each allocation is the bound of its own
+# row on the amp_offset and window_offset benches.
+proc vid_sweep::offset_budget {amplifier_mv comparator_mv} {
+    foreach value [list $amplifier_mv $comparator_mv] {
         if {![string is double -strict $value] || $value < 0} {
-            error "offset sigma \"$value\" is not a number of at least 0"
+            error "offset allocation \"$value\" is not a number of at least 0"
         }
     }
-    return [expr {3.0 * hypot($amplifier_sigma_mv, $comparator_sigma_mv)}]
+    return [expr {hypot($amplifier_mv, $comparator_mv)}]
 }
 
 proc vid_sweep::main {arguments} {
     variable codes
-    if {[llength $arguments] != 2} {
-        error "usage: vid_sweep_post.tcl AMPLIFIER_SIGMA_MV COMPARATOR_SIGMA_MV"
+    if {[llength $arguments] ni {2 3}} {
+        error "usage: vid_sweep_post.tcl AMPLIFIER_3SIGMA_MV COMPARATOR_3SIGMA_MV ?RUN_LOG?"
     }
-    set offset_mv [offset_3sigma {*}$arguments]
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set log [file join $::env(SIGNOFF_DIR) run.log]
+    set offset_mv [offset_budget {*}[lrange $arguments 0 1]]
+    set log [measure::run_file [lindex $arguments 2] run.log]
     if {![file isfile $log]} {
         error "$log is missing"
     }
@@ -95,12 +96,17 @@ proc vid_sweep::main {arguments} {
     set safe {}
     set rise {}
     set gains {}
-    puts [format "offset_3sigma_mv = %.3f" $offset_mv]
+    puts [format "offset_budget_mv = %.3f" $offset_mv]
     foreach code $codes {
         if {![dict exists $points $code]} {
             error "no vid_point line for code $code in $log"
         }
-        set figures [code_figures [dict get $points $code] $offset_mv]
+        set point [dict get $points $code]
+
+        # At slow_cold the first sweep starts from ngspice's transient
+        # fallback, so the settled point must show the working load drop.
+        operating_point::check_working [dict get $point vref0] [dict get $point drop0] "$log, code $code"
+        set figures [code_figures $point $offset_mv]
         set tag [format code%02d $code]
         puts [format "vid_gain_%s = %.4f" $tag [dict get $figures gain]]
         puts [format "vid_half_pct_%s_mv = %.3f" $tag [dict get $figures vid_half_pct_mv]]

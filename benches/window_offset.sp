@@ -64,5 +64,10 @@ let window_centre_mv = ($upper_drop_mv + lower_drop_mv) / 2
 let window_half_mv = ($upper_drop_mv - lower_drop_mv) / 2
 let hysteresis_mv = (($upper_drop_mv - upper_assert_mv) + ($lower_assert_mv - lower_drop_mv)) / 2
 print window_centre_mv window_half_mv hysteresis_mv
+
+* each comparator's trip point, halfway between its two edges
+let upper_centre_mv = ($upper_drop_mv + upper_assert_mv) / 2
+let lower_centre_mv = ($lower_assert_mv + lower_drop_mv) / 2
+print upper_centre_mv lower_centre_mv
 .endc
 .end
