@@ -539,6 +539,28 @@ Attempts at the READY window budget
        0.50 to 0.72 V. This version is in the cells (commits 1792e8e to
        7318ada).
 
+    8. Comparator followers from 10u/5u to 20u/10u on the cells of attempt
+       7 (200 um2 each, the same W/L). window_offset over 30 samples at tt
+       gave 1.43 mV sigma an edge against 2.03 mV, and the loop bench at
+       fast_hot gave 55.5 degrees and 10.7 dB into 5 pF (61.7 degrees and
+       12.6 dB before) with 443 fF on each load node. The window centre
+       still moves with 1.28 mV sigma, so the followers are not the only
+       common part. Not in cells/, because the gain margin is left with
+       0.7 dB and the budget below needs far more.
+
+    With the budget split into measured rows (review R27), the window can
+    hold both of its rows only if the amplifier's and the comparator's
+    offsets together stay within about 4 mV of Vid at 3 sigma, mean
+    included: at the lowest gain 0.5 % of VREF is about 9.1 mV of Vid, the
+    hysteresis takes 0.7 mV, and the assert edge must sit above the offset
+    while the drop edge plus the offset stays below 9.1 mV. The runs of the
+    split (signoff sim, 30 samples at each corner) give 3.5 to 4.7 mV for
+    the amplifier and about 6.1 mV for each comparator, so about 7.7 mV in
+    all. Closing it needs about half of every offset on the load nodes, and
+    attempts 2 to 8 show that area on LOAD1 and LOAD2 costs the loop more
+    than it gains. The next step is a window that does not sense the load
+    nodes through its own devices.
+
     With attempt 7 in the cells, the whole CI run of commit 386a968 met
     ready_safe_mismatch and wake_mismatch on all 10 samples (worst
     6.70 us), every other locked row at every corner, the supply step
