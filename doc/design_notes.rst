@@ -547,6 +547,14 @@ Attempts at the READY window budget
        still moves with 1.28 mV sigma, so the followers are not the only
        common part. Not in cells/, because the gain margin is left with
        0.7 dB and the budget below needs far more.
+    9. The followers at the same 200 um2 but 5u/40u, to bias them in
+       strong inversion, where we expected less gate-to-bulk capacitance
+       and more of the gate capacitance bootstrapped by the source. It did
+       the opposite: 1.67 mV sigma an edge (window_offset, 30 samples, tt),
+       490 fF on each load node, and 47.8 degrees and 10.5 dB at fast_hot
+       into 5 pF. The followers' sources carry about 1 pF of preamp gates,
+       so they stop following at the loop's non-dominant poles and their
+       whole gate capacitance stays on the load nodes. Not in cells/.
 
     With the budget split into measured rows (review R27), the window can
     hold both of its rows only if the amplifier's and the comparator's
