@@ -565,9 +565,16 @@ Attempts at the READY window budget
     split (signoff sim, 30 samples at each corner) give 3.5 to 4.7 mV for
     the amplifier and about 6.1 mV for each comparator, so about 7.7 mV in
     all. Closing it needs about half of every offset on the load nodes, and
-    attempts 2 to 8 show that area on LOAD1 and LOAD2 costs the loop more
+    attempts 2 to 9 show that area on LOAD1 and LOAD2 costs the loop more
     than it gains. The next step is a window that does not sense the load
-    nodes through its own devices.
+    nodes through its own devices. One candidate is to let the amplifier's
+    input pair do the sensing: with both pair currents into degenerated
+    PMOS diodes (a symmetrical amplifier), degenerated copies of the two
+    diode currents can be compared with a window current. The pair's own
+    offset then drops out of the budget, because it moves the settled
+    point and the window together, and only the mirrors' and copies'
+    mismatch is left, which degeneration divides. It changes the loop (two
+    more nodes) and the start-up, and has not been built.
 
     With attempt 7 in the cells, the whole CI run of commit 386a968 met
     ready_safe_mismatch and wake_mismatch on all 10 samples (worst
