@@ -8,7 +8,7 @@ VDD ?= 3.3
 TEMP ?= 27
 CORNERS := tt slow_cold fast_hot
 
-CELLS := bgr_core core_frame trim_dac error_amp startup window_comp level_up
+CELLS := bgr_core core_frame trim_dac error_amp startup window_comp level_up core_sense
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 SEQUENCER := build/rtl/sequencer.spice

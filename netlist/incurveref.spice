@@ -2,13 +2,14 @@
 
 .subckt incurveref VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY params: rw_vref=2
 
-* level shifters into the analog supply
-XLPD PD PD_HV PD_HVB VDD_CORE VDDA VSS level_up
-XLT0 TRIM0 T0 TB0 VDD_CORE VDDA VSS level_up
-XLT1 TRIM1 T1 TB1 VDD_CORE VDDA VSS level_up
-XLT2 TRIM2 T2 TB2 VDD_CORE VDDA VSS level_up
-XLT3 TRIM3 T3 TB3 VDD_CORE VDDA VSS level_up
-XLT4 TRIM4 T4 TB4 VDD_CORE VDDA VSS level_up
+* level shifters into the analog supply, held at PD while VDD_CORE is absent
+XSENSE VDD_CORE NO_CORE VDDA VSS core_sense
+XLPD PD PD_HV PD_HVB NO_CORE VDD_CORE VDDA VSS level_up
+XLT0 TRIM0 T0 TB0 NO_CORE VDD_CORE VDDA VSS level_up
+XLT1 TRIM1 T1 TB1 NO_CORE VDD_CORE VDDA VSS level_up
+XLT2 TRIM2 T2 TB2 NO_CORE VDD_CORE VDDA VSS level_up
+XLT3 TRIM3 T3 TB3 NO_CORE VDD_CORE VDDA VSS level_up
+XLT4 TRIM4 T4 TB4 NO_CORE VDD_CORE VDDA VSS level_up
 
 * reference core and its frame
 XCORE VDDA VB VREF E C1 C2 C3 C3S C4 N4 LOAD1 LOAD2 VSS bgr_core
@@ -42,6 +43,7 @@ CW_FLOOR FLOOR VSS 12f
 CW_CORE_OK CORE_OK VSS 12f
 CW_WIN WIN VSS 32f
 CW_PD_HV PD_HV VSS 62f
+CW_NO_CORE NO_CORE VSS 32f
 CW_PD_HVB PD_HVB VSS 62f
 CW_T0 T0 VSS 32f
 CW_T1 T1 VSS 32f

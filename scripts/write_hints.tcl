@@ -27,7 +27,7 @@ proc cell_netlist {folder} {
     global root
     set path [file join $folder cells.spice]
     set lines {}
-    foreach cell {level_up bgr_core core_frame trim_dac error_amp startup window_comp} {
+    foreach cell {level_up core_sense bgr_core core_frame trim_dac error_amp startup window_comp} {
         set cell_path [file join $root build cells $cell.spice]
         # the rows simulate the drawn core
         if {$cell eq "bgr_core"} {

@@ -34,7 +34,7 @@ while index <= 4
   echo rin in_source IN 1k >> $deck
   echo cout OUT 0 200f >> $deck
   echo coutb OUTB 0 200f >> $deck
-  echo xdut IN OUT OUTB VDD_CORE VDDA VSS level_up >> $deck
+  echo xdut IN OUT OUTB VSS VDD_CORE VDDA VSS level_up >> $deck
   echo .end >> $deck
   source $deck
   tran 0.05n 2.6u
