@@ -4,9 +4,9 @@
 * PD, TRIM and CLK come from the VDD_CORE domain, so PD and TRIM read low
 * until VDD_CORE is up, and the clock starts with it. XSEQ is the gate
 * netlist on the kit's transistors, so the flip-flops power up as in
-* silicon. The run ends 1 us after VDD_CORE is up, before WIN can be valid.
+* silicon. The run ends 0.5 us after VDD_CORE is up, long before WIN can be valid.
 .param t_core = 6u
-.param t_end = {t_core + 1.2u}
+.param t_end = {t_core + 0.7u}
 
 VVDDA VDDA 0 PWL(0 0 1u {vdd})
 VVDDC VDD_CORE 0 PWL(0 0 {t_core} 0 {t_core + 0.2u} {vdd_core})
@@ -41,7 +41,9 @@ meas tran absent_pd_hvb_max_v max v(xdut.pd_hvb) from=2u to=6u
 let absent_ivdda_ua = -idda * 1e6
 echo "absent_ivdda_ua = $&absent_ivdda_ua"
 
-* VDD_CORE rising, PD_HV released, READY held low and every flip-flop cleared
+* VDD_CORE rising, PD_HV released, READY held low, and the flip-flops'
+* active-low clear (_00_) asserted once VDD_CORE is up. Their highest
+* output during the rise shows how far they came up before the clear.
 meas tran vcore_top max v(vdd_core)
 let half = vcore_top / 2
 meas tran core_half when v(vdd_core)=$&half rise=1
@@ -52,8 +54,20 @@ let pd_release_ns = (pd_release - core_half) * 1e9
 echo "pd_release_ns = $&pd_release_ns"
 meas tran early_ready_max_v max v(ready)
 meas tran win_max_v max v(xdut.win)
-meas tran clear_max_v max v(xdut.xseq._00_)
-let t_last = core_half + 0.9u
+let t_up = core_half + 0.1u
+meas tran clear_max_v max v(xdut.xseq._00_) from=$&t_up
+let t_core = core_half - 0.1u
+meas tran u0 max v(xdut.xseq.sync_0) from=$&t_core to=$&t_up
+meas tran u1 max v(xdut.xseq.sync_1) from=$&t_core to=$&t_up
+meas tran u2 max v(xdut.xseq.ready_q) from=$&t_core to=$&t_up
+meas tran u3 max v(xdut.xseq.count_0) from=$&t_core to=$&t_up
+meas tran u4 max v(xdut.xseq.count_1) from=$&t_core to=$&t_up
+meas tran u5 max v(xdut.xseq.count_2) from=$&t_core to=$&t_up
+meas tran u6 max v(xdut.xseq.count_3) from=$&t_core to=$&t_up
+meas tran u7 max v(xdut.xseq.count_4) from=$&t_core to=$&t_up
+let powerup_q_max_v = max(max(max(u0, u1), max(u2, u3)), max(max(u4, u5), max(u6, u7)))
+echo "powerup_q_max_v = $&powerup_q_max_v"
+let t_last = core_half + 0.55u
 meas tran q0 find v(xdut.xseq.sync_0) at=$&t_last
 meas tran q1 find v(xdut.xseq.sync_1) at=$&t_last
 meas tran q2 find v(xdut.xseq.ready_q) at=$&t_last

@@ -14,13 +14,15 @@ Every block is built at transistor level and bgr_core is drawn (npn array in
 common centroid, rppd network interdigitated, dummies around both), so every
 row simulates the extracted core. The error amplifier is one gain stage into
 an NMOS follower, so a fast VDDA edge does not reach VREF through a Miller
-capacitor. The project's own READY window rows, the real-number model and
+capacitor. While VDD_CORE is absent, core_sense holds every level shifter
+at PD, so the supplies may come up in either order. The project's own READY window rows, the real-number model and
 the logic flow are still open (see `signoff/pending`).
 
 ## Block diagram
 
 ```
  VDDA ─────────────────────────────────────────────────────────┐
+ VDD_CORE ──[core_sense]── NO_CORE ──> PD side of every level_up  │
  PD ──[level_up]── PD_HV/PD_HVB ──> power-down switches          │
  TRIM[4:0] ──[level_up x5]── T/TB ──> trim_dac ── I_trim ──┐     │
                                                            v     │
