@@ -398,6 +398,107 @@ Dead core with the follower amplifier
     87 s (slow_cold), and READY stays at 0 V. In a zero-current state that
     is not forced, the follower lifting VB is what starts the core.
 
+VDDA up without VDD_CORE
+    With VDDA at 3.3 V and VDD_CORE absent, so that PD and TRIM read low,
+    the landed macro drew 1.19 mA from VDDA at tt and 1.32 mA at fast_hot,
+    and VREF sat at 1.267 V and 0.18 V. At slow_cold the transient stopped
+    on a timestep too small as VDD_CORE and the clock came up. Without
+    VDD_CORE neither input NMOS of a level_up conducts, so nothing sets its
+    latch. LATCH_A floated near 1.6 V with LATCH_B at VDDA, both output
+    inverters conducted in all six shifters, and PD_HV (0.39 V) and PD_HVB
+    (0 V) asked for run and power-down at once. The trim latches were left
+    to mismatch, and WIN could already be high when VDD_CORE arrived, in
+    which case the sequencer's flip-flops would never see a clear.
+
+    Fix: a leaf cell of its own, core_sense, drives NO_CORE high on VDDA
+    while VDD_CORE is absent, and a small NMOS in every level_up (XM11)
+    pulls LATCH_A low on NO_CORE. Each shifter then reads as if its input
+    were high, which gives PD_HV high, PD_HVB low and trim code 31 (the
+    DAC is off in power-down anyway). In core_sense, XMsense has its gate
+    on VDD_CORE and pulls SENSE down against a long keeper whose gate is
+    the output of a skewed inverter. A cap_cmim from SENSE to VDDA and one
+    from KEEP to VSS set the state while VDDA ramps alone, so the cell
+    holds no standing current in either state. With VDD_CORE present it
+    draws leakage only (1.6 nA at ff and 125 C on the cell alone).
+
+    The first sizing (XMsense 1u/1u against a keeper of 0.5u/10u) let go
+    of NO_CORE only at VDD_CORE 0.95 V at ss, -40 C and 3.6 V, too close to
+    the 1.08 V minimum. With XMsense at 2u/0.5u and the keeper at 0.5u/40u
+    it lets go at 0.76 V there, 0.65 V at tt and 0.51 to 0.53 V at ff and
+    125 C. These come from a slow VDD_CORE ramp on the cell alone in a
+    scratch deck that is not kept in the project. The level shifter's own
+    delays moved by at most 0.04 ns in its block bench (ngspice run of
+    benches/blocks/level_up_tb.sp, four cases, no failed check).
+
+    The core_late deck ramps VDDA in 1 us, holds PD low from the core
+    domain, and brings VDD_CORE up in 0.2 us from 6 us with the clock, the
+    sequencer being its gate netlist on the kit's transistors. It stops
+    0.5 us after VDD_CORE is up. The core_late_wake deck repeats the same
+    supplies with the sequencer in Icarus and runs on until READY. Both
+    were run with ``signoff sim signoff/incurveref.toml BENCH --corner
+    CORNER``:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - figure
+         - tt
+         - slow_cold
+         - fast_hot
+       * - VDDA current with VDD_CORE absent (absent_ivdda_ua)
+         - 0.0023 uA
+         - 0.0012 uA
+         - 0.0231 uA
+       * - highest VREF with VDD_CORE absent (absent_vref_max_v)
+         - 2.5 mV
+         - 2.7 mV
+         - 2.2 mV
+       * - highest READY up to 0.5 us after VDD_CORE (early_ready_max_v)
+         - 9.7 mV
+         - 11.4 mV
+         - 8.2 mV
+       * - PD_HV falls after VDD_CORE's half level (pd_release_ns)
+         - 57 ns
+         - 83 ns
+         - 35 ns
+       * - highest flip-flop output before the clear (powerup_q_max_v)
+         - 0.32 V
+         - 0.43 V
+         - 0.16 V
+       * - highest clear level once VDD_CORE is up (clear_max_v)
+         - 2.0 mV
+         - 1.8 mV
+         - 1.9 mV
+       * - highest flip-flop output 0.5 us after (cleared_q_max_v)
+         - 0.2 uV
+         - 0.04 uV
+         - 18 uV
+       * - wake-up from VDD_CORE's half level (core_late_wake.wake_us)
+         - 4.85 us
+         - 5.80 us
+         - 4.30 us
+       * - WIN high from VDD_CORE's half level (core_late_wake.win_us)
+         - 3.17 us
+         - 4.13 us
+         - 2.61 us
+       * - CPU time of core_late, core_late_wake
+         - 67 s, 62 s
+         - 144 s, 341 s
+         - 82 s, 65 s
+
+    The flip-flops come up part of the way with VDD_CORE (0.43 V at
+    slow_cold) and are cleared near 0.62 V of VDD_CORE, because WIN reads
+    low and so the clear is asserted from the start. At slow_cold the
+    cost of core_late_wake is the analog wake-up, not the logic.
+
+    Not covered: when VDD_CORE is taken away while VDDA stays up, only the
+    leakage of XMbleed, an off NMOS with ten times the W/L of XMsense,
+    lifts SENSE again. On the cell alone at ff and 125 C SENSE had reached
+    0.28 V 137 us after VDD_CORE fell, and it is far slower when cooler.
+    Until the inverter trips every shifter keeps its last state, so no
+    crowbar current flows, but a running macro keeps running. No bench
+    covers that order.
+
 Attempts at the READY window budget
     These runs were made at tt on working copies of the cells with the
     changes below, with the amp_offset and window_offset benches over 30
