@@ -425,10 +425,13 @@ VDDA up without VDD_CORE
     of NO_CORE only at VDD_CORE 0.95 V at ss, -40 C and 3.6 V, too close to
     the 1.08 V minimum. With XMsense at 2u/0.5u and the keeper at 0.5u/40u
     it lets go at 0.76 V there, 0.65 V at tt and 0.51 to 0.53 V at ff and
-    125 C. These come from a slow VDD_CORE ramp on the cell alone in a
-    scratch deck that is not kept in the project. The level shifter's own
-    delays moved by at most 0.04 ns in its block bench (ngspice run of
-    benches/blocks/level_up_tb.sp, four cases, no failed check).
+    125 C. These come from a slow VDD_CORE ramp on the cell alone, in a
+    scratch deck that is not kept in the project. The same deck showed
+    NO_CORE within 0.51 V of VDDA once VDDA passes 1.2 V, for VDDA ramps
+    of 0.1 and 50 us with VDD_CORE at 0 V, at ss and -40 C and at ff and
+    125 C. The level shifter's own delays moved by at most 0.04 ns in its
+    block bench (ngspice run of benches/blocks/level_up_tb.sp, four cases,
+    no failed check).
 
     The core_late deck ramps VDDA in 1 us, holds PD low from the core
     domain, and brings VDD_CORE up in 0.2 us from 6 us with the clock, the
