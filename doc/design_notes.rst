@@ -491,8 +491,11 @@ VDDA up without VDD_CORE
 
     The flip-flops come up part of the way with VDD_CORE (0.43 V at
     slow_cold) and are cleared near 0.62 V of VDD_CORE, because WIN reads
-    low and so the clear is asserted from the start. At slow_cold the
-    cost of core_late_wake is the analog wake-up, not the logic.
+    low and so the clear is asserted from the start. The trim latches
+    leave code 31 as VDD_CORE comes: core_late_wake ends at VREF 1.2011 V
+    at tt and 1.1965 V at fast_hot, the sim bench's values at code 16. At
+    slow_cold the cost of core_late_wake is the analog wake-up, not the
+    logic.
 
     Not covered: when VDD_CORE is taken away while VDDA stays up, only the
     leakage of XMbleed, an off NMOS with ten times the W/L of XMsense,
