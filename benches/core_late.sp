@@ -4,7 +4,8 @@
 * PD, TRIM and CLK come from the VDD_CORE domain, so PD and TRIM read low
 * until VDD_CORE is up, and the clock starts with it. XSEQ is the gate
 * netlist on the kit's transistors, so the flip-flops power up as in
-* silicon. The run ends 0.5 us after VDD_CORE is up, long before WIN can be valid.
+* silicon. The run ends 0.5 us after VDD_CORE is up, long before WIN can
+* be valid.
 .param t_core = 6u
 .param t_end = {t_core + 0.7u}
 
@@ -28,7 +29,7 @@ CLOAD VREF 0 5p
 
 .control
 set num_threads=1
-save i(vvdda) v(vdd_core) v(vref) v(ready) v(xdut.win) v(xdut.pd_hv) v(xdut.pd_hvb) v(xdut.no_core)
+save i(vvdda) v(vdda) v(vdd_core) v(vref) v(ready) v(xdut.win) v(xdut.pd_hv) v(xdut.pd_hvb) v(xdut.no_core)
 save v(xdut.xseq._00_) v(xdut.xseq.sync_0) v(xdut.xseq.sync_1) v(xdut.xseq.ready_q)
 save v(xdut.xseq.count_0) v(xdut.xseq.count_1) v(xdut.xseq.count_2) v(xdut.xseq.count_3) v(xdut.xseq.count_4)
 run
@@ -47,7 +48,7 @@ echo "absent_ivdda_ua = $&absent_ivdda_ua"
 meas tran vcore_top max v(vdd_core)
 let half = vcore_top / 2
 meas tran core_half when v(vdd_core)=$&half rise=1
-meas tran vdda_level avg v(xdut.no_core) from=5u to=6u
+meas tran vdda_level avg v(vdda) from=5u to=6u
 let vdda_half = vdda_level / 2
 meas tran pd_release when v(xdut.pd_hv)=$&vdda_half fall=1
 let pd_release_ns = (pd_release - core_half) * 1e9
