@@ -497,6 +497,12 @@ VDDA up without VDD_CORE
     slow_cold the cost of core_late_wake is the analog wake-up, not the
     logic.
 
+    The same core_late deck on the landed level_up and top netlist (commit
+    4f93f25, with the NO_CORE probe taken out of the deck) gave 1182 uA
+    from VDDA and VREF at 1.269 V with VDD_CORE absent at tt, and PD_HV at
+    0.415 V. PD_HV never crossed half of VDDA, so the run gave no figures
+    and every core_late row failed (76 CPU-s).
+
     Not covered: when VDD_CORE is taken away while VDDA stays up, only the
     leakage of XMbleed, an off NMOS with ten times the W/L of XMsense,
     lifts SENSE again. On the cell alone at ff and 125 C SENSE had reached
