@@ -12,7 +12,8 @@ nonlinear part of VBE.
 
 Every block is built at transistor level and bgr_core is drawn (npn array in
 common centroid, rppd network interdigitated, dummies around both), so every
-row simulates the extracted core.
+row simulates the extracted core. While VDD_CORE is absent, core_sense holds
+every level shifter at PD, so the supplies may come up in either order.
 
 The error amplifier departs from the specification's architecture, which
 names a two-stage Miller amplifier. It is one gain stage into an NMOS
@@ -21,13 +22,16 @@ follower whose gate is referred to VSS, because with the Miller capacitor a
 and fast_hot with READY high. With the follower the same steps move it by
 0.43, 0.48 and 0.37 % (supply_step_ready_safe, limit 0.5 %). The price is
 DC gain, about 57 dB against about 80 dB, and a systematic input offset of
--0.79 to +0.69 mV over the corners against 0.3 mV (design review R18, R30). The project's own READY window rows, the real-number model and
+-0.79 to +0.69 mV over the corners against 0.3 mV (design review R18, R30).
+
+The project's own READY window rows, the real-number model and
 the logic flow are still open (see `signoff/pending`).
 
 ## Block diagram
 
 ```
  VDDA ─────────────────────────────────────────────────────────┐
+ VDD_CORE ──[core_sense]── NO_CORE ──> PD side of every level_up  │
  PD ──[level_up]── PD_HV/PD_HVB ──> power-down switches          │
  TRIM[4:0] ──[level_up x5]── T/TB ──> trim_dac ── I_trim ──┐     │
                                                            v     │
