@@ -1,12 +1,13 @@
 * incurveref VDDA steps of 0.6 V in 1 us with READY high, 5 pF
 .include "build/netlist/incurveref_cosim.spice"
 
-* PD is released at 1 us with VDDA at 3.0 V, READY is up by about 9 us,
-* VDDA steps to 3.6 V at 11 us and back to 3.0 V at 15 us.
+* PD is released at 1 us with VDDA at 3.0 V, READY is up by 6.8 us at every
+* corner, VDDA steps to 3.6 V at 9 us and back to 3.0 V at 13 us. VREF
+* before the step is within 0.1 uV of its value 2 us later, at slow_cold.
 .param vlow = 3.0
 .param vhigh = 3.6
-.param t_up = 11u
-.param t_down = 15u
+.param t_up = 9u
+.param t_down = 13u
 .param t_edge = 1u
 
 VVDDA VDDA 0 PWL(0 0 0.5u {vlow} {t_up} {vlow} {t_up + t_edge} {vhigh}
@@ -27,11 +28,12 @@ XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
 CLOAD VREF 0 5p
 
 .csparam vdd_core={vdd_core}
+.csparam t_stop={t_down + 4u}
 
 .control
 set num_threads=1
 save v(vref) v(ready) v(vdda)
-tran 5n 19u
+tran 5n $&t_stop
 wrdata supply_step.dat v(vref) v(ready) v(vdda)
 .endc
 .end

@@ -6,6 +6,9 @@
 * The sequencer runs as its gate netlist in Icarus.
 .param t_on = 0
 .param t_release = {t_on + ramp + 1u}
+.param t_stop = {t_release + 9u}
+.csparam t_stop = {t_stop}
+.csparam ready_level = {vdd_core / 2}
 
 VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})
 VVDDA VDDA 0 PWL(0 0 {t_on + ramp} {vdd})
@@ -23,12 +26,25 @@ RT0 TRIM0 0 1k
 XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
 CLOAD VREF 0 5p
 
-.tran 10n {t_release + 9u}
+.tran 10n {t_stop}
 
 .control
 set num_threads=1
 save v(vref) v(ready) v(pd) v(xdut.core_ok) v(xdut.win)
+
+* The run ends 2 us after READY first rises, which is long enough for the
+* final VREF that the figures are taken against. A READY that never rises
+* runs on to the full 9 us after release.
+stop when v(ready) > $&ready_level
 run
+let t_rise = time[length(time) - 1]
+if t_rise < t_stop - 1n
+  delete all
+  let t_end = t_rise + 2u
+  stop when time > $&t_end
+  resume
+end
+
 wrdata wake.dat v(vref) v(ready) v(pd)
 wrdata wake_parts.dat v(xdut.core_ok) v(xdut.win)
 .endc
