@@ -9,6 +9,10 @@
 .param t_clock = {t_release + 5u}
 .param t_pulse = {t_release + 9u + 12n}
 .param width = 50n
+.param t_stop = {t_pulse + 9u}
+.csparam t_watch = {t_pulse + width + 20n}
+.csparam t_stop = {t_stop}
+.csparam ready_level = {vdd_core / 2}
 
 VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})
 VVDDA VDDA 0 PWL(0 0 1u {vdd})
@@ -27,12 +31,27 @@ RT0 TRIM0 0 1k
 XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
 CLOAD VREF 0 5p
 
-.tran 10n {t_pulse + 9u}
+.tran 10n {t_stop}
 
 .control
 set num_threads=1
 save v(ready) v(pd)
+
+* The run ends 1 us after READY comes back from the pulse. A READY that
+* never comes back runs on to the full 9 us after the pulse.
+stop when time > $&t_watch
 run
+delete all
+stop when v(ready) > $&ready_level
+resume
+let t_back = time[length(time) - 1]
+if t_back < t_stop - 1n
+  delete all
+  let t_end = t_back + 1u
+  stop when time > $&t_end
+  resume
+end
+
 wrdata pulse.dat v(ready) v(pd)
 .endc
 .end
