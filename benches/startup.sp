@@ -2,8 +2,8 @@
 .include "build/netlist/incurveref_static.spice"
 
 * The sequencer is held settled, with READY high, because nothing in the
-* analog macro reads READY. Its transistors made a run cost about 1.7 times
-* as much, and the Icarus one makes ngspice cut trtol from 7 to 1.
+* analog macro reads READY. Its transistors add about a fifth to the cost of
+* a run, and the Icarus one makes ngspice cut trtol from 7 to 1.
 
 .param t_on = 0
 .param t_end = {t_on + ramp + 10u}

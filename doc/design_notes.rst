@@ -551,3 +551,304 @@ Attempts at the READY window budget
     followers. The next step is a comparator whose input devices do not
     hang on LOAD1 and LOAD2, for example one that samples a buffered copy
     of the load nodes, now that the loop has margin for about 100 fF more.
+
+CI time
+-------
+
+The last whole CI run spent 144.4 CPU-minutes and 32 minutes on 8 cores,
+with no model, logic or flow bench yet. Its bench_cpu summary put 3371
+CPU-s on the wake bench (28 runs), 1009 on startup, 610 on pd_pulse, 579
+on supply_step and 406 on sim, and the rerun of the cascode_clamp fault
+took 528 s of wall time. Two clocked benches are still to come (the ramp
+bench and a late VDD_CORE bench), and the whole run must end within 100
+CPU-minutes and 25 minutes on 8 cores with them, so we aimed at about 70
+CPU-minutes for the benches that exist.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+Each of these benches was run at the three corners with
+
+.. code-block:: sh
+
+   signoff sim signoff/incurveref.toml BENCH --corner tt,slow_cold,fast_hot -j 2 --out build/cpu/base_BENCH
+   tclsh scripts/bench_cpu.tcl watch build/cpu build/cpu/base.cpu build/cpu/base.stop
+
+(wake with ``--samples 0``), and the fault alone with ``signoff run
+signoff/incurveref.toml --only faults -j 2`` under ``/usr/bin/time``. The
+machine was shared with other runs, so CPU seconds vary by about 20 % from
+one run to the next; the time points do not. Time points are the data rows
+of each run's log. Newton iterations come from ``rusage all``, added at the end of the
+control section of a copy of the tt run's deck and run with ``ngspice -b``
+outside signoff.
+
+.. list-table:: Before the changes (CPU-s a run here; points and iterations of the tt run)
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - CPU-s in CI
+     - CPU-s a run, tt / slow_cold / fast_hot
+     - time points at tt
+     - Newton iterations at tt
+   * - wake, 100 ns ramp
+     - 28 (all ramps)
+     - 3371
+     - 62 / 192 / 85
+     - 7777
+     - 25667
+   * - wake, 50 us ramp
+     -
+     -
+     - 88 / 214 / 135
+     - 12368
+     -
+   * - startup, 100 ns ramp
+     - 6
+     - 1009
+     - 101 / 225 / 147
+     - 2 x 2646
+     - 11439 (first transient)
+   * - pd_pulse
+     - 3
+     - 610
+     - 111 / 333 / 184
+     - 12867
+     -
+   * - supply_step
+     - 3
+     - 579
+     - 99 / 279 / 135
+     - 14157
+     -
+   * - sim
+     - 3
+     - 406
+     - 69 / 191 / 103
+     - 8222
+     -
+   * - cascode_clamp fault
+     - 1
+     - 528 s wall
+     - 931 in all, 479 s wall
+     -
+     -
+
+Four things set these costs.
+
+The clock
+    Every edge of the clock's PULSE source is a breakpoint, and after a
+    breakpoint ngspice restarts with a tenth of the gap to the next one
+    and at most doubles its step. A quiet clocked stretch therefore costs
+    about 24 time points a period (480 a microsecond), while an unclocked
+    quiet one costs 100 a microsecond at a 10 ns step. In the wake run at
+    tt with the 100 ns ramp, 1367 of 7777 points come before the clock
+    starts (1230 of them during the ramp itself), 4400 from the clock's
+    start to READY and 2010 after READY, where the run only waits for its
+    stop time.
+
+The Icarus sequencer
+    Every deck with the co-simulated sequencer logs "Reducing trtol to 1
+    for xspice 'A' devices", so its analog steps are held to a seventh of
+    the usual truncation error. The startup bench on the Icarus sequencer
+    took 72 CPU-s at tt and the 100 ns ramp, against 27 for the settled
+    one in the same hour.
+
+The startup deck
+    Its ``.meas`` lines made ngspice in batch mode run the whole transient
+    a second time after the control section's ``run``, so every startup
+    run simulated its ramp twice, and on the sequencer's transistors.
+
+The fault
+    On the patched copy the loop bench's first operating point try ran
+    for about 8 minutes before it gave up, and the second reached the dead
+    state (VREF 1.2522 V, no load drop). The clean copy's two loop runs
+    come on top.
+
+What was changed
+~~~~~~~~~~~~~~~~
+
+startup
+    The deck takes build/netlist/incurveref_static.spice, in which the
+    sequencer is held settled, and measures VREF in its control section,
+    so each run is one transient. READY is no longer printed, since with
+    the clock stopped it could only show the reset level, and READY during
+    the ramps with the clock running is row ready_safe_enabled.
+
+cascode_clamp fault
+    The fault runs ``signoff sim signoff/incurveref.toml startup --corner
+    tt --at ramp=100n`` and looks for "row startup, missed". The patched
+    core settles at VREF 1.2522 V, 14.7 mV above the row's bound, the same
+    dead state that the loop bench found, while the clean copy gives
+    1.2011 V.
+
+wake
+    The run ends 2 us after READY first rises, or 9 us after PD release
+    if it never does. ngspice's ``stop when`` pauses the transient at
+    READY's rise and again at the new end, and the time points up to there
+    are the same as before, so only the final VREF that the figures are
+    taken against moves, by well under a microvolt. We chose the 2 us by
+    cutting the tables of all 18 nominal runs after READY's rise: from
+    2 us on, wake_us and ready_error_pct come out the same in every run,
+    and 1 us moved ready_error_pct by 0.0001 % in some.
+
+pd_pulse
+    The run ends 1 us after READY is back from the pulse, or 9 us after
+    the pulse if it never is. As in wake, the time points up to there are
+    the same as before.
+
+supply_step
+    The steps come 2 us earlier (9 and 13 us), since READY is up by
+    6.75 us at every corner and VREF averaged over the 0.5 us before the
+    step moves by less than 0.1 uV (slow_cold, the slowest to settle).
+    The 5 ns step is kept, because the error peak is taken from it.
+
+sim
+    The clock starts at 0.8 us, 0.2 us before PD release and with the
+    same phase, instead of at 0.
+
+Every bench was run again at the three corners after its change, with the
+same commands, and every printed figure was compared with the run before.
+The rows' figures are the same to the last printed digit at every corner.
+In the wake bench only settle_us, loop_us and comparator_us, which are
+printed for diagnosis and belong to no row, moved by 0.1 ns in five of the
+18 runs, because they are taken against the final VREF.
+
+.. list-table:: Row figures, the same before and after (tt / slow_cold / fast_hot)
+   :header-rows: 1
+
+   * - figure
+     - values
+   * - startup.vref, both ramps
+     - 1.201093 / 1.205985 / 1.196489 V
+   * - wake.wake_us, worst of the ramps and supplies
+     - 5.0027 / 5.7527 / 4.6526 us
+   * - wake.ready_error_pct, worst at 3.0 V
+     - 0.0017 / 0.0230 / 0.0970 %
+   * - pd_pulse.pulse_drop_ns, pulse_rewake_us
+     - 2.363, 4.3867 / 2.959, 5.6367 / 1.772, 4.1372
+   * - supply_step.step_error_pct
+     - 0.4287 / 0.4820 / 0.3655 %
+   * - sim.vref, ready_us, iq_ua
+     - 1.201093, 4.8537, 39.468 / 1.205985, 5.7537, 30.309 / 1.196489,
+       4.3037, 53.606
+
+.. list-table:: Before and after, three corners (wake without samples)
+   :header-rows: 1
+
+   * - bench
+     - CPU-s before
+     - CPU-s after
+     - time points before
+     - time points after
+   * - startup (6 runs)
+     - 1115
+     - 319
+     - 41756
+     - 18992
+   * - wake (18 runs)
+     - 2169
+     - 2266
+     - 168966
+     - 152510
+   * - pd_pulse (3 runs)
+     - 628
+     - 506
+     - 39818
+     - 35233
+   * - supply_step (3 runs)
+     - 513
+     - 525
+     - 41131
+     - 38004
+   * - sim (3 runs)
+     - 364
+     - 332
+     - 25522
+     - 24804
+   * - cascode_clamp fault
+     - 931 (479 s wall)
+     - 60 (61 s wall)
+     -
+     -
+
+The after runs of wake and supply_step came while the machine carried more
+load than during the before runs, so their CPU seconds did not fall with
+their time points. Run side by side on copies of the tt decks (100 ns
+ramp), the wake run took 63.5 CPU-s and 25667 Newton iterations before and
+56.2 CPU-s and 23094 iterations after (7777 and 6758 accepted points, 3735
+equations), and the startup run took 50.2 CPU-s for its two transients before (11439
+iterations and 2646 accepted points in the first, 5024 equations with the
+sequencer's transistors) and 20.8 CPU-s after (9812 iterations, 2301
+points, 3729 equations).
+
+Two cuts were tried and dropped, because they moved a printed figure:
+
+- A pd_pulse whose pulse came 2 us after the clock starts (0.36 us after
+  the first READY) gave pulse_drop_ns 2.280 ns against 2.363 ns at tt. The
+  adc_bridge sees PD only at the analog time points, so the drop moves
+  with the step history before the pulse.
+- A sim run that ended 2 us after READY, with its averages over the last
+  1 us, moved iq_ua from 30.309 to 30.310 uA at slow_cold and from 53.606
+  to 53.607 uA at fast_hot, and VREF by 1 uV at slow_cold, because the
+  supply current is still settling by about 1 nA there.
+
+Projection
+~~~~~~~~~~
+
+We scaled each bench's CPU time in the last CI run by its own ratio here:
+CPU seconds for startup and the fault, whose cost a point changed, and
+time points for the others, whose CPU seconds the machine's load hid.
+
+.. list-table:: Projected CPU time in CI
+   :header-rows: 1
+
+   * - bench
+     - CPU-s in CI
+     - projected
+   * - startup
+     - 1009
+     - 289
+   * - cascode_clamp fault
+     - about 930 (528 s wall)
+     - 60
+   * - wake
+     - 3371
+     - 3044
+   * - pd_pulse
+     - 610
+     - 540
+   * - supply_step
+     - 579
+     - 535
+   * - sim
+     - 406
+     - 395
+   * - these six
+     - 6905
+     - 4863
+
+That takes the existing CI from 144.4 to about 110 CPU-minutes, not the 70
+we aimed at, and the ramp bench alone (nine clocked runs much like wake's,
+about 1100 CPU-s by wake's cost) would take the whole run past its 100
+CPU-minutes. The other benches and the drawn core's sign-off (about 2160
+CPU-s together) were not measured here.
+
+Left for the next cut:
+
+- ``.options xtrtol=7`` gives the Icarus decks the usual truncation error
+  back. On a copy of the new wake deck at tt with the 100 ns ramp it cut
+  the accepted points from 6758 to 5043 and the Newton iterations from
+  23094 to 17002. wake_us and ready_error_pct stayed at 4.8027 us and
+  0.0006 %, but kick_us, settle_us, win_us, count_us and comparator_us
+  moved by 0.1 to 0.4 ns, so it was not applied. It was tried on that one
+  run only.
+- At slow_cold the wake rows run every ramp twice, once for row wake at
+  the corner's own 3.0 V and once for ready_safe at vdd 3.0, with the same
+  deck. These three runs cost about 570 CPU-s here. The rows are locked,
+  so this is for signoff or for the limits.
+- .ci/run calls ``make sim`` at slow_cold, 3.0 V and -40 C, which repeats
+  the sim bench's slow_cold run (191 CPU-s here).
+- The wake bench keeps its clock running from 0.2 us before PD release,
+  and the clocked settling up to READY is 57 % of its tt points.
+
