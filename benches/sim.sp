@@ -5,8 +5,8 @@
 VVDDA VDDA 0 PWL(0 0 0.5u {vdd})
 VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})
 
-* controls through 1 kOhm, 2 ns edges; the clock starts 0.2 us before PD
-* release, with the sequencer still in reset
+* controls through 1 kOhm, 2 ns edges
+* The clock starts 0.2 us before PD release, with the sequencer in reset.
 VPD pd_drive 0 PWL(0 0 0.2u {vdd_core} 1u {vdd_core} 1.002u 0)
 RPD pd_drive PD 1k
 VCLK clk_drive 0 PULSE(0 {vdd_core} 0.8u 2n 2n 23n 50n)
