@@ -714,6 +714,13 @@ In the wake bench only settle_us, loop_us and comparator_us, which are
 printed for diagnosis and belong to no row, moved by 0.1 ns in five of the
 18 runs, because they are taken against the final VREF.
 
+The ten mismatch samples of the wake bench were run after the change only
+(``signoff sim signoff/incurveref.toml wake --corner tt --samples 10 -j 2``).
+They gave wake_mismatch 6.7027 us (sample 9) and ready_safe_mismatch
+0.0004 % (sample 4), as in the last whole CI run (6.70 us and 0.0004 %).
+Their runs end 0.3 to 1.95 us earlier than before, because READY rises
+later in them.
+
 .. list-table:: Row figures, the same before and after (tt / slow_cold / fast_hot)
    :header-rows: 1
 
@@ -798,7 +805,9 @@ Projection
 
 We scaled each bench's CPU time in the last CI run by its own ratio here:
 CPU seconds for startup and the fault, whose cost a point changed, and
-time points for the others, whose CPU seconds the machine's load hid.
+time points for the others, whose CPU seconds the machine's load hid. For
+wake the 18 nominal runs lost 9.7 % of their points, and we counted about
+480 points a microsecond for the part the samples lost, 8.4 % in all.
 
 .. list-table:: Projected CPU time in CI
    :header-rows: 1
@@ -814,7 +823,7 @@ time points for the others, whose CPU seconds the machine's load hid.
      - 60
    * - wake
      - 3371
-     - 3044
+     - 3088
    * - pd_pulse
      - 610
      - 540
@@ -826,9 +835,9 @@ time points for the others, whose CPU seconds the machine's load hid.
      - 395
    * - these six
      - 6905
-     - 4863
+     - 4907
 
-That takes the existing CI from 144.4 to about 110 CPU-minutes, not the 70
+That takes the existing CI from 144.4 to about 111 CPU-minutes, not the 70
 we aimed at, and the ramp bench alone (nine clocked runs much like wake's,
 about 1100 CPU-s by wake's cost) would take the whole run past its 100
 CPU-minutes. The other benches and the drawn core's sign-off (about 2160
