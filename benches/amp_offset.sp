@@ -15,7 +15,7 @@ VDIFF DIFF 0 0
 BINP INP 0 v = v(vdda) - load_drop - v(diff)/2
 BINN INN 0 v = v(vdda) - load_drop + v(diff)/2
 
-XDUT INP INN OUT NB FLOOR PD_HV PD_HVB VDDA 0 error_amp
+XDUT INP INN OUT A1 NB FLOOR PD_HV PD_HVB VDDA 0 error_amp
 RDIV OUT 0 240k
 
 .control

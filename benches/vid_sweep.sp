@@ -31,9 +31,10 @@ XSU SENSE PB NB VREF FLOOR CORE_OK PD_HV PD_HVB VDDA 0 startup
 VDIFF DIFF 0 0
 VCMW CMW 0 2.3
 VPBW PBW 0 2.5
+VGATEW GATEW 0 2.2
 BCM1 LOAD1W 0 v = v(cmw) + v(diff)/2
 BCM2 LOAD2W 0 v = v(cmw) - v(diff)/2
-XWINW LOAD1W LOAD2W VREF VDDA PBW PD_HV WINW VDDA VDD_CORE 0 window_comp
+XWINW LOAD1W LOAD2W VREF GATEW VDDA PBW PD_HV WINW VDDA VDD_CORE 0 window_comp
 CWINW WINW 0 32f
 VFORCE VREF 0 1.2
 

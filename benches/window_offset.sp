@@ -11,6 +11,7 @@
 VVDDA VDDA 0 {vdd}
 VVDDC VDD_CORE 0 {vdd_core}
 VREFIN VREF 0 1.2
+VGATE AMP_GATE 0 2.2
 VPD PD_HV 0 0
 BCOREOK CORE_OK 0 v = v(vdda)
 
@@ -21,7 +22,7 @@ VDIFF DIFF 0 0
 BLOAD1 LOAD1 0 v = v(vdda) - load_drop + v(diff)/2
 BLOAD2 LOAD2 0 v = v(vdda) - load_drop - v(diff)/2
 
-XDUT LOAD1 LOAD2 VREF CORE_OK PBIAS PD_HV WIN VDDA VDD_CORE 0 window_comp
+XDUT LOAD1 LOAD2 VREF AMP_GATE CORE_OK PBIAS PD_HV WIN VDDA VDD_CORE 0 window_comp
 CWIN WIN 0 10f
 
 .control

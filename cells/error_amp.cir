@@ -1,8 +1,9 @@
 * Error amplifier, one gain stage into an NMOS follower
 * The follower gate A1 is referred to VSS, so a VDDA edge does not have to
 * move it. A1 follows INN (the XMN1 side), so INN is listed first and takes
-* LOAD2, the input that must raise VREF.
-.subckt error_amp INN INP OUT NB FLOOR PD_HV PD_HVB VDDA VSS
+* LOAD2, the input that must raise VREF. A1 is a port, so that the window
+* comparator can see the gate reach the high rail.
+.subckt error_amp INN INP OUT A1 NB FLOOR PD_HV PD_HVB VDDA VSS
 * first stage, referenced to VDDA
 XMT TAIL NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1 ; 1 uA PTAT tail
 XMFL TAIL FLOOR VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 m=1 ; wake-up floor, off once running

@@ -1,5 +1,5 @@
 * window_comp: READY window comparator with VREF range and level-down
-.subckt window_comp LOAD1 LOAD2 VREF CORE_OK PBIAS PD_HV WIN VDDA VDD_CORE VSS
+.subckt window_comp LOAD1 LOAD2 VREF AMP_GATE CORE_OK PBIAS PD_HV WIN VDDA VDD_CORE VSS
 
 * bias
 XCpbias PBIAS VDDA cap_cmim w=10u l=10u m=1 ; 0.15 pF, steadies PBIAS against drain kicks
@@ -63,17 +63,33 @@ XMlower_off lower_stage2 PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; small
 XMlower_fault_n lower_fault lower_stage2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
 XMlower_fault_p lower_fault lower_stage2 VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
 
-* VREF range
+* VREF low limit
 XMvref_low_pull1 vref_low_stack PBIAS VDDA VDDA sg13_hv_pmos w=0.5u l=4u ng=1 m=1 ; two in series, about 0.15 uA pull-up
 XMvref_low_pull2 vref_low PBIAS vref_low_stack VDDA sg13_hv_pmos w=0.5u l=4u ng=1 m=1 ; two in series, about 0.15 uA pull-up
 XMvref_low_gate vref_low VREF VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1 ; wide, trips near 0.5 V at 0.15 uA
 XMvref_low_off vref_low PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; small, only sets a level in power-down
-XMvref_high_gate vref_high_ok VREF VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; trips near VDDA - 0.7 V at 0.13 uA
-XMvref_high_pull1 vref_high_ok nbias vref_high_stack VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1 ; two in series, about 0.13 uA pull-down
-XMvref_high_pull2 vref_high_stack nbias VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1 ; two in series, about 0.13 uA pull-down
-XMvref_high_off vref_high_ok pd_n VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1 m=1 ; small, only sets a level in power-down
+
+* amplifier gate off the high rail
+* The follower keeps VREF at least 0.87 V below VDDA, so the high-side check
+* watches its gate (A1), which the amplifier drives to VDDA when VDDA is too
+* low for the loop. The level sits I R below VDDA with a PTAT I (0.41 V at
+* slow_cold, 0.52 V at tt, 0.69 V at fast_hot), so the check trips between
+* VDDA 2.66 and 2.76 V, while at 3.0 V A1 sits 0.74 to 0.93 V below VDDA.
+* At fast_hot it also covers the collector cascodes, which run out of
+* headroom near 2.5 V there while A1 still has 0.44 V.
+XRgate_level VDDA gate_level VSS rppd w=0.5u l=960u b=0 m=1 ; 500 kOhm, 0.5 V at 1 uA
+XMgate_level_sink gate_level nbias VSS VSS sg13_hv_nmos w=2u l=40u ng=4 m=1 ; 1 uA, twice the diode
+XMgate_tail gate_tail nbias VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1 ; 0.25 uA
+XMgate_sense gate_mirror AMP_GATE gate_tail VSS sg13_hv_nmos w=4u l=2u ng=1 m=1 ; 8 um2 adds about 20 fF to the 2.4 pF on A1
+XMgate_reference VDDA gate_level gate_tail VSS sg13_hv_nmos w=4u l=2u ng=1 m=1 ; matched to the sense device
+XMgate_diode gate_mirror gate_mirror VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 m=1 ; carries the sense share of the tail
+XMgate_copy gate_high gate_mirror VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; twice the sense share against the sink, trips at a balanced pair
+XMgate_sink gate_high nbias VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1 ; 0.25 uA, equal to the tail
 XMpd_n_n pd_n PD_HV VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
 XMpd_n_p pd_n PD_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMgate_off gate_high pd_n VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1 m=1 ; small, reads as high in power-down
+XMgate_ok_n amp_gate_ok gate_high VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMgate_ok_p amp_gate_ok gate_high VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
 
 * ready logic
 XMlimits_p1 limits_stack1 upper_fault VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
@@ -83,10 +99,10 @@ XMlimits_n1 limits_ok upper_fault VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; 
 XMlimits_n2 limits_ok lower_fault VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
 XMlimits_n3 limits_ok vref_low VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
 XMnot_ready_p1 not_ready limits_ok VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
-XMnot_ready_p2 not_ready vref_high_ok VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMnot_ready_p2 not_ready amp_gate_ok VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
 XMnot_ready_p3 not_ready CORE_OK VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
 XMnot_ready_n1 not_ready limits_ok ready_stack1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
-XMnot_ready_n2 ready_stack1 vref_high_ok ready_stack2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMnot_ready_n2 ready_stack1 amp_gate_ok ready_stack2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
 XMnot_ready_n3 ready_stack2 CORE_OK VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
 XMwin_limit win_stack1 PBIAS VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 m=1 ; 0.5 uA, so WIN_HV can rise only while biased
 XMwin_p1 win_stack2 PD_HV win_stack1 VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic

@@ -16,13 +16,13 @@ XFRAME VDDA VB VREF C1 C2 C3 C3S C4 N4 LOAD1 LOAD2 SENSE PB NB PCAS VCAS PD_HV P
 XDAC PB PCAS T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 E VDDA VSS trim_dac
 
 * loop, start-up and READY
-XAMP LOAD2 LOAD1 AMP_OUT NB FLOOR PD_HV PD_HVB VDDA VSS error_amp
+XAMP LOAD2 LOAD1 AMP_OUT AMP_GATE NB FLOOR PD_HV PD_HVB VDDA VSS error_amp
 
 * Metal from the output stage to the VREF net, about 2 Ohm. The loop bench
 * opens it (rw_vref) and closes the loop through its injection sources.
 RW_VREF AMP_OUT VREF {rw_vref}
 XSU SENSE PB NB VREF FLOOR CORE_OK PD_HV PD_HVB VDDA VSS startup
-XWIN LOAD1 LOAD2 VREF CORE_OK PB PD_HV WIN VDDA VDD_CORE VSS window_comp
+XWIN LOAD1 LOAD2 VREF AMP_GATE CORE_OK PB PD_HV WIN VDDA VDD_CORE VSS window_comp
 XSEQ CLK PD WIN READY VDD_CORE VSS sequencer
 
 * estimated wire loads
@@ -31,6 +31,7 @@ XSEQ CLK PD WIN READY VDD_CORE VSS sequencer
 * edge pin). The nets inside and beside bgr_core come from its extraction.
 CW_VREF VREF VSS 62f
 CW_AMP_OUT AMP_OUT VSS 7f
+CW_AMP_GATE AMP_GATE VSS 32f
 CW_LOAD1 LOAD1 VSS 12f
 CW_LOAD2 LOAD2 VSS 12f
 CW_PB PB VSS 32f

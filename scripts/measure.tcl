@@ -4,7 +4,7 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export crossings settled_since high_since worst_error_while_high box_drift_ppm
-    namespace export run_file core_supply
+    namespace export run_file core_supply value_at
 }
 
 # A post script's input: the file named on its command line, or NAME in the
@@ -119,6 +119,32 @@ proc measure::high_since {times values level} {
     }
     return [interpolate [lindex $times $index] [lindex $values $index] \
             [lindex $times $index+1] [lindex $values $index+1] $level]
+}
+
+# Signal at an instant inside its span, on the straight segment between
+# samples
+proc measure::value_at {times values instant} {
+    check_signal $times $values
+    if {![Finite $instant]} {
+        error "instant \"$instant\" is not a number"
+    }
+    if {$instant < [lindex $times 0] || $instant > [lindex $times end]} {
+        error "instant $instant lies outside the signal"
+    }
+    set count [llength $times]
+    for {set index 1} {$index < $count} {incr index} {
+        set time1 [lindex $times $index]
+        if {$time1 >= $instant} {
+            set time0 [lindex $times $index-1]
+            set value0 [lindex $values $index-1]
+            set value1 [lindex $values $index]
+            if {$time1 == $time0} {
+                return $value1
+            }
+            return [expr {$value0 + ($value1 - $value0) * ($instant - $time0) / double($time1 - $time0)}]
+        }
+    }
+    return [lindex $values 0]
 }
 
 # Worst |value - final| / final in percent over every instant the flag is

@@ -1,0 +1,33 @@
+* incurveref supply ramp with PD held low and the clock running, 5 pF
+.include "build/netlist/incurveref_cosim.spice"
+
+* VDD_CORE is up before VDDA starts, and the clock runs from the start.
+* The run stops a few microseconds after READY can have risen, since every
+* clocked microsecond costs about 10 CPU seconds.
+.param t_on = 0.3u
+.param t_end = {t_on + ramp + max(3u, 8u - ramp)}
+
+VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})
+VVDDA VDDA 0 PWL(0 0 {t_on} 0 {t_on + ramp} {vdd})
+RPD PD 0 1k
+VCLK clk_drive 0 PULSE(0 {vdd_core} 0 2n 2n 23n 50n)
+RCLK clk_drive CLK 1k
+VT4 t4_drive 0 {vdd_core}
+RT4 t4_drive TRIM4 1k
+RT3 TRIM3 0 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
+
+XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
+CLOAD VREF 0 5p
+
+.tran 10n {t_end}
+
+.control
+set num_threads=1
+save v(vref) v(ready) v(vdda)
+run
+wrdata ramp.dat v(vref) v(ready) v(vdda)
+.endc
+.end
