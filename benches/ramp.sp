@@ -5,7 +5,7 @@
 * The run stops a few microseconds after READY can have risen, since every
 * clocked microsecond costs about 10 CPU seconds.
 .param t_on = 0.3u
-.param t_end = {t_on + ramp + max(3u, 8u - ramp)}
+.param t_end = {t_on + ramp + max(3u, 10u - ramp)}
 
 VVDDC VDD_CORE 0 PWL(0 0 0.2u {vdd_core})
 VVDDA VDDA 0 PWL(0 0 {t_on} 0 {t_on + ramp} {vdd})

@@ -1,4 +1,4 @@
-# READY figures of the PD pulse, dead-core and VDDA-absent decks
+# READY figures of the PD pulse, dead-core, VDDA-absent and gate-high decks
 
 package require Tcl 8.6
 
@@ -99,8 +99,8 @@ proc ready_cases::held_low {path vdd_core} {
 
 proc ready_cases::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2
-            || [lindex $arguments 0] ni {pulse dead absent}} {
-        error "usage: tclsh benches/ready_cases_post.tcl pulse|dead|absent ?TABLE?"
+            || [lindex $arguments 0] ni {pulse dead absent gate}} {
+        error "usage: tclsh benches/ready_cases_post.tcl pulse|dead|absent|gate ?TABLE?"
     }
     set case [lindex $arguments 0]
     set path [measure::run_file [lindex $arguments 1] $case.dat]

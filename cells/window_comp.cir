@@ -78,7 +78,7 @@ XMvref_low_off vref_low PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; small,
 * At fast_hot it also covers the collector cascodes, which run out of
 * headroom near 2.5 V there while A1 still has 0.44 V.
 XRgate_level VDDA gate_level VSS rppd w=0.5u l=960u b=0 m=1 ; 500 kOhm, 0.5 V at 1 uA
-XMgate_level_sink gate_level nbias VSS VSS sg13_hv_nmos w=2u l=40u ng=4 m=1 ; 1 uA, twice the diode
+XMgate_level_sink gate_level nbias VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1 m=1 ; 1 uA, twice the diode, short because every um2 on nbias slows the wake-up
 XMgate_tail gate_tail nbias VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1 ; 0.25 uA
 XMgate_sense gate_mirror AMP_GATE gate_tail VSS sg13_hv_nmos w=4u l=2u ng=1 m=1 ; 8 um2 adds about 20 fF to the 2.4 pF on A1
 XMgate_reference VDDA gate_level gate_tail VSS sg13_hv_nmos w=4u l=2u ng=1 m=1 ; matched to the sense device

@@ -378,12 +378,12 @@ C {sg13g2_pr/rppd.sym} 1680 2260 0 0 {name=Rgate_level model=rppd spiceprefix=X 
 C {lab_pin.sym} 1680 2230 0 0 {name=p237 lab=VDDA}
 C {lab_pin.sym} 1680 2290 0 0 {name=p238 lab=gate_level}
 T {500 kOhm, 0.5 V at 1 uA} 1720 2305 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2260 0 0 {name=Mgate_level_sink model=sg13_hv_nmos spiceprefix=X w=2u l=40u ng=4 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2260 0 0 {name=Mgate_level_sink model=sg13_hv_nmos spiceprefix=X w=0.5u l=10u ng=1 m=1}
 C {lab_pin.sym} 2120 2230 0 0 {name=p239 lab=gate_level}
 C {lab_pin.sym} 2080 2260 0 0 {name=p240 lab=nbias}
 C {lab_pin.sym} 2120 2290 0 0 {name=p241 lab=VSS}
 C {lab_pin.sym} 2120 2260 0 0 {name=p242 lab=VSS}
-T {1 uA, twice the diode} 2140 2305 0 0 0.15 0.15 {layer=8}
+T {1 uA, twice the diode, short because every um2 on nbias slows the wake-up} 2140 2305 0 0 0.15 0.15 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2460 0 0 {name=Mgate_tail model=sg13_hv_nmos spiceprefix=X w=0.5u l=40u ng=1 m=1}
 C {lab_pin.sym} 20 2430 0 0 {name=p243 lab=gate_tail}
 C {lab_pin.sym} -20 2460 0 0 {name=p244 lab=nbias}

@@ -128,6 +128,28 @@ test worst-9 {a flag of another length fails} -body {
     measure::worst_error_while_high {0 1 2} {1 1 1} {1 1} 0.5 1.0
 } -returnCodes error -match glob -result {signal has 3 instants and 2 values}
 
+# value_at
+test value-at-1 {a value between samples is interpolated} -body {
+    list [measure::value_at {0 1 2} {0 10 30} 1.5] [measure::value_at {0 1 2} {0 10 30} 0.25]
+} -match approx -result {20 2.5}
+
+test value-at-2 {a falling signal is interpolated the same way} -body {
+    measure::value_at {0 1 2} {30 10 0} 0.5
+} -match approx -result 20
+
+test value-at-3 {sample instants and both ends give the samples} -body {
+    list [measure::value_at {0 1 2} {5 10 30} 0] [measure::value_at {0 1 2} {5 10 30} 1] \
+            [measure::value_at {0 1 2} {5 10 30} 2]
+} -match approx -result {5 10 30}
+
+test value-at-4 {an instant outside the signal fails} -body {
+    measure::value_at {0 1 2} {0 10 30} 2.5
+} -returnCodes error -result {instant 2.5 lies outside the signal}
+
+test value-at-5 {an instant that is not a number fails} -body {
+    measure::value_at {0 1 2} {0 10 30} ""
+} -returnCodes error -result {instant "" is not a number}
+
 # box_drift_ppm
 test box-1 {known drift, rising with temperature} -body {
     measure::box_drift_ppm {-40 27 125} {1.199 1.2 1.2005} 27

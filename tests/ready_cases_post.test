@@ -86,10 +86,11 @@ test script-1 {pulse figures} -body {
 } -result {0 {pulse_drop_ns = 5.500
 pulse_rewake_us = 1.7540}}
 
-test script-2 {dead and absent print under their own names} -body {
+test script-2 {dead, absent and gate print under their own names} -body {
     list [run_post [list dead [file join $cases held_low.dat]]] \
-            [run_post [list absent [file join $cases held_low.dat]]]
-} -result {{0 {dead_ready_max_v = 0.0300}} {0 {absent_ready_max_v = 0.0300}}}
+            [run_post [list absent [file join $cases held_low.dat]]] \
+            [run_post [list gate [file join $cases held_low.dat]]]
+} -result {{0 {dead_ready_max_v = 0.0300}} {0 {absent_ready_max_v = 0.0300}} {0 {gate_ready_max_v = 0.0300}}}
 
 test script-3 {a missing table fails with a message} -body {
     run_post [list dead [file join $cases no_such.dat]]
@@ -97,7 +98,7 @@ test script-3 {a missing table fails with a message} -body {
 
 test script-4 {an unknown case fails} -body {
     run_post [list ramp [file join $cases held_low.dat]]
-} -result {1 {ready_cases_post: usage: tclsh benches/ready_cases_post.tcl pulse|dead|absent ?TABLE?}}
+} -result {1 {ready_cases_post: usage: tclsh benches/ready_cases_post.tcl pulse|dead|absent|gate ?TABLE?}}
 
 test script-5 {a garbled table fails} -body {
     run_post [list pulse [file join $cases wake_garbled.dat]]

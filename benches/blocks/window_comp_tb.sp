@@ -42,10 +42,12 @@ bload2 load2 0 v = max(v(vdda) - load_drop, 0) - v(diff)/2
 bvid vid 0 v = v(load1) - v(load2)
 vac load1_ac load1 dc 0 ac 1
 
-* VREF: 1.2 V, then a ramp from 0 to VDDA between 262 and 322 us
-vvref_share vref_share 0 pwl(0 {1.2/vdda_value} 262u {1.2/vdda_value} 262.01u 0 322u 1
-+ 325u 1 326u {1.2/vdda_value})
-bvref vref 0 v = v(vdda)*v(vref_share)
+* VREF: 1.2 V, then a ramp from 0 to 1.2 V between 262 and 292 us
+vvref vref 0 pwl(0 1.2 262u 1.2 262.01u 0 292u 1.2)
+
+* amplifier gate: 1 V below VDDA, then a ramp to VDDA between 292 and 322 us
+vgate_share gate_share 0 pwl(0 0 292u 0 322u 1 325u 1 326u 0)
+bgate amp_gate 0 v = v(vdda) - 1.0*(1 - v(gate_share))
 
 * logic inputs, VDDA domain: CORE_OK low 330-335 us, PD_HV high 340-345 us and from 357 us
 vcore_ok_ctl core_ok_ctl 0 pwl(0 1 330u 1 330.01u 0 335u 0 335.01u 1)
@@ -53,7 +55,7 @@ vpd_ctl pd_ctl 0 pwl(0 0 340u 0 340.01u 1 345u 1 345.01u 0 357u 0 357.01u 1)
 bcore_ok core_ok 0 v = v(vdda)*v(core_ok_ctl)
 bpd pd_hv 0 v = v(vdda)*v(pd_ctl)
 
-xdut load1_ac load2 vref core_ok pbias pd_hv win vdda_cell vdd_core 0 window_comp
+xdut load1_ac load2 vref amp_gate core_ok pbias pd_hv win vdda_cell vdd_core 0 window_comp
 cwin win 0 10f
 
 .control
@@ -108,11 +110,11 @@ let assert_from_upper_us = (t_assert_from_upper - 235u)*1e6
 let drop_lower_us = (t_drop_lower - 245u)*1e6
 print assert_from_low_us drop_upper_us assert_from_upper_us drop_lower_us
 
-* VREF range
+* VREF low limit and amplifier gate high limit
 meas tran vref_low_threshold find v(vref) when v(win)=$&half rise=1 td=262.1u
-meas tran vref_high_threshold find v(vref) when v(win)=$&half fall=1 td=263u
-let vref_high_margin = vdda_value - vref_high_threshold
-print vref_low_threshold vref_high_threshold vref_high_margin
+meas tran gate_high_threshold find v(amp_gate) when v(win)=$&half fall=1 td=292u
+let gate_high_margin = vdda_value - gate_high_threshold
+print vref_low_threshold gate_high_threshold gate_high_margin
 
 * gating by CORE_OK, PD_HV and the bias
 meas tran win_core_ok_low find v(win) at=334u
