@@ -97,6 +97,37 @@ proc ready_cases::held_low {path vdd_core} {
     return [Max_after $times $ready $release]
 }
 
+# Table of v(ready) v(mark): READY is high when MARK rises, where the deck
+# starts to force a fault. Returns the time from MARK rising to READY
+# falling, in ns; READY must stay low to the end of the run.
+proc ready_cases::forced {path vdd_core} {
+    set level [Level $vdd_core]
+    set table [ngspice::vectors $path {v(ready) v(mark)}]
+    set times [dict get $table scale]
+    set ready [dict get $table v(ready)]
+    set mark [dict get $table v(mark)]
+
+    set start [lindex [measure::crossings $times $mark $level rising] 0]
+    if {$start eq ""} {
+        error "MARK never rises in $path"
+    }
+    set rises [measure::crossings $times $ready $level rising]
+    if {[llength $rises] == 0 || [lindex $rises 0] >= $start} {
+        error "READY is not high before the fault in $path"
+    }
+    set drops [lmap time [measure::crossings $times $ready $level falling] {
+        if {$time < $start} continue
+        set time
+    }]
+    if {[llength $drops] == 0} {
+        error "READY never falls after the fault in $path"
+    }
+    if {[lindex $ready end] > $level} {
+        error "READY is high at the end of the run in $path"
+    }
+    return [expr {([lindex $drops 0] - $start) * 1e9}]
+}
+
 proc ready_cases::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2
             || [lindex $arguments 0] ni {pulse dead absent gate}} {
@@ -110,6 +141,8 @@ proc ready_cases::main {arguments} {
         set result [pulse $path $vdd_core]
         puts [format "pulse_drop_ns = %.3f" [dict get $result drop_ns]]
         puts [format "pulse_rewake_us = %.4f" [dict get $result rewake_us]]
+    } elseif {$case eq "gate"} {
+        puts [format "gate_drop_ns = %.3f" [forced $path $vdd_core]]
     } else {
         puts [format "%s_ready_max_v = %.4f" $case [held_low $path $vdd_core]]
     }

@@ -398,6 +398,73 @@ Dead core with the follower amplifier
     87 s (slow_cold), and READY stays at 0 V. In a zero-current state that
     is not forced, the follower lifting VB is what starts the core.
 
+READY during a supply ramp with PD low
+    No bench had the macro enabled with the clock running while VDDA came
+    up: the wake bench releases PD after the ramp and the startup bench
+    holds CLK low. With PD low, the clock running and VDDA ramping from 0 to
+    3.0 V over 50 us, READY rose at VDDA 2.24 V at fast_hot with VREF 3.5 %
+    from its final value (2.63 and 2.66 V at tt and slow_cold, 0.09 and
+    0.07 %). DC sweeps of VDDA with PD low on the static top level (design
+    runs, not in the repository) show two ways in which the loop runs out
+    of supply. At tt and slow_cold the amplifier gate A1 comes within about
+    0.25 V of VDDA near 2.46 V, the loop loses its gain and the window
+    catches the error. At fast_hot the load drop is
+    1.38 V, so the collector cascodes leave saturation near 2.5 V while A1
+    still has 0.44 V, and Vid stays inside the window down to 2.10 V, where
+    VREF is 6.7 % low. Down to about 2.5 V VREF stays within 0.1 % of its
+    3.0 V value at every corner.
+
+    The window comparator now also requires A1 to sit below a level I R
+    under VDDA, with I a PTAT copy from nbias and R 500 kOhm of rppd
+    (review R26 has the other reason). In the DC sweeps the level is 0.45,
+    0.53 and 0.71 V at slow_cold, tt and fast_hot, the check trips at VDDA
+    2.71, 2.72 and 2.78 V, and at 3.0 V A1 sits 0.29, 0.30 and 0.22 V clear
+    of it. The PTAT current makes the level grow with temperature, which
+    covers the cascodes at fast_hot as well. The check draws about 1.25 uA
+    (iq_active 40.74 uA against 39.5 uA). The ramp bench gives, each corner
+    from ``signoff sim signoff/incurveref.toml ramp --corner CORNER``:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - corner
+         - ramp
+         - ready_error_pct
+         - ready_vdda_v
+         - CPU s
+       * - tt
+         - 100 ns, 1 us, 50 us
+         - 0.0005, 0.0006, 0.0512
+         - 3.0, 3.0, 2.850
+         - 63, 63, 199
+       * - slow_cold
+         - 100 ns, 1 us, 50 us
+         - 0.0002, 0.0001, 0.0490
+         - 3.0, 3.0, 2.832
+         - 198, 241, 629
+       * - fast_hot
+         - 100 ns, 1 us, 50 us
+         - 0.1112, 0.2577, 0.0558
+         - 3.0, 3.0, 2.910
+         - 82, 96, 163
+
+    The first version sank the level's 1 uA through a 2u/40u device on
+    nbias, which took the gate area on nbias from about 200 to 320 um2.
+    nbias then came up so late at slow_cold that the check held WIN low
+    until 4.5 us into the 1 us ramp, and READY rose only at 8.4 us, after
+    the end of that deck's 8.3 us run (same command, slow_cold). The sink
+    is now 0.5u/10u and the deck runs 10 us past the start of short ramps.
+    With the shorter sink the wake bench at slow_cold gives 5.80, 5.80 and
+    5.65 us (5.75 us in the whole run on commit 199f557).
+
+    Two events after the kick remain, and neither is new to this change.
+    At fast_hot VREF dips by about 5 mV about 4 us after a 1 us ramp, and
+    READY rose during that dip, which gives the 0.26 % above. At slow_cold
+    the lower comparator dropped WIN for 0.7 us at 6.0 us of the first
+    1 us run with VREF steady to 0.1 mV. Both fall near the time at which
+    FLOOR releases the amplifier's mirror degeneration, which we expect to
+    be the cause; this was not traced.
+
 Attempts at the READY window budget
     These runs were made at tt on working copies of the cells with the
     changes below, with the amp_offset and window_offset benches over 30

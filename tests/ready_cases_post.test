@@ -80,17 +80,49 @@ test held-5 {a VDD_CORE that is not a number fails} -body {
     ready_cases::held_low [file join $cases held_low.dat] 1.2V
 } -returnCodes error -result {VDD_CORE "1.2V" is not a positive number}
 
+# gate pulled high, known answers
+test gate-1 {fault at 2.05 us, READY low at 2.35 us} -body {
+    format %.3f [ready_cases::forced [file join $cases gate_ok.dat] 1.2]
+} -result 300.000
+
+test gate-2 {thresholds follow VDD_CORE} -body {
+    format %.3f [ready_cases::forced [file join $cases gate_ok.dat] 1.32]
+} -result 290.000
+
+test gate-3 {READY that stays high after the fault fails} -body {
+    ready_cases::forced [file join $cases gate_no_drop.dat] 1.2
+} -returnCodes error -match glob -result {READY never falls after the fault in *}
+
+test gate-4 {READY that rises only after the fault fails} -body {
+    ready_cases::forced [file join $cases gate_late.dat] 1.2
+} -returnCodes error -match glob -result {READY is not high before the fault in *}
+
+test gate-5 {READY back high at the end fails} -body {
+    ready_cases::forced [file join $cases gate_back.dat] 1.2
+} -returnCodes error -match glob -result {READY is high at the end of the run in *}
+
+test gate-6 {a table without the fault mark fails} -body {
+    ready_cases::forced [file join $cases gate_no_mark.dat] 1.2
+} -returnCodes error -match glob -result {MARK never rises in *}
+
+test gate-7 {a table of another deck fails} -body {
+    ready_cases::forced [file join $cases wake_settle.dat] 1.2
+} -returnCodes error -match glob -result {wrdata file * has 6 columns*}
+
 # the script as signoff runs it
 test script-1 {pulse figures} -body {
     run_post [list pulse [file join $cases pulse_ok.dat]] 1.2
 } -result {0 {pulse_drop_ns = 5.500
 pulse_rewake_us = 1.7540}}
 
-test script-2 {dead, absent and gate print under their own names} -body {
+test script-2 {dead and absent print under their own names} -body {
     list [run_post [list dead [file join $cases held_low.dat]]] \
-            [run_post [list absent [file join $cases held_low.dat]]] \
-            [run_post [list gate [file join $cases held_low.dat]]]
-} -result {{0 {dead_ready_max_v = 0.0300}} {0 {absent_ready_max_v = 0.0300}} {0 {gate_ready_max_v = 0.0300}}}
+            [run_post [list absent [file join $cases held_low.dat]]]
+} -result {{0 {dead_ready_max_v = 0.0300}} {0 {absent_ready_max_v = 0.0300}}}
+
+test script-6 {gate-high figure} -body {
+    run_post [list gate [file join $cases gate_ok.dat]] 1.2
+} -result {0 {gate_drop_ns = 300.000}}
 
 test script-3 {a missing table fails with a message} -body {
     run_post [list dead [file join $cases no_such.dat]]
