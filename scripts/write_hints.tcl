@@ -5,9 +5,10 @@
 #
 # Run it after a change to any cell other than bgr_core, once make netlists
 # has built the cells, first at tt and then at the other corners. At tt we
-# let ngspice find the working state by its transient fallback at 27 C,
-# 3.3 V and code 16, then solve a true operating point from that state,
-# which must converge without the fallback. A corner's table is reached from
+# solve from the committed table, and where that fails we let ngspice find
+# the working state by its transient fallback at 27 C, 3.3 V and code 16,
+# then solve a true operating point from that state, which must converge
+# without the fallback. A corner's table is reached from
 # the tt table by DC sweeps of the supply and the temperature in the
 # corner's models.
 
@@ -48,8 +49,16 @@ proc typical_table {folder} {
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_NETLIST) [cell_netlist $folder]
 
+    # The committed table usually still solves after a change to a cell. A
+    # fallback run from nothing stopped on a timestep too small in the core
+    # after the gate check went into window_comp, so it comes second.
+    set settings [trim::settings $folder temp 27 vdda 3.3 vdd_core 1.2 stem hints]
+    if {![catch {trim::run_point $settings 16} point]} {
+        return $point
+    }
+
     # working state by the transient fallback
-    set settings [trim::settings $folder temp 27 vdda 3.3 vdd_core 1.2 stem hints table {}]
+    dict set settings table {}
     set table [trim::settle $settings 16]
 
     # true operating point from that state
