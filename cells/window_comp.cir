@@ -72,9 +72,9 @@ XMvref_low_off vref_low PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; small,
 * amplifier gate off the high rail
 * The follower keeps VREF at least 0.87 V below VDDA, so the high-side check
 * watches its gate (A1), which the amplifier drives to VDDA when VDDA is too
-* low for the loop. The level sits I R below VDDA with a PTAT I (0.41 V at
-* slow_cold, 0.52 V at tt, 0.69 V at fast_hot), so the check trips between
-* VDDA 2.66 and 2.76 V, while at 3.0 V A1 sits 0.74 to 0.93 V below VDDA.
+* low for the loop. The level sits I R below VDDA with a PTAT I (0.45 V at
+* slow_cold, 0.55 V at tt, 0.71 V at fast_hot), so the check trips between
+* VDDA 2.71 and 2.78 V, while at 3.0 V A1 sits 0.74 to 0.93 V below VDDA.
 * At fast_hot it also covers the collector cascodes, which run out of
 * headroom near 2.5 V there while A1 still has 0.44 V.
 XRgate_level VDDA gate_level VSS rppd w=0.5u l=960u b=0 m=1 ; 500 kOhm, 0.5 V at 1 uA

@@ -14,9 +14,9 @@ T {VREF low limit} 0 30 0 0 0.25 0.25 {}
 T {amplifier gate off the high rail} 0 60 0 0 0.25 0.25 {}
 T {The follower keeps VREF at least 0.87 V below VDDA, so the high-side check} 0 90 0 0 0.25 0.25 {}
 T {watches its gate (A1), which the amplifier drives to VDDA when VDDA is too} 0 120 0 0 0.25 0.25 {}
-T {low for the loop. The level sits I R below VDDA with a PTAT I (0.41 V at} 0 150 0 0 0.25 0.25 {}
-T {slow_cold, 0.52 V at tt, 0.69 V at fast_hot), so the check trips between} 0 180 0 0 0.25 0.25 {}
-T {VDDA 2.66 and 2.76 V, while at 3.0 V A1 sits 0.74 to 0.93 V below VDDA.} 0 210 0 0 0.25 0.25 {}
+T {low for the loop. The level sits I R below VDDA with a PTAT I (0.45 V at} 0 150 0 0 0.25 0.25 {}
+T {slow_cold, 0.55 V at tt, 0.71 V at fast_hot), so the check trips between} 0 180 0 0 0.25 0.25 {}
+T {VDDA 2.71 and 2.78 V, while at 3.0 V A1 sits 0.74 to 0.93 V below VDDA.} 0 210 0 0 0.25 0.25 {}
 T {At fast_hot it also covers the collector cascodes, which run out of} 0 240 0 0 0.25 0.25 {}
 T {headroom near 2.5 V there while A1 still has 0.44 V.} 0 270 0 0 0.25 0.25 {}
 T {ready logic} 0 300 0 0 0.25 0.25 {}

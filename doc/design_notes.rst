@@ -417,8 +417,8 @@ READY during a supply ramp with PD low
     The window comparator now also requires A1 to sit below a level I R
     under VDDA, with I a PTAT copy from nbias and R 500 kOhm of rppd
     (review R26 has the other reason). In the DC sweeps the level is 0.45,
-    0.53 and 0.71 V at slow_cold, tt and fast_hot, the check trips at VDDA
-    2.71, 2.72 and 2.78 V, and at 3.0 V A1 sits 0.29, 0.30 and 0.22 V clear
+    0.55 and 0.71 V at slow_cold, tt and fast_hot, the check trips at VDDA
+    2.71, 2.73 and 2.78 V, and at 3.0 V A1 sits 0.29, 0.27 and 0.22 V clear
     of it. The PTAT current makes the level grow with temperature, which
     covers the cascodes at fast_hot as well. The check draws about 1.25 uA
     (iq_active 40.74 uA against 39.5 uA). The ramp bench gives, each corner
