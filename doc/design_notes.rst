@@ -465,6 +465,38 @@ READY during a supply ramp with PD low
     FLOOR releases the amplifier's mirror degeneration, which we expect to
     be the cause; this was not traced.
 
+High-side check on the amplifier gate
+    The gate_high bench lets the macro wake, and 7 us after PD release it
+    drives 20 uA into A1, which fades out in the last 0.1 V below VDDA. A
+    plain 20 uA source pushed A1 to 4.2 V, above VDDA, and a first deck
+    that held A1 up through 20 kOhm from the start stopped on a timestep
+    too small at a Q1 unit 0.13 us after PD release at tt, the trouble of
+    the dead-core bench: VB rose with VREF and the npns saturated. With
+    ``signoff sim signoff/incurveref.toml gate_high --corner CORNER`` READY
+    falls 126, 136 and 122 ns after the current starts at tt, slow_cold and
+    fast_hot (72, 238 and 99 CPU s). The Vid window trips first there
+    (limits_ok low after 123 to 136 ns), because VREF climbs with A1, and
+    amp_gate_ok follows after 222 to 242 ns. The window_comp block bench
+    at tt shows the check alone: with Vid and VREF in range, WIN falls at
+    A1 2.767 V, 0.533 V below VDDA 3.3 V.
+
+Node tables after the gate check
+    scripts/write_hints.tcl at tt found its working state by ngspice's
+    transient fallback from nothing, and with the gate check in window_comp
+    that run stopped on a timestep too small at a Q1 unit. Whether it ran
+    on the cells before this change was not checked. write_hints now solves
+    the tt point from the committed table first, which converged at once,
+    and the corner tables follow from it as before. The loop bench writes
+    every node of the table, so it failed on the old name of A1 until the
+    tables were written again.
+
+Cost of the ramp bench
+    The clock runs through the whole ramp, so the 50 us ramp is the longest
+    run: 199, 629 and 163 CPU s at tt, slow_cold and fast_hot, and the nine
+    runs take about 1730 CPU s (table above). The short ramps stop 10 us
+    after VDDA starts, 2.4 us after the latest READY (7.9 us at slow_cold,
+    1 us ramp), and the 50 us ramps 3 us after VDDA arrives.
+
 Attempts at the READY window budget
     These runs were made at tt on working copies of the cells with the
     changes below, with the amp_offset and window_offset benches over 30
