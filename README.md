@@ -14,7 +14,10 @@ Every block is built at transistor level and bgr_core is drawn (npn array in
 common centroid, rppd network interdigitated, dummies around both), so every
 row simulates the extracted core. The error amplifier is one gain stage into
 an NMOS follower, so a fast VDDA edge does not reach VREF through a Miller
-capacitor. The project's own READY window rows, the real-number model and
+capacitor. READY also waits until the follower's gate sits clear of
+VDDA, which holds it low while VDDA is too low for the loop, also with PD
+low during a supply ramp (VDDA 2.71 to 2.78 V at the three corners). The
+project's own READY window rows, the real-number model and
 the logic flow are still open (see `signoff/pending`).
 
 ## Block diagram
@@ -31,8 +34,8 @@ the logic flow are still open (see `signoff/pending`).
                                    error_amp <───────┘              │
                                    NMOS follower ──> VREF ──────────┘ (5 pF)
                                                      │
-                       window_comp: |Vid| < Vwin, VREF off the rails,
-                       CORE_OK, level-down ──> WIN
+                       window_comp: |Vid| < Vwin, VREF off VSS, A1 off
+                       VDDA, CORE_OK, level-down ──> WIN
                                                      │
                        CLK (20 MHz) ──> sequencer ──> READY (VDD_CORE)
 ```
