@@ -15,9 +15,9 @@ common centroid, rppd network interdigitated, dummies around both), so every
 row simulates the extracted core. The error amplifier is one gain stage into
 an NMOS follower, so a fast VDDA edge does not reach VREF through a Miller
 capacitor. READY also waits until the follower's gate sits clear of
-VDDA, which holds it low while VDDA is too low for the loop, also with PD
-low during a supply ramp (VDDA 2.71 to 2.78 V at the three corners). The
-project's own READY window rows, the real-number model and
+VDDA. This holds it low below VDDA 2.71 to 2.78 V (DC sweeps at the three
+corners), also when PD is low while the supply ramps. The project's own
+READY window rows, the real-number model and
 the logic flow are still open (see `signoff/pending`).
 
 ## Block diagram
