@@ -3,7 +3,7 @@
 
 * VDD_CORE is up before VDDA starts, and the clock runs from the start.
 * The run stops a few microseconds after READY can have risen, since every
-* clocked microsecond costs about 10 CPU seconds.
+* clocked microsecond costs 4 to 12 CPU seconds.
 .param t_on = 0.3u
 .param t_end = {t_on + ramp + max(3u, 10u - ramp)}
 
