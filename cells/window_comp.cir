@@ -80,8 +80,8 @@ XMvref_low_off vref_low PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; small,
 XRgate_level VDDA gate_level VSS rppd w=0.5u l=960u b=0 m=1 ; 500 kOhm, 0.5 V at 1 uA
 XMgate_level_sink gate_level nbias VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1 m=1 ; 1 uA, twice the diode, short because every um2 on nbias slows the wake-up
 XMgate_tail gate_tail nbias VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1 ; 0.25 uA
-XMgate_sense gate_mirror AMP_GATE gate_tail VSS sg13_hv_nmos w=4u l=2u ng=1 m=1 ; 8 um2 adds about 20 fF to the 2.4 pF on A1
-XMgate_reference VDDA gate_level gate_tail VSS sg13_hv_nmos w=4u l=2u ng=1 m=1 ; matched to the sense device
+XMgate_sense gate_mirror AMP_GATE gate_tail VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 ; small, because its drain and source follow VDDA and couple a supply step into A1
+XMgate_reference VDDA gate_level gate_tail VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 ; matched to the sense device
 XMgate_diode gate_mirror gate_mirror VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 m=1 ; carries the sense share of the tail
 XMgate_copy gate_high gate_mirror VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; twice the sense share against the sink, trips at a balanced pair
 XMgate_sink gate_high nbias VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1 ; 0.25 uA, equal to the tail

@@ -390,13 +390,13 @@ C {lab_pin.sym} -20 2460 0 0 {name=p244 lab=nbias}
 C {lab_pin.sym} 20 2490 0 0 {name=p245 lab=VSS}
 C {lab_pin.sym} 20 2460 0 0 {name=p246 lab=VSS}
 T {0.25 uA} 40 2505 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2460 0 0 {name=Mgate_sense model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2460 0 0 {name=Mgate_sense model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
 C {lab_pin.sym} 440 2430 0 0 {name=p247 lab=gate_mirror}
 C {lab_pin.sym} 400 2460 0 0 {name=p248 lab=AMP_GATE}
 C {lab_pin.sym} 440 2490 0 0 {name=p249 lab=gate_tail}
 C {lab_pin.sym} 440 2460 0 0 {name=p250 lab=VSS}
-T {8 um2 adds about 20 fF to the 2.4 pF on A1} 460 2505 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2460 0 0 {name=Mgate_reference model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1}
+T {small, because its drain and source follow VDDA and couple a supply step into A1} 460 2505 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2460 0 0 {name=Mgate_reference model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
 C {lab_pin.sym} 860 2430 0 0 {name=p251 lab=VDDA}
 C {lab_pin.sym} 820 2460 0 0 {name=p252 lab=gate_level}
 C {lab_pin.sym} 860 2490 0 0 {name=p253 lab=gate_tail}
