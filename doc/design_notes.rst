@@ -480,6 +480,16 @@ High-side check on the amplifier gate
     at tt shows the check alone: with Vid and VREF in range, WIN falls at
     A1 2.767 V, 0.533 V below VDDA 3.3 V.
 
+Supply step through the gate check
+    With a 4u/2u sense pair the supply step at slow_cold grew from 0.48 %
+    (whole run on commit 199f557) to 0.498 % against the 0.5 % row
+    (``signoff sim signoff/incurveref.toml supply_step --corner
+    slow_cold``). In service the sense device is off, but its drain
+    (gate_mirror) and source (gate_tail) both follow VDDA, and its overlap
+    capacitance couples a 0.6 V step into the 2.4 pF on A1. A 1u/1u pair
+    gives 0.486 % with the same trip points; fast_hot gave 0.382 % with
+    the 4u/2u pair.
+
 Node tables after the gate check
     scripts/write_hints.tcl at tt found its working state by ngspice's
     transient fallback from nothing, and with the gate check in window_comp
