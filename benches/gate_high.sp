@@ -5,7 +5,8 @@
 * From t_force 20 uA flows into A1, far more than the first stage can
 * sink, and it fades out in the last 0.1 V below VDDA, so A1 goes to VDDA
 * and not beyond, and the follower lifts VREF. MARK tells the post script
-* when the current starts.
+* when the current starts, and the deck prints when the gate check and the
+* Vid window let go.
 .param t_release = 1u
 .param t_force = 8u
 
@@ -33,10 +34,9 @@ CLOAD VREF 0 5p
 
 .control
 set num_threads=1
-save v(ready) v(mark) v(vdda) v(vref) v(xdut.amp_gate) v(xdut.xwin.amp_gate_ok) v(xdut.xwin.limits_ok) v(xdut.win)
+save v(ready) v(mark) v(vdda) v(xdut.xwin.amp_gate_ok) v(xdut.xwin.limits_ok)
 run
 wrdata gate.dat v(ready) v(mark)
-wrdata gate_parts.dat v(vref) v(xdut.amp_gate) v(xdut.xwin.amp_gate_ok) v(xdut.xwin.limits_ok) v(xdut.win)
 let half_vdda = 0.5 * v(vdda)[length(v(vdda)) - 1]
 meas tran gate_ok_fall when v(xdut.xwin.amp_gate_ok)=$&half_vdda fall=1 td=$&t_force
 meas tran limits_ok_fall when v(xdut.xwin.limits_ok)=$&half_vdda fall=1 td=$&t_force
