@@ -408,10 +408,10 @@ READY during a supply ramp with PD low
     runs, not in the repository) show two ways in which the loop runs out
     of supply. At tt and slow_cold the amplifier gate A1 comes within about
     0.25 V of VDDA near 2.46 V, the loop loses its gain and the window
-    catches the error. At fast_hot the load drop is
-    1.38 V, so the collector cascodes leave saturation near 2.5 V while A1
-    still has 0.44 V, and Vid stays inside the window down to 2.10 V, where
-    VREF is 6.7 % low. Down to about 2.5 V VREF stays within 0.1 % of its
+    catches the error. At fast_hot the load drop is 1.38 V, so the
+    collector cascodes leave saturation near 2.5 V while A1 still has
+    0.44 V, and Vid stays inside the window down to 2.10 V, where VREF is
+    6.7 % low. Down to about 2.5 V VREF stays within 0.1 % of its
     3.0 V value at every corner.
 
     The window comparator now also requires A1 to sit below a level I R
@@ -434,19 +434,23 @@ READY during a supply ramp with PD low
          - CPU s
        * - tt
          - 100 ns, 1 us, 50 us
-         - 0.0005, 0.0006, 0.0512
-         - 3.0, 3.0, 2.850
-         - 63, 63, 199
+         - 0.0004, 0.0005, 0.0494
+         - 3.0, 3.0, 2.844
+         - 59, 68, 173
        * - slow_cold
          - 100 ns, 1 us, 50 us
-         - 0.0002, 0.0001, 0.0490
-         - 3.0, 3.0, 2.832
-         - 198, 241, 629
+         - 0.0001, 0.0001, 0.0475
+         - 3.0, 3.0, 2.826
+         - 160, 176, 542
        * - fast_hot
          - 100 ns, 1 us, 50 us
-         - 0.1112, 0.2577, 0.0558
-         - 3.0, 3.0, 2.910
-         - 82, 96, 163
+         - 0.1097, 0.2570, 0.0543
+         - 3.0, 3.0, 2.904
+         - 75, 75, 165
+
+    These runs have the 1u/1u sense pair of the note on the supply step.
+    With the first 4u/2u pair every figure was within 0.002 % and 0.01 V of
+    these.
 
     The first version sank the level's 1 uA through a 2u/40u device on
     nbias, which took the gate area on nbias from about 200 to 320 um2.
@@ -457,13 +461,14 @@ READY during a supply ramp with PD low
     With the shorter sink the wake bench at slow_cold gives 5.80, 5.80 and
     5.65 us (5.75 us in the whole run on commit 199f557).
 
-    Two events after the kick remain, and neither is new to this change.
-    At fast_hot VREF dips by about 5 mV about 4 us after a 1 us ramp, and
-    READY rose during that dip, which gives the 0.26 % above. At slow_cold
-    the lower comparator dropped WIN for 0.7 us at 6.0 us of the first
-    1 us run with VREF steady to 0.1 mV. Both fall near the time at which
-    FLOOR releases the amplifier's mirror degeneration, which we expect to
-    be the cause; this was not traced.
+    Two events after the kick remain. At fast_hot VREF dips by about 5 mV
+    about 4 us after a 1 us ramp, and READY rose during that dip, which
+    gives the 0.26 % above. At slow_cold the lower comparator dropped WIN
+    for 0.7 us at 6.0 us of the first 1 us run with VREF steady to 0.1 mV.
+    Both fall near the time at which FLOOR releases the amplifier's mirror
+    degeneration, which we expect to be the cause. This was not traced,
+    and we did not check whether either event happens without the gate
+    check.
 
 High-side check on the amplifier gate
     The gate_high bench lets the macro wake, and 7 us after PD release it
@@ -502,8 +507,8 @@ Node tables after the gate check
 
 Cost of the ramp bench
     The clock runs through the whole ramp, so the 50 us ramp is the longest
-    run: 199, 629 and 163 CPU s at tt, slow_cold and fast_hot, and the nine
-    runs take about 1730 CPU s (table above). The short ramps stop 10 us
+    run: 173, 542 and 165 CPU s at tt, slow_cold and fast_hot, and the nine
+    runs take about 1490 CPU s (table above). The short ramps stop 10 us
     after VDDA starts, 2.4 us after the latest READY (7.9 us at slow_cold,
     1 us ramp), and the 50 us ramps 3 us after VDDA arrives.
 
