@@ -458,8 +458,10 @@ READY during a supply ramp with PD low
     until 4.5 us into the 1 us ramp, and READY rose only at 8.4 us, after
     the end of that deck's 8.3 us run (same command, slow_cold). The sink
     is now 0.5u/10u and the deck runs 10 us past the start of short ramps.
-    With the shorter sink the wake bench at slow_cold gives 5.80, 5.80 and
-    5.65 us (5.75 us in the whole run on commit 199f557).
+    With the shorter sink and the 1u/1u pair the wake bench at slow_cold
+    and 3.0 V gives 5.80, 5.80 and 5.40 us for the three ramps (5.75 us at
+    worst in the whole run on commit 199f557), and its ready_safe error
+    0.0088, 0.0088 and 0.0633 % (0.023 % at worst before).
 
     Two events after the kick remain. At fast_hot VREF dips by about 5 mV
     about 4 us after a 1 us ramp, and READY rose during that dip, which
@@ -479,9 +481,9 @@ High-side check on the amplifier gate
     the dead-core bench: VB rose with VREF and the npns saturated. With
     ``signoff sim signoff/incurveref.toml gate_high --corner CORNER`` READY
     falls 126, 136 and 122 ns after the current starts at tt, slow_cold and
-    fast_hot (72, 238 and 99 CPU s). The Vid window trips first there
+    fast_hot (69, 234 and 82 CPU s). The Vid window trips first there
     (limits_ok low after 123 to 136 ns), because VREF climbs with A1, and
-    amp_gate_ok follows after 222 to 242 ns. The window_comp block bench
+    amp_gate_ok follows after 222 to 247 ns. The window_comp block bench
     at tt shows the check alone: with Vid and VREF in range, WIN falls at
     A1 2.767 V, 0.533 V below VDDA 3.3 V.
 
