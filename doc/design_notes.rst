@@ -485,7 +485,7 @@ High-side check on the amplifier gate
     (limits_ok low after 123 to 136 ns), because VREF climbs with A1, and
     amp_gate_ok follows after 222 to 247 ns. The window_comp block bench
     at tt shows the check alone: with Vid and VREF in range, WIN falls at
-    A1 2.767 V, 0.533 V below VDDA 3.3 V.
+    A1 2.772 V, 0.528 V below VDDA 3.3 V.
 
 Supply step through the gate check
     With a 4u/2u sense pair the supply step at slow_cold grew from 0.48 %
