@@ -494,8 +494,9 @@ Supply step through the gate check
     slow_cold``). In service the sense device is off, but its drain
     (gate_mirror) and source (gate_tail) both follow VDDA, and its overlap
     capacitance couples a 0.6 V step into the 2.4 pF on A1. A 1u/1u pair
-    gives 0.486 % with the same trip points; fast_hot gave 0.382 % with
-    the 4u/2u pair.
+    gives 0.486 % with the same trip points. At fast_hot the step gives
+    0.382 % with the 4u/2u pair and 0.371 % with the 1u/1u pair (0.37 %
+    before).
 
 Node tables after the gate check
     scripts/write_hints.tcl at tt found its working state by ngspice's
