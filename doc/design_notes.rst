@@ -511,6 +511,123 @@ VDDA up without VDD_CORE
     crowbar current flows, but a running macro keeps running. No bench
     covers that order.
 
+READY during a supply ramp with PD low
+    No bench had the macro enabled with the clock running while VDDA came
+    up: the wake bench releases PD after the ramp and the startup bench
+    holds CLK low. With PD low, the clock running and VDDA ramping from 0 to
+    3.0 V over 50 us, READY rose at VDDA 2.24 V at fast_hot with VREF 3.5 %
+    from its final value (2.63 and 2.66 V at tt and slow_cold, 0.09 and
+    0.07 %). DC sweeps of VDDA with PD low on the static top level (design
+    runs, not in the repository) show two ways in which the loop runs out
+    of supply. At tt and slow_cold the amplifier gate A1 comes within about
+    0.25 V of VDDA near 2.46 V, the loop loses its gain and the window
+    catches the error. At fast_hot the load drop is 1.38 V, so the
+    collector cascodes leave saturation near 2.5 V while A1 still has
+    0.44 V, and Vid stays inside the window down to 2.10 V, where VREF is
+    6.7 % low. Down to about 2.5 V VREF stays within 0.1 % of its
+    3.0 V value at every corner.
+
+    The window comparator now also requires A1 to sit below a level I R
+    under VDDA, with I a PTAT copy from nbias and R 500 kOhm of rppd
+    (review R26 has the other reason). In the DC sweeps the level is 0.45,
+    0.55 and 0.71 V at slow_cold, tt and fast_hot, the check trips at VDDA
+    2.71, 2.73 and 2.78 V, and at 3.0 V A1 sits 0.29, 0.27 and 0.22 V clear
+    of it. The PTAT current makes the level grow with temperature, which
+    covers the cascodes at fast_hot as well. The check draws about 1.25 uA
+    (iq_active 40.74 uA against 39.5 uA). The ramp bench gives, each corner
+    from ``signoff sim signoff/incurveref.toml ramp --corner CORNER``:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - corner
+         - ramp
+         - ready_error_pct
+         - ready_vdda_v
+         - CPU s
+       * - tt
+         - 100 ns, 1 us, 50 us
+         - 0.0004, 0.0005, 0.0494
+         - 3.0, 3.0, 2.844
+         - 59, 68, 173
+       * - slow_cold
+         - 100 ns, 1 us, 50 us
+         - 0.0001, 0.0001, 0.0475
+         - 3.0, 3.0, 2.826
+         - 160, 176, 542
+       * - fast_hot
+         - 100 ns, 1 us, 50 us
+         - 0.1097, 0.2570, 0.0543
+         - 3.0, 3.0, 2.904
+         - 75, 75, 165
+
+    These runs have the 1u/1u sense pair of the note on the supply step.
+    With the first 4u/2u pair every figure was within 0.002 % and 0.01 V of
+    these.
+
+    The first version sank the level's 1 uA through a 2u/40u device on
+    nbias, which took the gate area on nbias from about 200 to 320 um2.
+    nbias then came up so late at slow_cold that the check held WIN low
+    until 4.5 us into the 1 us ramp, and READY rose only at 8.4 us, after
+    the end of that deck's 8.3 us run (same command, slow_cold). The sink
+    is now 0.5u/10u and the deck runs 10 us past the start of short ramps.
+    With the shorter sink and the 1u/1u pair the wake bench at slow_cold
+    and 3.0 V gives 5.80, 5.80 and 5.40 us for the three ramps (5.75 us at
+    worst in the whole run on commit 199f557), and its ready_safe error
+    0.0088, 0.0088 and 0.0633 % (0.023 % at worst before).
+
+    Two events after the kick remain. At fast_hot VREF dips by about 5 mV
+    about 4 us after a 1 us ramp, and READY rose during that dip, which
+    gives the 0.26 % above. At slow_cold the lower comparator dropped WIN
+    for 0.7 us at 6.0 us of the first 1 us run with VREF steady to 0.1 mV.
+    Both fall near the time at which FLOOR releases the amplifier's mirror
+    degeneration, which we expect to be the cause. This was not traced,
+    and we did not check whether either event happens without the gate
+    check.
+
+High-side check on the amplifier gate
+    The gate_high bench lets the macro wake, and 7 us after PD release it
+    drives 20 uA into A1, which fades out in the last 0.1 V below VDDA. A
+    plain 20 uA source pushed A1 to 4.2 V, above VDDA, and a first deck
+    that held A1 up through 20 kOhm from the start stopped on a timestep
+    too small at a Q1 unit 0.13 us after PD release at tt, the trouble of
+    the dead-core bench: VB rose with VREF and the npns saturated. With
+    ``signoff sim signoff/incurveref.toml gate_high --corner CORNER`` READY
+    falls 126, 136 and 122 ns after the current starts at tt, slow_cold and
+    fast_hot (69, 234 and 82 CPU s). The Vid window trips first there
+    (limits_ok low after 123 to 136 ns), because VREF climbs with A1, and
+    amp_gate_ok follows after 222 to 247 ns. The window_comp block bench
+    at tt shows the check alone: with Vid and VREF in range, WIN falls at
+    A1 2.772 V, 0.528 V below VDDA 3.3 V.
+
+Supply step through the gate check
+    With a 4u/2u sense pair the supply step at slow_cold grew from 0.48 %
+    (whole run on commit 199f557) to 0.498 % against the 0.5 % row
+    (``signoff sim signoff/incurveref.toml supply_step --corner
+    slow_cold``). In service the sense device is off, but its drain
+    (gate_mirror) and source (gate_tail) both follow VDDA, and its overlap
+    capacitance couples a 0.6 V step into the 2.4 pF on A1. A 1u/1u pair
+    gives 0.486 % with the same trip points. At fast_hot the step gives
+    0.382 % with the 4u/2u pair and 0.371 % with the 1u/1u pair (0.37 %
+    before).
+
+Node tables after the gate check
+    scripts/write_hints.tcl at tt found its working state by ngspice's
+    transient fallback from nothing, and with the gate check in window_comp
+    that run stopped on a timestep too small at a Q1 unit. Whether it ran
+    on the cells before this change was not checked. write_hints now solves
+    the tt point from the committed table first, which converged at once,
+    and the corner tables follow from it as before. The loop bench writes
+    every node of the table, so it failed on the old name of A1 until the
+    tables were written again.
+
+Cost of the ramp bench
+    The clock runs through the whole ramp, so the 50 us ramp is the longest
+    run: 173, 542 and 165 CPU s at tt, slow_cold and fast_hot, and the nine
+    runs take about 1490 CPU s (table above). The short ramps stop 10 us
+    after VDDA starts, 2.4 us after the latest READY (7.9 us at slow_cold,
+    1 us ramp), and the 50 us ramps 3 us after VDDA arrives.
+
 Attempts at the READY window budget
     These runs were made at tt on working copies of the cells with the
     changes below, with the amp_offset and window_offset benches over 30

@@ -14,6 +14,9 @@ Every block is built at transistor level and bgr_core is drawn (npn array in
 common centroid, rppd network interdigitated, dummies around both), so every
 row simulates the extracted core. While VDD_CORE is absent, core_sense holds
 every level shifter at PD, so the supplies may come up in either order.
+READY also waits until the follower's gate sits clear of VDDA, which holds
+it low below VDDA 2.71 to 2.78 V (DC sweeps at the three corners), also
+when PD is low while the supply ramps.
 
 The error amplifier departs from the specification's architecture, which
 names a two-stage Miller amplifier. It is one gain stage into an NMOS
@@ -24,7 +27,7 @@ and fast_hot with READY high. With the follower the same steps move it by
 DC gain, about 57 dB against about 80 dB, and a systematic input offset of
 -0.79 to +0.69 mV over the corners against 0.3 mV (design review R18, R30).
 
-The project's own READY window rows, the real-number model and
+The READY window's offset budget, the real-number model and
 the logic flow are still open (see `signoff/pending`).
 
 ## Block diagram
@@ -42,8 +45,8 @@ the logic flow are still open (see `signoff/pending`).
                                    error_amp <───────┘              │
                                    NMOS follower ──> VREF ──────────┘ (5 pF)
                                                      │
-                       window_comp: |Vid| < Vwin, VREF off the rails,
-                       CORE_OK, level-down ──> WIN
+                       window_comp: |Vid| < Vwin, VREF off VSS, A1 off
+                       VDDA, CORE_OK, level-down ──> WIN
                                                      │
                        CLK (20 MHz) ──> sequencer ──> READY (VDD_CORE)
 ```
