@@ -26,7 +26,8 @@ run() {
 }
 
 # bgr_core, trim_dac, error_amp and core_frame, then start-up, window
-# comparator, level shifters and sequencer in the whole macro
+# comparator, level shifters and sequencer in the whole macro, then
+# core_sense and the window comparator's gate check
 for corner in "${corners[@]}"; do
     run signoff/core_crossings.toml "$corner" dvbe
     run signoff/crossings.toml "$corner" trim --samples 0
@@ -34,6 +35,8 @@ for corner in "${corners[@]}"; do
     run signoff/crossings.toml "$corner" powerdown
     run signoff/crossings.toml "$corner" sim
     run signoff/crossings.toml "$corner" vid_sweep
+    run signoff/crossings.toml "$corner" core_late
+    run signoff/crossings.toml "$corner" gate_high
 done
 
 for log in "$out"/*/*.log; do
