@@ -701,3 +701,186 @@ Attempts at the READY window budget
     followers. The next step is a comparator whose input devices do not
     hang on LOAD1 and LOAD2, for example one that samples a buffered copy
     of the load nodes, now that the loop has margin for about 100 fF more.
+
+    10. The window on the amplifier's own pair currents, the candidate
+        above, on the cell alone. Both pair currents go into PMOS diodes
+        (MP1 and MP2, 4u/8u over 600 kOhm of rppd each). A copy of I1 (MP3)
+        feeds A1 and a copy of I2, turned by an NMOS mirror (MN3 and MN4,
+        2u/8u over 1 MOhm), drains it, so the first stage is a symmetrical
+        amplifier. Three more copies (MP5 to MP7, with MN6, MN7 and MN9)
+        meet at two nodes, UP (I2 in, I1 and a window current out) and LO
+        (I1 in, I2 and the window current out), and an inverter pair on
+        each gives the upper and the lower fault. The window current is
+        about 25 nA from a reference mirror, and a switched part of it
+        (0.3u/100u beside 0.3u/20u) is taken away once a node flags, which
+        gives 0.6 mV of hysteresis. window_comp keeps only its VREF range
+        check and its logic, so nothing of the comparator hangs on LOAD1 and
+        LOAD2 any more. The bench (sym_window) is amp_offset with the
+        window edges added, so that the settled Vid and the edges come from
+        the same sample. Its tail is a fixed 1 uA and its window current is
+        VB across an rppd like R4, so its corner spread is not the
+        macro's.
+
+        With all mirrors at 2u/4u and 1u/4u the settled Vid had 1.35 mV
+        sigma, and the edges measured from each sample's own settled point
+        had 0.68 mV (lower) and 1.07 mV (upper). With the sizes above
+        (``signoff sim signoff/incurveref.toml sym_window --corner tt
+        --samples 30``):
+
+        .. list-table::
+           :header-rows: 1
+
+           * - figure, mV
+             - mean
+             - sigma
+           * - settled Vid
+             - -0.35
+             - 1.20
+           * - lower assert edge from the settled point
+             - -3.63
+             - 0.35
+           * - upper assert edge from the settled point
+             - 4.08
+             - 0.55
+           * - lower drop edge, absolute
+             - -4.60
+             - 1.24
+           * - upper drop edge, absolute
+             - 4.36
+             - 1.15
+
+        The pair's own offset now moves the settled point and the window
+        together, so the READY-rises condition sees only the copies (3 sigma
+        keeps 2.6 and 2.4 mV of margin), while the READY-safe condition
+        still sees the whole offset through the absolute drop edges (8.3 mV
+        at 3 sigma against 9.1 mV). The systematic settled Vid is -0.19,
+        -0.40 and -0.22 mV at tt, slow_cold and fast_hot, against the
+        cells' amp_offset means of -0.11, -1.2 and +1.0 mV.
+
+    11. The same amplifier in the macro, on a working copy of the cells
+        with the window current taken from PB for now (a PTAT copy, so the
+        window widens with temperature) and the node tables written again
+        by scripts/write_hints.tcl. Each step below was run with ``signoff
+        sim signoff/incurveref.toml BENCH --corner CORNER``, loop figures
+        into 5 pF:
+
+        .. list-table::
+           :header-rows: 1
+
+           * - change
+             - result
+           * - first version
+             - loop at tt 32.9 degrees and 10.1 dB, DC gain 74.9 dB, 172 fF on
+               each load node (about 245 fF in the cells)
+           * - 1.3 pF across the degeneration of MP1 to MP4, MN3 and MN4, so
+               that the diodes keep their gm above about 200 kHz
+             - loop 57.5, 60.8 and 53.1 degrees and 13.6, 14.6 and 12.5 dB at
+               tt, slow_cold and fast_hot; sim at tt gave no READY in 12 us
+           * - the same capacitors on the window copies, and clamps on UP
+               and LO so that the copies stay saturated
+             - the lower fault clears 1.63 us after a Vid step from -20 mV
+               to 0 (3.74 us before), cell alone (sym_step)
+           * - A1 pulled up by a PTAT copy while FLOOR is high
+             - READY 8.70 us at tt, and VREF overshoots to 1.36 V when the
+               pull-up lets go
+           * - A1 pulled up by a 0.3u/10u PMOS while CORE_OK is low
+             - READY 7.65 us at tt
+           * - capacitors of 0.6 pF, NMOS degeneration 500 kOhm
+             - READY 6.50 us at tt, loop 49.9 degrees at tt
+           * - the floor's bypass on every copy, not only on the diodes
+             - READY 5.05 us at tt and 5.40 us at slow_cold, loop 44.9
+               degrees and 12.5 dB at fast_hot
+           * - CA from 2.4 to 2.9 pF
+             - see the next table
+
+        The start-up needed the pull-up because the cells' amplifier starts
+        by accident. At PD release its mirror node X falls by about 1.7 V
+        and drags LOAD2 down through the pair's gate-drain capacitance, so
+        Vid jumps to about +500 mV and A1 slews up at once. The symmetrical
+        stage moves both diode nodes together, Vid stays near 1 mV and A1
+        stayed below 0.3 V until the kick had let go, so CORE_OK toggled
+        several times before the loop caught. The pull-up stands in for that jump.
+
+        With the last version (30 samples each, ``signoff sim
+        signoff/incurveref.toml sym_window --corner CORNER --samples 30``;
+        the 500 kOhm NMOS degeneration costs some of the matching of
+        attempt 10):
+
+        .. list-table::
+           :header-rows: 1
+
+           * - figure, mV, mean and sigma
+             - tt
+             - slow_cold
+             - fast_hot
+           * - settled Vid
+             - -0.20, 1.11
+             - -0.20, 1.10
+             - -0.24, 1.11
+           * - lower assert edge from the settled point
+             - -3.61, 0.65
+             - -2.93, 0.63
+             - -4.81, 0.67
+           * - upper assert edge from the settled point
+             - 3.95, 0.95
+             - 3.28, 0.92
+             - 5.24, 0.98
+           * - lower drop edge, absolute
+             - -4.40, 1.08
+             - -3.66, 1.08
+             - -5.61, 1.09
+           * - upper drop edge, absolute
+             - 4.35, 1.07
+             - 3.60, 1.06
+             - 5.55, 1.09
+
+        At 3 sigma the lower and upper assert edges keep 1.7 and 1.1 mV of
+        margin from the settled point at tt, 1.1 and 0.5 mV at slow_cold
+        (where this bench's window is narrowest) and 2.8 and 2.3 mV at
+        fast_hot, and the drop edges reach 7.6, 6.9 and 8.9 mV against the
+        9.1 mV of a 0.5 % error.
+
+        The last version against the other rows, each run once on branch
+        h-window-sym with ``signoff sim signoff/incurveref.toml BENCH
+        --corner CORNER``:
+
+        .. list-table::
+           :header-rows: 1
+
+           * - bench, corner
+             - result
+             - CPU time
+           * - loop, every corner, 1 and 5 pF
+             - worst 54.2, 57.7 and 49.6 degrees and 15.9, 17.0 and 14.6 dB
+               at tt, slow_cold and fast_hot, DC gain 71 to 72 dB
+             - 10, 15 and 80 s
+           * - psrr, tt
+             - 81.3 dB at 1 kHz (worst code), 47.0 dB at 100 kHz
+             - 7 s
+           * - sim, tt
+             - VREF 1.2009 V, READY 5.10 us, 35.2 uA
+             - 111 s
+           * - sim, slow_cold
+             - VREF 1.2062 V, READY 5.90 us
+             - 224 s
+           * - sim, fast_hot
+             - VREF 1.1959 V, READY 5.50 us
+             - 81 s
+           * - supply_step, tt
+             - 0.29 %
+             - 129 s
+           * - startup, tt
+             - VREF 1.2009 V after the 100 ns and the 50 us ramp
+             - 277 s
+
+        None of the five window rows can be judged on this structure yet.
+        The amp_offset, window_offset and vid_sweep benches expect the
+        comparator on LOAD1 and LOAD2, and their rows would have to be split
+        the other way: an absolute allocation (settled Vid plus drop edge)
+        for READY-safe and a relative one (assert edge from the settled
+        point) for READY-rises. Taken as they are, amp_offset_budget would
+        still be missed, because the settled Vid alone has 1.1 mV sigma.
+        Also not done are a zero-TC window current (a PMOS copy of PZ in
+        core_frame would follow rppd as the pair's 1/Gm does), and the
+        mismatch wake and ready_safe runs on this structure. The working
+        copy is kept on branch h-window-sym, not in cells/.
