@@ -866,6 +866,9 @@ Attempts at the READY window budget
            * - sim, fast_hot
              - VREF 1.1959 V, READY 5.50 us
              - 81 s
+           * - wake, slow_cold, 100 ns, 1 us and 50 us ramps
+             - 5.90 us on each, READY error 0.018 %
+             - 1368 s for six runs
            * - supply_step, tt
              - 0.29 %
              - 129 s
