@@ -887,3 +887,13 @@ Attempts at the READY window budget
         core_frame would follow rppd as the pair's 1/Gm does), and the
         mismatch wake and ready_safe runs on this structure. The working
         copy is kept on branch h-window-sym, not in cells/.
+
+READY missing on one slow_cold sample
+    ``make wake-mismatch`` on commit e5535c7 (10 samples at slow_cold and
+    at fast_hot, 3.0 V, 1 us ramp) met 8 us on 19 samples, worst 7.55 us,
+    but slow_cold sample 1 never raised READY. Its VREF settled at
+    1.2074 V and WIN did not come within the 9 us after PD release.
+    Cause: the settled Vid of that sample lies outside the window's assert
+    edges, which is the open offset budget of the READY window (review
+    R31). There is no fix in the cells yet. Every sample's figures are in
+    the document on wake-up across mismatch.
