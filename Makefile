@@ -95,7 +95,7 @@ wake: netlists
 wake-mismatch: netlists
 	@status=0; for corner in slow_cold fast_hot; do \
 	    signoff sim $(CONFIG) wake --corner $$corner --samples 10 \
-	        --at vdd=3.0 --at ramp=1u || status=1; \
+	        --at vdd=3.0 --at ramp=1u --out build/wake_mismatch/$$corner || status=1; \
 	done; exit $$status
 
 test: netlists layout-rules

@@ -957,8 +957,8 @@ Attempts at the READY window budget
         fast_hot, and the drop edges reach 7.6, 6.9 and 8.9 mV against the
         9.1 mV of a 0.5 % error.
 
-        The last version against the other rows, each run once on branch
-        h-window-sym with ``signoff sim signoff/incurveref.toml BENCH
+        The last version against the other rows, each run once on a working
+        copy of the cells with ``signoff sim signoff/incurveref.toml BENCH
         --corner CORNER``:
 
         .. list-table::
@@ -1003,7 +1003,7 @@ Attempts at the READY window budget
         Also not done are a zero-TC window current (a PMOS copy of PZ in
         core_frame would follow rppd as the pair's 1/Gm does), and the
         mismatch wake and ready_safe runs on this structure. The working
-        copy is kept on branch h-window-sym, not in cells/.
+        copy is not in the project, and cells/ are unchanged.
 
 READY missing on one slow_cold sample
     ``make wake-mismatch`` on commit e5535c7 (10 samples at slow_cold and
