@@ -25,7 +25,7 @@ RT0 TRIM0 0 1k
 XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
 CLOAD VREF 0 5p
 
-.tran 10n {t_end}
+.tran 10n {t_end} 0 100n
 
 .control
 set num_threads=1

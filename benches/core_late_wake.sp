@@ -22,7 +22,7 @@ RT0 TRIM0 0 1k
 XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
 CLOAD VREF 0 5p
 
-.tran 10n {t_core + 8.2u}
+.tran 10n {t_core + 8.2u} 0 100n
 
 * wake_post.tcl counts from the last fall of its third column, written as
 * PD. Here that column is VDD_CORE's shortfall from its final level, so the

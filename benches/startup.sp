@@ -22,7 +22,7 @@ RT0 TRIM0 0 1k
 XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
 CLOAD VREF 0 5p
 
-.tran 20n {t_end}
+.tran 20n {t_end} 0 100n
 .csparam t_from = {t_end - 0.5u}
 .csparam t_end = {t_end}
 

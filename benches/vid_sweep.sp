@@ -66,18 +66,21 @@ foreach code 0 16 31
   alter vdiff dc = 0
 
   * settled point (Vid = 0) and the gain
+  * At slow_cold Vid also crosses zero near VREF 1.11 to 1.13 V, where the
+  * collectors are short of headroom, so the settled point is the last
+  * crossing of the sweep.
   dc vforce 1.10 1.30 1m
   let vid = v(load1) - v(load2)
-  meas dc vref0 when vid=0
-  meas dc vb0 find v(vb) when vid=0
+  meas dc vref0 when vid=0 cross=LAST
+  meas dc vb0 find v(vb) when vid=0 cross=LAST
   let lo = vref0 * 0.995
   let hi = vref0 * 1.005
   meas dc vid_lo find vid at=lo
   meas dc vid_hi find vid at=hi
   meas dc vb_lo find v(vb) at=lo
   meas dc vb_hi find v(vb) at=hi
-  meas dc cm0 find v(load1) when vid=0
-  meas dc pb0 find v(pb) when vid=0
+  meas dc cm0 find v(load1) when vid=0 cross=LAST
+  meas dc pb0 find v(pb) when vid=0 cross=LAST
   let drop0 = vdd - cm0
   set point = "$&vref0 $&vb0 $&vid_lo $&vid_hi $&vb_lo $&vb_hi"
   set drop0 = "$&drop0"

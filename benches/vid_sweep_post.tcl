@@ -79,6 +79,24 @@ proc vid_sweep::offset_budget {amplifier_mv comparator_mv} {
     return [expr {hypot($amplifier_mv, $comparator_mv)}]
 }
 
+# The trim current raises VREF with the code, so settled points out of
+# order mean that a sweep settled on another crossing of Vid
+proc vid_sweep::check_order {points log} {
+    variable codes
+    set previous ""
+    foreach code $codes {
+        if {![dict exists $points $code]} {
+            error "no vid_point line for code $code in $log"
+        }
+        set vref [dict get $points $code vref0]
+        if {$previous ne "" && $vref <= [lindex $previous 1]} {
+            error [format "settled VREF of code %d (%.4f V) is not above that of code %d (%.4f V) in %s" \
+                    $code $vref [lindex $previous 0] [lindex $previous 1] $log]
+        }
+        set previous [list $code $vref]
+    }
+}
+
 proc vid_sweep::main {arguments} {
     variable codes
     if {[llength $arguments] ni {2 3}} {
@@ -97,6 +115,7 @@ proc vid_sweep::main {arguments} {
     set rise {}
     set gains {}
     puts [format "offset_budget_mv = %.3f" $offset_mv]
+    check_order $points $log
     foreach code $codes {
         if {![dict exists $points $code]} {
             error "no vid_point line for code $code in $log"

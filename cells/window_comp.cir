@@ -84,6 +84,7 @@ XMgate_sense gate_mirror AMP_GATE gate_tail VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 
 XMgate_reference VDDA gate_level gate_tail VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 ; matched to the sense device
 XMgate_diode gate_mirror gate_mirror VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 m=1 ; carries the sense share of the tail
 XMgate_copy gate_high gate_mirror VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; twice the sense share against the sink, trips at a balanced pair
+XMgate_bleed gate_mirror nbias VSS VSS sg13_hv_nmos w=0.3u l=100u ng=1 m=1 ; about 0.05 uA keeps the diode on when A1 is far below the level, where the DC sweeps of the drift bench at 3.6 V did not converge
 XMgate_sink gate_high nbias VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1 ; 0.25 uA, equal to the tail
 XMpd_n_n pd_n PD_HV VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
 XMpd_n_p pd_n PD_HV VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic

@@ -414,171 +414,177 @@ C {lab_pin.sym} 1660 2460 0 0 {name=p260 lab=gate_mirror}
 C {lab_pin.sym} 1700 2430 0 0 {name=p261 lab=VDDA}
 C {lab_pin.sym} 1700 2460 0 0 {name=p262 lab=VDDA}
 T {twice the sense share against the sink, trips at a balanced pair} 1720 2505 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2460 0 0 {name=Mgate_sink model=sg13_hv_nmos spiceprefix=X w=0.5u l=40u ng=1 m=1}
-C {lab_pin.sym} 2120 2430 0 0 {name=p263 lab=gate_high}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2460 0 0 {name=Mgate_bleed model=sg13_hv_nmos spiceprefix=X w=0.3u l=100u ng=1 m=1}
+C {lab_pin.sym} 2120 2430 0 0 {name=p263 lab=gate_mirror}
 C {lab_pin.sym} 2080 2460 0 0 {name=p264 lab=nbias}
 C {lab_pin.sym} 2120 2490 0 0 {name=p265 lab=VSS}
 C {lab_pin.sym} 2120 2460 0 0 {name=p266 lab=VSS}
-T {0.25 uA, equal to the tail} 2140 2505 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2660 0 0 {name=Mpd_n_n model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 20 2630 0 0 {name=p267 lab=pd_n}
-C {lab_pin.sym} -20 2660 0 0 {name=p268 lab=PD_HV}
+T {about 0.05 uA keeps the diode on when A1 is far below the level, where the DC sweeps of the drift bench at 3.6 V did not converge} 2140 2505 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2660 0 0 {name=Mgate_sink model=sg13_hv_nmos spiceprefix=X w=0.5u l=40u ng=1 m=1}
+C {lab_pin.sym} 20 2630 0 0 {name=p267 lab=gate_high}
+C {lab_pin.sym} -20 2660 0 0 {name=p268 lab=nbias}
 C {lab_pin.sym} 20 2690 0 0 {name=p269 lab=VSS}
 C {lab_pin.sym} 20 2660 0 0 {name=p270 lab=VSS}
-T {minimum logic} 40 2705 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2660 0 0 {name=Mpd_n_p model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 440 2690 0 0 {name=p271 lab=pd_n}
+T {0.25 uA, equal to the tail} 40 2705 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2660 0 0 {name=Mpd_n_n model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 440 2630 0 0 {name=p271 lab=pd_n}
 C {lab_pin.sym} 400 2660 0 0 {name=p272 lab=PD_HV}
-C {lab_pin.sym} 440 2630 0 0 {name=p273 lab=VDDA}
-C {lab_pin.sym} 440 2660 0 0 {name=p274 lab=VDDA}
+C {lab_pin.sym} 440 2690 0 0 {name=p273 lab=VSS}
+C {lab_pin.sym} 440 2660 0 0 {name=p274 lab=VSS}
 T {minimum logic} 460 2705 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2660 0 0 {name=Mgate_off model=sg13_hv_pmos spiceprefix=X w=0.5u l=1u ng=1 m=1}
-C {lab_pin.sym} 860 2690 0 0 {name=p275 lab=gate_high}
-C {lab_pin.sym} 820 2660 0 0 {name=p276 lab=pd_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2660 0 0 {name=Mpd_n_p model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 860 2690 0 0 {name=p275 lab=pd_n}
+C {lab_pin.sym} 820 2660 0 0 {name=p276 lab=PD_HV}
 C {lab_pin.sym} 860 2630 0 0 {name=p277 lab=VDDA}
 C {lab_pin.sym} 860 2660 0 0 {name=p278 lab=VDDA}
-T {small, reads as high in power-down} 880 2705 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2660 0 0 {name=Mgate_ok_n model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 1280 2630 0 0 {name=p279 lab=amp_gate_ok}
-C {lab_pin.sym} 1240 2660 0 0 {name=p280 lab=gate_high}
-C {lab_pin.sym} 1280 2690 0 0 {name=p281 lab=VSS}
-C {lab_pin.sym} 1280 2660 0 0 {name=p282 lab=VSS}
-T {minimum logic} 1300 2705 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2660 0 0 {name=Mgate_ok_p model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 1700 2690 0 0 {name=p283 lab=amp_gate_ok}
+T {minimum logic} 880 2705 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2660 0 0 {name=Mgate_off model=sg13_hv_pmos spiceprefix=X w=0.5u l=1u ng=1 m=1}
+C {lab_pin.sym} 1280 2690 0 0 {name=p279 lab=gate_high}
+C {lab_pin.sym} 1240 2660 0 0 {name=p280 lab=pd_n}
+C {lab_pin.sym} 1280 2630 0 0 {name=p281 lab=VDDA}
+C {lab_pin.sym} 1280 2660 0 0 {name=p282 lab=VDDA}
+T {small, reads as high in power-down} 1300 2705 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2660 0 0 {name=Mgate_ok_n model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1700 2630 0 0 {name=p283 lab=amp_gate_ok}
 C {lab_pin.sym} 1660 2660 0 0 {name=p284 lab=gate_high}
-C {lab_pin.sym} 1700 2630 0 0 {name=p285 lab=VDDA}
-C {lab_pin.sym} 1700 2660 0 0 {name=p286 lab=VDDA}
+C {lab_pin.sym} 1700 2690 0 0 {name=p285 lab=VSS}
+C {lab_pin.sym} 1700 2660 0 0 {name=p286 lab=VSS}
 T {minimum logic} 1720 2705 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2660 0 0 {name=Mlimits_p1 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 2120 2690 0 0 {name=p287 lab=limits_stack1}
-C {lab_pin.sym} 2080 2660 0 0 {name=p288 lab=upper_fault}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2660 0 0 {name=Mgate_ok_p model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2120 2690 0 0 {name=p287 lab=amp_gate_ok}
+C {lab_pin.sym} 2080 2660 0 0 {name=p288 lab=gate_high}
 C {lab_pin.sym} 2120 2630 0 0 {name=p289 lab=VDDA}
 C {lab_pin.sym} 2120 2660 0 0 {name=p290 lab=VDDA}
 T {minimum logic} 2140 2705 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=Mlimits_p2 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 20 2890 0 0 {name=p291 lab=limits_stack2}
-C {lab_pin.sym} -20 2860 0 0 {name=p292 lab=lower_fault}
-C {lab_pin.sym} 20 2830 0 0 {name=p293 lab=limits_stack1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=Mlimits_p1 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 20 2890 0 0 {name=p291 lab=limits_stack1}
+C {lab_pin.sym} -20 2860 0 0 {name=p292 lab=upper_fault}
+C {lab_pin.sym} 20 2830 0 0 {name=p293 lab=VDDA}
 C {lab_pin.sym} 20 2860 0 0 {name=p294 lab=VDDA}
 T {minimum logic} 40 2905 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2860 0 0 {name=Mlimits_p3 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 440 2890 0 0 {name=p295 lab=limits_ok}
-C {lab_pin.sym} 400 2860 0 0 {name=p296 lab=vref_low}
-C {lab_pin.sym} 440 2830 0 0 {name=p297 lab=limits_stack2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2860 0 0 {name=Mlimits_p2 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 440 2890 0 0 {name=p295 lab=limits_stack2}
+C {lab_pin.sym} 400 2860 0 0 {name=p296 lab=lower_fault}
+C {lab_pin.sym} 440 2830 0 0 {name=p297 lab=limits_stack1}
 C {lab_pin.sym} 440 2860 0 0 {name=p298 lab=VDDA}
 T {minimum logic} 460 2905 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2860 0 0 {name=Mlimits_n1 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 860 2830 0 0 {name=p299 lab=limits_ok}
-C {lab_pin.sym} 820 2860 0 0 {name=p300 lab=upper_fault}
-C {lab_pin.sym} 860 2890 0 0 {name=p301 lab=VSS}
-C {lab_pin.sym} 860 2860 0 0 {name=p302 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2860 0 0 {name=Mlimits_p3 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 860 2890 0 0 {name=p299 lab=limits_ok}
+C {lab_pin.sym} 820 2860 0 0 {name=p300 lab=vref_low}
+C {lab_pin.sym} 860 2830 0 0 {name=p301 lab=limits_stack2}
+C {lab_pin.sym} 860 2860 0 0 {name=p302 lab=VDDA}
 T {minimum logic} 880 2905 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2860 0 0 {name=Mlimits_n2 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2860 0 0 {name=Mlimits_n1 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1280 2830 0 0 {name=p303 lab=limits_ok}
-C {lab_pin.sym} 1240 2860 0 0 {name=p304 lab=lower_fault}
+C {lab_pin.sym} 1240 2860 0 0 {name=p304 lab=upper_fault}
 C {lab_pin.sym} 1280 2890 0 0 {name=p305 lab=VSS}
 C {lab_pin.sym} 1280 2860 0 0 {name=p306 lab=VSS}
 T {minimum logic} 1300 2905 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2860 0 0 {name=Mlimits_n3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2860 0 0 {name=Mlimits_n2 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1700 2830 0 0 {name=p307 lab=limits_ok}
-C {lab_pin.sym} 1660 2860 0 0 {name=p308 lab=vref_low}
+C {lab_pin.sym} 1660 2860 0 0 {name=p308 lab=lower_fault}
 C {lab_pin.sym} 1700 2890 0 0 {name=p309 lab=VSS}
 C {lab_pin.sym} 1700 2860 0 0 {name=p310 lab=VSS}
 T {minimum logic} 1720 2905 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2860 0 0 {name=Mnot_ready_p1 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 2120 2890 0 0 {name=p311 lab=not_ready}
-C {lab_pin.sym} 2080 2860 0 0 {name=p312 lab=limits_ok}
-C {lab_pin.sym} 2120 2830 0 0 {name=p313 lab=VDDA}
-C {lab_pin.sym} 2120 2860 0 0 {name=p314 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2860 0 0 {name=Mlimits_n3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2120 2830 0 0 {name=p311 lab=limits_ok}
+C {lab_pin.sym} 2080 2860 0 0 {name=p312 lab=vref_low}
+C {lab_pin.sym} 2120 2890 0 0 {name=p313 lab=VSS}
+C {lab_pin.sym} 2120 2860 0 0 {name=p314 lab=VSS}
 T {minimum logic} 2140 2905 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3060 0 0 {name=Mnot_ready_p2 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3060 0 0 {name=Mnot_ready_p1 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 20 3090 0 0 {name=p315 lab=not_ready}
-C {lab_pin.sym} -20 3060 0 0 {name=p316 lab=amp_gate_ok}
+C {lab_pin.sym} -20 3060 0 0 {name=p316 lab=limits_ok}
 C {lab_pin.sym} 20 3030 0 0 {name=p317 lab=VDDA}
 C {lab_pin.sym} 20 3060 0 0 {name=p318 lab=VDDA}
 T {minimum logic} 40 3105 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 3060 0 0 {name=Mnot_ready_p3 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3060 0 0 {name=Mnot_ready_p2 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 440 3090 0 0 {name=p319 lab=not_ready}
-C {lab_pin.sym} 400 3060 0 0 {name=p320 lab=CORE_OK}
+C {lab_pin.sym} 400 3060 0 0 {name=p320 lab=amp_gate_ok}
 C {lab_pin.sym} 440 3030 0 0 {name=p321 lab=VDDA}
 C {lab_pin.sym} 440 3060 0 0 {name=p322 lab=VDDA}
 T {minimum logic} 460 3105 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3060 0 0 {name=Mnot_ready_n1 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 860 3030 0 0 {name=p323 lab=not_ready}
-C {lab_pin.sym} 820 3060 0 0 {name=p324 lab=limits_ok}
-C {lab_pin.sym} 860 3090 0 0 {name=p325 lab=ready_stack1}
-C {lab_pin.sym} 860 3060 0 0 {name=p326 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3060 0 0 {name=Mnot_ready_p3 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 860 3090 0 0 {name=p323 lab=not_ready}
+C {lab_pin.sym} 820 3060 0 0 {name=p324 lab=CORE_OK}
+C {lab_pin.sym} 860 3030 0 0 {name=p325 lab=VDDA}
+C {lab_pin.sym} 860 3060 0 0 {name=p326 lab=VDDA}
 T {minimum logic} 880 3105 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3060 0 0 {name=Mnot_ready_n2 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 1280 3030 0 0 {name=p327 lab=ready_stack1}
-C {lab_pin.sym} 1240 3060 0 0 {name=p328 lab=amp_gate_ok}
-C {lab_pin.sym} 1280 3090 0 0 {name=p329 lab=ready_stack2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3060 0 0 {name=Mnot_ready_n1 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1280 3030 0 0 {name=p327 lab=not_ready}
+C {lab_pin.sym} 1240 3060 0 0 {name=p328 lab=limits_ok}
+C {lab_pin.sym} 1280 3090 0 0 {name=p329 lab=ready_stack1}
 C {lab_pin.sym} 1280 3060 0 0 {name=p330 lab=VSS}
 T {minimum logic} 1300 3105 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3060 0 0 {name=Mnot_ready_n3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 1700 3030 0 0 {name=p331 lab=ready_stack2}
-C {lab_pin.sym} 1660 3060 0 0 {name=p332 lab=CORE_OK}
-C {lab_pin.sym} 1700 3090 0 0 {name=p333 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3060 0 0 {name=Mnot_ready_n2 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1700 3030 0 0 {name=p331 lab=ready_stack1}
+C {lab_pin.sym} 1660 3060 0 0 {name=p332 lab=amp_gate_ok}
+C {lab_pin.sym} 1700 3090 0 0 {name=p333 lab=ready_stack2}
 C {lab_pin.sym} 1700 3060 0 0 {name=p334 lab=VSS}
 T {minimum logic} 1720 3105 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 3060 0 0 {name=Mwin_limit model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=1}
-C {lab_pin.sym} 2120 3090 0 0 {name=p335 lab=win_stack1}
-C {lab_pin.sym} 2080 3060 0 0 {name=p336 lab=PBIAS}
-C {lab_pin.sym} 2120 3030 0 0 {name=p337 lab=VDDA}
-C {lab_pin.sym} 2120 3060 0 0 {name=p338 lab=VDDA}
-T {0.5 uA, so WIN_HV can rise only while biased} 2140 3105 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3260 0 0 {name=Mwin_p1 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 20 3290 0 0 {name=p339 lab=win_stack2}
-C {lab_pin.sym} -20 3260 0 0 {name=p340 lab=PD_HV}
-C {lab_pin.sym} 20 3230 0 0 {name=p341 lab=win_stack1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3060 0 0 {name=Mnot_ready_n3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2120 3030 0 0 {name=p335 lab=ready_stack2}
+C {lab_pin.sym} 2080 3060 0 0 {name=p336 lab=CORE_OK}
+C {lab_pin.sym} 2120 3090 0 0 {name=p337 lab=VSS}
+C {lab_pin.sym} 2120 3060 0 0 {name=p338 lab=VSS}
+T {minimum logic} 2140 3105 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3260 0 0 {name=Mwin_limit model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=1}
+C {lab_pin.sym} 20 3290 0 0 {name=p339 lab=win_stack1}
+C {lab_pin.sym} -20 3260 0 0 {name=p340 lab=PBIAS}
+C {lab_pin.sym} 20 3230 0 0 {name=p341 lab=VDDA}
 C {lab_pin.sym} 20 3260 0 0 {name=p342 lab=VDDA}
-T {minimum logic} 40 3305 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 3260 0 0 {name=Mwin_p2 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 440 3290 0 0 {name=p343 lab=win_hv}
-C {lab_pin.sym} 400 3260 0 0 {name=p344 lab=not_ready}
-C {lab_pin.sym} 440 3230 0 0 {name=p345 lab=win_stack2}
+T {0.5 uA, so WIN_HV can rise only while biased} 40 3305 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3260 0 0 {name=Mwin_p1 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 440 3290 0 0 {name=p343 lab=win_stack2}
+C {lab_pin.sym} 400 3260 0 0 {name=p344 lab=PD_HV}
+C {lab_pin.sym} 440 3230 0 0 {name=p345 lab=win_stack1}
 C {lab_pin.sym} 440 3260 0 0 {name=p346 lab=VDDA}
 T {minimum logic} 460 3305 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3260 0 0 {name=Mwin_n1 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 860 3230 0 0 {name=p347 lab=win_hv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3260 0 0 {name=Mwin_p2 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 860 3290 0 0 {name=p347 lab=win_hv}
 C {lab_pin.sym} 820 3260 0 0 {name=p348 lab=not_ready}
-C {lab_pin.sym} 860 3290 0 0 {name=p349 lab=VSS}
-C {lab_pin.sym} 860 3260 0 0 {name=p350 lab=VSS}
+C {lab_pin.sym} 860 3230 0 0 {name=p349 lab=win_stack2}
+C {lab_pin.sym} 860 3260 0 0 {name=p350 lab=VDDA}
 T {minimum logic} 880 3305 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3260 0 0 {name=Mwin_n2 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3260 0 0 {name=Mwin_n1 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1280 3230 0 0 {name=p351 lab=win_hv}
-C {lab_pin.sym} 1240 3260 0 0 {name=p352 lab=PD_HV}
+C {lab_pin.sym} 1240 3260 0 0 {name=p352 lab=not_ready}
 C {lab_pin.sym} 1280 3290 0 0 {name=p353 lab=VSS}
 C {lab_pin.sym} 1280 3260 0 0 {name=p354 lab=VSS}
 T {minimum logic} 1300 3305 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3260 0 0 {name=Mwin_weak model=sg13_hv_nmos spiceprefix=X w=0.5u l=50u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3260 0 0 {name=Mwin_n2 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1700 3230 0 0 {name=p355 lab=win_hv}
-C {lab_pin.sym} 1660 3260 0 0 {name=p356 lab=VDD_CORE}
+C {lab_pin.sym} 1660 3260 0 0 {name=p356 lab=PD_HV}
 C {lab_pin.sym} 1700 3290 0 0 {name=p357 lab=VSS}
 C {lab_pin.sym} 1700 3260 0 0 {name=p358 lab=VSS}
-T {long, about 0.15 uA, holds WIN_HV low without VDDA or bias} 1720 3305 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3260 0 0 {name=Mwin_n_n model=sg13_hv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 2120 3230 0 0 {name=p359 lab=win_n}
-C {lab_pin.sym} 2080 3260 0 0 {name=p360 lab=win_hv}
+T {minimum logic} 1720 3305 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3260 0 0 {name=Mwin_weak model=sg13_hv_nmos spiceprefix=X w=0.5u l=50u ng=1 m=1}
+C {lab_pin.sym} 2120 3230 0 0 {name=p359 lab=win_hv}
+C {lab_pin.sym} 2080 3260 0 0 {name=p360 lab=VDD_CORE}
 C {lab_pin.sym} 2120 3290 0 0 {name=p361 lab=VSS}
 C {lab_pin.sym} 2120 3260 0 0 {name=p362 lab=VSS}
-T {thick oxide takes the VDDA swing at the gate} 2140 3305 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3460 0 0 {name=Mwin_n_p model=sg13_hv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 20 3490 0 0 {name=p363 lab=win_n}
+T {long, about 0.15 uA, holds WIN_HV low without VDDA or bias} 2140 3305 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3460 0 0 {name=Mwin_n_n model=sg13_hv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 20 3430 0 0 {name=p363 lab=win_n}
 C {lab_pin.sym} -20 3460 0 0 {name=p364 lab=win_hv}
-C {lab_pin.sym} 20 3430 0 0 {name=p365 lab=VDD_CORE}
-C {lab_pin.sym} 20 3460 0 0 {name=p366 lab=VDD_CORE}
+C {lab_pin.sym} 20 3490 0 0 {name=p365 lab=VSS}
+C {lab_pin.sym} 20 3460 0 0 {name=p366 lab=VSS}
 T {thick oxide takes the VDDA swing at the gate} 40 3505 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3460 0 0 {name=Mwin_out_n model=sg13_hv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 440 3430 0 0 {name=p367 lab=WIN}
-C {lab_pin.sym} 400 3460 0 0 {name=p368 lab=win_n}
-C {lab_pin.sym} 440 3490 0 0 {name=p369 lab=VSS}
-C {lab_pin.sym} 440 3460 0 0 {name=p370 lab=VSS}
-T {drives the core logic input} 460 3505 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 3460 0 0 {name=Mwin_out_p model=sg13_hv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 860 3490 0 0 {name=p371 lab=WIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3460 0 0 {name=Mwin_n_p model=sg13_hv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 440 3490 0 0 {name=p367 lab=win_n}
+C {lab_pin.sym} 400 3460 0 0 {name=p368 lab=win_hv}
+C {lab_pin.sym} 440 3430 0 0 {name=p369 lab=VDD_CORE}
+C {lab_pin.sym} 440 3460 0 0 {name=p370 lab=VDD_CORE}
+T {thick oxide takes the VDDA swing at the gate} 460 3505 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 3460 0 0 {name=Mwin_out_n model=sg13_hv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 860 3430 0 0 {name=p371 lab=WIN}
 C {lab_pin.sym} 820 3460 0 0 {name=p372 lab=win_n}
-C {lab_pin.sym} 860 3430 0 0 {name=p373 lab=VDD_CORE}
-C {lab_pin.sym} 860 3460 0 0 {name=p374 lab=VDD_CORE}
+C {lab_pin.sym} 860 3490 0 0 {name=p373 lab=VSS}
+C {lab_pin.sym} 860 3460 0 0 {name=p374 lab=VSS}
 T {drives the core logic input} 880 3505 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3460 0 0 {name=Mwin_out_p model=sg13_hv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1280 3490 0 0 {name=p375 lab=WIN}
+C {lab_pin.sym} 1240 3460 0 0 {name=p376 lab=win_n}
+C {lab_pin.sym} 1280 3430 0 0 {name=p377 lab=VDD_CORE}
+C {lab_pin.sym} 1280 3460 0 0 {name=p378 lab=VDD_CORE}
+T {drives the core logic input} 1300 3505 0 0 0.15 0.15 {layer=8}

@@ -621,6 +621,19 @@ Node tables after the gate check
     every node of the table, so it failed on the old name of A1 until the
     tables were written again.
 
+Drift sweep at 3.6 V through the gate check
+    The whole CI run on commit 85d44f5 found no operating point for the
+    drift bench's temperature sweep at tt and 3.6 V without ngspice's
+    transient fallback, which the bench refuses. The same bench on the
+    cells without the gate check converged (6.389 and 5.654 ppm/C). At
+    3.6 V A1 sits far below the gate level, the sense device is off, and
+    the PMOS diode gate_mirror carries no current at all, so its node is
+    held only by leakage. XMgate_bleed now draws about 0.05 uA from it
+    through a 0.3u/100u NMOS on nbias, which keeps the diode on and moves
+    the trip point by a few tens of mV of A1. The drift bench at tt and
+    3.6 V then gives 5.654 ppm/C again (``signoff sim
+    signoff/incurveref.toml drift --corner tt --at vdd=3.6``).
+
 Cost of the ramp bench
     The clock runs through the whole ramp, so the 50 us ramp is the longest
     run: 173, 542 and 165 CPU s at tt, slow_cold and fast_hot, and the nine

@@ -92,6 +92,10 @@ test main-missing-code {a log without code 31 fails the run} -body {
     run_post [file join $cases vid_sweep_two_codes.log]
 } -returnCodes error -match glob -result {*no vid_point line for code 31*}
 
+test main-order {a code whose settled VREF is below the code before it fails the run} -body {
+    run_post [file join $cases vid_sweep_out_of_order.log]
+} -returnCodes error -match glob -result {*code 16 (1.1300 V) is not above that of code 0 (1.1600 V)*}
+
 test main-missing-log {a missing log fails the run} -body {
     run_post [file join $cases no_such_vid_sweep.log]
 } -returnCodes error -match glob -result {*is missing*}
