@@ -632,7 +632,13 @@ Drift sweep at 3.6 V through the gate check
     through a 0.3u/100u NMOS on nbias, which keeps the diode on and moves
     the trip point by a few tens of mV of A1. The drift bench at tt and
     3.6 V then gives 5.654 ppm/C again (``signoff sim
-    signoff/incurveref.toml drift --corner tt --at vdd=3.6``).
+    signoff/incurveref.toml drift --corner tt --at vdd=3.6``). It cost
+    wake-up time: the sim bench, whose deck did not change, gave READY
+    after 6.05 us at slow_cold in the whole run on commit a89c190 against
+    5.80 us on 85d44f5. We expect that the
+    bleed, on a longer device than the sink it works against, holds the
+    check at "not ok" for longer while nbias comes up, but this was not
+    traced.
 
 Cost of the ramp bench
     The clock runs through the whole ramp, so the 50 us ramp is the longest
@@ -1337,3 +1343,51 @@ Left for the next cut:
 - The wake bench keeps its clock running from 0.2 us before PD release,
   and the clocked settling up to READY is 57 % of its tt points.
 
+
+After the merge
+~~~~~~~~~~~~~~~
+
+``.options xtrtol=7`` is now in the configuration's options, so it reaches
+every deck. The ramp bench at fast_hot and the wake bench at slow_cold gave
+the same row figures with it as without (signoff sim on the merged cells).
+The wake, startup, pd_pulse, core_late and core_late_wake decks take a
+largest step of 100 ns, which only matters where the macro is quiet and
+unclocked (the 50 us ramp with PD high, the microseconds before VDD_CORE
+comes). The offset rows got their 30 samples at every corner, and
+gate_high runs at tt only.
+
+Two whole runs of .ci/run on clean clones followed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - CPU-minutes
+     - wall
+     - wake, CPU-s
+     - ramp, CPU-s
+     - supply_step, CPU-s
+     - pd_pulse, CPU-s
+   * - 85d44f5
+     - 149.0
+     - 25 min
+     - 2802
+     - 1485
+     - 506
+     - 492
+   * - a89c190
+     - 201.6
+     - 35 min
+     - 3597
+     - 1921
+     - 1042
+     - 974
+
+supply_step and sim did not change between the two, yet took 2.1 and 1.7
+times the CPU time in the second run, and supply_step at tt alone took
+79 CPU-s right after it. CPU time under a full machine moves by a third
+from one run to the next here, so a budget of 150 CPU-minutes needs a
+run that is well below it, and the present one is not. The next cuts are
+the ones listed above that remain (the wake rows that run twice at
+slow_cold, make sim repeating the slow_cold sim run), and a clocked stretch
+that ends sooner after READY in every clocked deck.

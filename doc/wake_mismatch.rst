@@ -2,30 +2,28 @@ Wake-up across mismatch
 =======================
 
 The wake bench ramps VDDA to 3.0 V in 1 us with PD high, releases PD 1 us
-after the ramp and runs on for 9 us, with 5 pF on VREF, code 16 and the
-sequencer in Icarus. The wake-up time (wake_us) runs from PD release to
-VREF within 0.1 % of its final value with READY high. The specification's
-limit is 8 us on every sample, and we aim at 6.5 us. The locked
-wake_mismatch row takes its 10 samples at tt only, so the slow and fast
-corners are run here as a make target, outside CI.
+after the ramp and runs on until 2 us after READY rises (9 us after the
+release if it never does), with 5 pF on VREF, code 16 and the sequencer in
+Icarus. The wake-up time (wake_us) runs from PD release to VREF within
+0.1 % of its final value with READY high. The specification's limit is
+8 us on every sample, and we aim at 6.5 us. The locked wake_mismatch row
+takes its 10 samples at tt only, so the slow and fast corners are run here
+as a make target, outside CI.
 
 Run
 ---
 
-The cells are those of commit e5535c7 (branch h-window, whose later
-commits change documents and the pending list only). ``make wake-mismatch`` ran on that commit,
-that is ``signoff sim signoff/incurveref.toml wake --corner CORNER
---samples 10 --at vdd=3.0 --at ramp=1u`` for slow_cold and then fast_hot,
-with the seeds that signoff gives each sample. It ran one simulation at a
-time and took 3270 CPU-s in 55 minutes. The target exits 2, because a
-slow_cold sample failed.
+The cells are those of commit a89c190, after reviews R24 to R26. The run
+used the commands of ``make wake-mismatch`` with three simulations at a
+time, that is::
 
-The fast_hot run empties the bench's folder, so the figures of slow_cold
-samples 8 to 10 were lost with it. The slow_cold corner was therefore run
-again alone with the same command and ``--out
-build/signoff/wake_mismatch_slow_cold``. It took 2406 CPU-s in 40
-minutes, and every figure it shares with the first run (the nominal run
-and samples 1 to 7) came out the same to the printed digit.
+    signoff sim signoff/incurveref.toml wake --corner CORNER --samples 10 \
+        --at vdd=3.0 --at ramp=1u -j 3 --out build/wake_mismatch/CORNER
+
+for slow_cold and then fast_hot, with the seeds that signoff gives each
+sample. The rows of the tables below were typed out from each sample's
+post.log by ``python3 scripts/wake_mismatch_table.py
+build/wake_mismatch/CORNER CORNER``.
 
 Results
 -------
@@ -45,11 +43,11 @@ and to WIN high for good.
      - settled, us
      - WIN, us
    * - none
-     - 5.75
-     - 0.0102
-     - 2.65
-     - 5.28
-     - 4.06
+     - 6.05
+     - 0.0028
+     - 2.66
+     - 5.29
+     - 4.35
    * - 1
      - failed: READY low at the end
      -
@@ -57,59 +55,59 @@ and to WIN high for good.
      -
      -
    * - 2
-     - 5.95
-     - 0.0070
-     - 2.73
-     - 5.39
-     - 4.29
+     - 7.60
+     - 0.0001
+     - 2.74
+     - 5.41
+     - 5.93
    * - 3
-     - 6.80
-     - 0.0003
+     - 6.05
+     - 0.0026
      - 2.66
-     - 5.28
-     - 5.14
+     - 5.29
+     - 4.40
    * - 4
-     - 5.50
-     - 0.0270
-     - 2.58
-     - 5.19
-     - 3.84
-   * - 5
      - 5.75
-     - 0.0138
-     - 2.64
+     - 0.0081
+     - 2.58
+     - 5.20
+     - 4.08
+   * - 5
+     - 6.00
+     - 0.0050
+     - 2.65
      - 5.31
-     - 4.09
+     - 4.32
    * - 6
-     - 5.80
-     - 0.0087
+     - 7.60
+     - 0.0001
      - 2.66
      - 5.26
-     - 4.12
+     - 5.91
    * - 7
      - 7.55
      - 0.0001
-     - 2.61
-     - 5.24
-     - 5.88
+     - 2.62
+     - 5.25
+     - 5.89
    * - 8
-     - 7.25
+     - 7.30
      - 0.0001
-     - 2.28
-     - 4.93
-     - 5.56
+     - 2.29
+     - 4.99
+     - 5.64
    * - 9
-     - 6.90
+     - 6.95
      - 0.0002
-     - 2.66
-     - 5.26
+     - 2.67
+     - 5.27
      - 5.25
    * - 10
-     - 5.65
-     - 0.0095
-     - 2.57
+     - 5.75
+     - 0.0062
+     - 2.58
      - 5.17
-     - 3.98
+     - 4.05
 
 .. list-table:: fast_hot, 3.0 V, 1 us ramp
    :header-rows: 1
@@ -121,92 +119,82 @@ and to WIN high for good.
      - settled, us
      - WIN, us
    * - none
-     - 4.60
-     - 0.0939
+     - 4.80
+     - 0.0163
      - 0.99
      - 4.60
-     - 2.94
+     - 3.10
    * - 1
-     - 7.15
+     - 7.30
      - 0.0000
      - 0.99
      - 4.61
-     - 5.49
+     - 5.63
    * - 2
-     - 4.65
-     - 0.0777
+     - 4.80
+     - 0.0164
      - 1.00
      - 4.63
-     - 2.97
+     - 3.14
    * - 3
-     - 4.59
-     - 0.1350
-     - 0.99
-     - 4.59
-     - 2.87
-   * - 4
-     - 4.61
-     - 0.2720
-     - 0.98
-     - 4.61
-     - 2.79
-   * - 5
-     - 4.66
-     - 0.1039
-     - 0.98
-     - 4.66
-     - 3.00
-   * - 6
-     - 4.60
-     - 0.0920
-     - 1.00
-     - 4.59
-     - 2.95
-   * - 7
-     - 4.60
-     - 0.0837
-     - 0.99
-     - 4.58
-     - 2.90
-   * - 8
      - 4.70
+     - 0.0268
+     - 0.99
+     - 4.59
+     - 3.03
+   * - 4
+     - 4.62
+     - 0.1111
+     - 0.99
+     - 4.62
+     - 2.94
+   * - 5
+     - 4.85
+     - 0.0156
+     - 0.98
+     - 4.66
+     - 3.18
+   * - 6
+     - 4.80
+     - 0.0117
+     - 1.00
+     - 4.60
+     - 3.12
+   * - 7
+     - 4.75
      - 0.0151
      - 0.99
+     - 4.59
+     - 3.06
+   * - 8
+     - 4.85
+     - 0.0132
+     - 0.99
      - 4.55
-     - 3.00
+     - 3.17
    * - 9
-     - 4.63
-     - 0.1689
+     - 4.70
+     - 0.0514
      - 0.99
      - 4.63
-     - 2.86
+     - 3.03
    * - 10
-     - 4.62
-     - 0.2259
+     - 4.70
+     - 0.0442
      - 1.01
-     - 4.62
-     - 2.84
+     - 4.63
+     - 3.00
 
 Every fast_hot sample meets the 8 us limit, the worst being sample 1 at
-7.15 us, and the READY error stays at or below 0.27 %. Five fast_hot
-samples (3, 4, 5, 9 and 10) have WIN before VREF is within 0.1 %, so their
-wake-up equals their settling time and they show the largest READY errors
-(0.10 to 0.27 %).
+7.30 us, and the READY error stays at or below 0.111 %. At slow_cold nine
+samples meet the limit, the worst being samples 2 and 6 at 7.60 us, and on
+sample 1 READY never rises: VREF settles, but the settled Vid of that sample
+lies outside its window's assert edges, which is the open offset budget of
+the READY window (review R31). Samples 2, 6, 7, 8 and 9 at slow_cold and
+sample 1 at fast_hot are over the 6.5 us aim. In each of them the time goes
+into WIN, which comes 0.9 to 2.5 us later than without mismatch, not into
+the kick or the settling.
 
-At slow_cold nine samples meet the limit, the worst being sample 7 at
-7.55 us. Samples 3, 7, 8 and 9 at slow_cold and sample 1 at fast_hot are
-over the 6.5 us aim. In each of them the time goes into WIN, which comes
-1.1 to 2.6 us later than without mismatch, not into the kick or the
-settling.
-
-Slow_cold sample 1 fails. VREF settles at 1.2074 V (1.2060 V without
-mismatch), but WIN never comes after PD release, so READY stays low to the
-end of the run, 9 us after the release. The window rejects this sample's
-own settled point, which is the offset budget of the READY window
-(design notes, attempts at the READY window budget) showing on a
-single sample.
-
-In every run WIN rises for about 0.1 us early in the supply ramp (from
-0.16 to 0.28 us at slow_cold and from 0.09 to 0.17 us at fast_hot), while
-VDDA is still below 0.9 V. PD is high then and holds the sequencer in
-reset, so READY stays low.
+The run before, on the cells of commit e5535c7 (before the gate check of
+reviews R25 and R26), gave the same picture: slow_cold sample 1 without
+READY, the worst other sample 7.55 us, and fast_hot within 7.15 us.
