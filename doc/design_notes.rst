@@ -640,6 +640,32 @@ Drift sweep at 3.6 V through the gate check
     check at "not ok" for longer while nbias comes up, but this was not
     traced.
 
+Wrong zero crossing in vid_sweep at 3.0 V and -40 C
+    In the whole CI run on commit 85d44f5 the vid_sweep bench at slow_cold
+    settled codes 16 and 31 at VREF 1.105 and 1.108 V with a load drop of
+    0.34 to 0.38 V, and the run stopped on a measure outside the sweep. With
+    the last zero crossing of the sweep taken, code 16 still settles at
+    1.124 V (load drop 0.73 V, VB/VREF 0.888 against 0.854 at code 0),
+    below code 0's 1.170 V, while the sim bench settles at 1.206 V there.
+    Nodesets from the tt node table moved code 16 to 1.130 V and made the
+    deck much slower once the gate check had its bleed. The same happens at
+    slow_fast_passives and not at slow_cold_3v6, so it comes with 3.0 V at
+    -40 C. The cause is not traced. The post script now refuses settled
+    points whose VREF does not rise with the code, so the bench fails at
+    slow_cold instead of printing a wrong window.
+
+Mismatch sample 1 at tt
+    After the instances of reviews R24 to R26 were added, every mismatch
+    sample got new draws, and in the whole CI runs on 85d44f5 and a89c190
+    sample 1 at tt never raised READY. The debug run (``signoff sim
+    signoff/incurveref.toml wake --corner tt --samples 2 --at vdd=3.0 --at
+    ramp=1u`` with the comparator's internal nodes saved) shows VREF settled
+    at 1.2026 V, A1 at 2.183 V with the gate check satisfied, and Vid
+    settling at -3.75 mV once the mirror degeneration is switched in near
+    5.9 us, where the lower comparator of that sample holds its fault.
+    This is the open window budget (review R31); there is no fix in the
+    cells yet.
+
 Cost of the ramp bench
     The clock runs through the whole ramp, so the 50 us ramp is the longest
     run: 173, 542 and 165 CPU s at tt, slow_cold and fast_hot, and the nine
