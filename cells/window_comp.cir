@@ -92,13 +92,38 @@ XMgate_off gate_high pd_n VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1 m=1 ; small, r
 XMgate_ok_n amp_gate_ok gate_high VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
 XMgate_ok_p amp_gate_ok gate_high VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
 
+* power-down levels of the comparator inputs
+* The tails also carry the n-wells of the 200 um2 pairs. A floating tail
+* leaks towards VSS in power-down, and its step back to VDDA at release
+* would lift the pair gates far above VDDA. All four sit at VDDA in
+* power-down, so the pairs stay off and every wake-up starts from the same
+* state. window1 and window2 follow through their resistors.
+XMupper_tail_hold upper_tail pd_n VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 ; minimum switch, only sets a level
+XMlower_tail_hold lower_tail pd_n VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 ; minimum switch, only sets a level
+XMshift1_hold shift1 pd_n VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 ; minimum switch, only sets a level
+XMshift2_hold shift2 pd_n VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 ; minimum switch, only sets a level
+
+* comparator pairs carrying their tails
+* A pair whose gates sit near VDDA carries no current, and its comparator
+* then reads inside the window. Each tail sits 1.1 to 1.9 V below VDDA once
+* its pair conducts and near VDDA while it is off, so WIN also waits for
+* both tails to come down.
+XMpairs_upper pairs_stack upper_tail VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=1 ; wide, beats the sink with little more than a threshold of drive
+XMpairs_lower pairs_live lower_tail pairs_stack VDDA sg13_hv_pmos w=4u l=1u ng=1 m=1 ; in series, so both pairs must conduct
+XMpairs_sink pairs_live nbias VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1 ; 0.25 uA
+XMpairs_off pairs_live PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; small, only sets a level in power-down
+XMpairs_idle_n pairs_idle pairs_live VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMpairs_idle_p pairs_idle pairs_live VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+
 * ready logic
 XMlimits_p1 limits_stack1 upper_fault VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
 XMlimits_p2 limits_stack2 lower_fault limits_stack1 VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
-XMlimits_p3 limits_ok vref_low limits_stack2 VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMlimits_p3 limits_stack3 vref_low limits_stack2 VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
+XMlimits_p4 limits_ok pairs_idle limits_stack3 VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
 XMlimits_n1 limits_ok upper_fault VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
 XMlimits_n2 limits_ok lower_fault VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
 XMlimits_n3 limits_ok vref_low VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
+XMlimits_n4 limits_ok pairs_idle VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum logic
 XMnot_ready_p1 not_ready limits_ok VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
 XMnot_ready_p2 not_ready amp_gate_ok VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
 XMnot_ready_p3 not_ready CORE_OK VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; minimum logic
