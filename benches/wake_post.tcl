@@ -85,11 +85,37 @@ proc wake::parts {path figures} {
             comparator_us [expr {($win - $settled) * 1e6}]]
 }
 
+# A run that must start from the operating point: ngspice's log beside the
+# table has to show the initial solution, and not the transient fallback,
+# which is only 10 us of simulation from the starting guess.
+proc wake::check_operating_point {path} {
+    if {![file isfile $path]} {
+        error "ngspice log $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string first "Transient op started" $text] >= 0} {
+        error "the operating point in $path came from the transient fallback"
+    }
+    if {[string first "Initial Transient Solution" $text] < 0} {
+        error "no operating point in $path"
+    }
+}
+
 proc wake::main {arguments} {
+    set from_op 0
+    if {[lindex $arguments 0] eq "-from-op"} {
+        set from_op 1
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] > 1} {
-        error "usage: tclsh benches/wake_post.tcl ?TABLE?"
+        error "usage: tclsh benches/wake_post.tcl ?-from-op? ?TABLE?"
     }
     set path [measure::run_file [lindex $arguments 0] wake.dat]
+    if {$from_op} {
+        check_operating_point [file join [file dirname $path] run.log]
+    }
     set vdd_core [measure::core_supply]
 
     set result [figures $path $vdd_core]

@@ -165,5 +165,55 @@ test script-8 {PD that never falls fails} -body {
     run_post wake_no_release.dat
 } -match glob -result {1 {wake_post: PD never falls*}}
 
+# start from the operating point
+test op-1 {a log with the initial solution and no fallback passes} -body {
+    wake::check_operating_point [file join $cases op_converged.log]
+} -result {}
+
+test op-2 {a log whose operating point came from the transient fallback fails} -body {
+    wake::check_operating_point [file join $cases op_fallback.log]
+} -returnCodes error -match glob -result {the operating point in *op_fallback.log came from the transient fallback}
+
+test op-3 {a log without an initial solution fails} -body {
+    wake::check_operating_point [file join $cases op_none.log]
+} -returnCodes error -match glob -result {no operating point in *op_none.log}
+
+test op-4 {a missing log fails} -body {
+    wake::check_operating_point [file join $cases no_such_run.log]
+} -returnCodes error -match glob -result {ngspice log *no_such_run.log is missing}
+
+# -from-op reads run.log beside the table
+proc run_from_op {log} {
+    global post cases scratch
+    set folder [file join $scratch from_op]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $cases wake_settle.dat] [file join $folder wake.dat]
+    file copy [file join $cases wake_settle_parts.dat] [file join $folder wake_parts.dat]
+    if {$log ne ""} {
+        file copy [file join $cases $log] [file join $folder run.log]
+    }
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD_CORE) 1.2
+    set status [catch {exec [info nameofexecutable] $post -from-op 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list $status [lindex [split $output \n] 0]
+}
+
+test script-9 {-from-op with a converged operating point prints the figures} -body {
+    run_from_op op_converged.log
+} -result {0 {wake_us = 3.0000}}
+
+test script-10 {-from-op with the transient fallback fails} -body {
+    run_from_op op_fallback.log
+} -match glob -result {1 {wake_post: the operating point in *run.log came from the transient fallback}}
+
+test script-11 {-from-op without a log fails} -body {
+    run_from_op ""
+} -match glob -result {1 {wake_post: ngspice log *run.log is missing}}
+
 file delete -force $scratch
 cleanupTests
