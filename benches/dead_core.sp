@@ -26,6 +26,9 @@ RT0 TRIM0 0 1k
 XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
 CLOAD VREF 0 5p
 
+* Sparse 1.3 in place of the configured KLU, with which the run stopped
+* on a timestep too small in the core at PD release at tt and fast_hot.
+.options sparse
 .tran 10n {t_release + 4u}
 
 .control
