@@ -666,6 +666,95 @@ Mismatch sample 1 at tt
     This is the open window budget (review R31); there is no fix in the
     cells yet.
 
+Wake-up after a settled power-down
+    The wake bench releases PD 1 us after the supply ramp, and no bench
+    released it from the power-down operating point, which a part reaches
+    within one frame at 125 C and within minutes at 27 C. In power-down
+    PBIAS sits at VDDA, so the tails of the two comparator pairs, which
+    also carry the n-wells of the 200 um2 pairs, were left floating. They
+    leak down towards VSS (0.34 V in the operating point at tt), and at
+    release the tail sources lift them back to VDDA within about 1 us. The
+    pairs' gate capacitance couples that step into shift1, shift2, window1
+    and window2, which rose to 5.5 V at tt, and the 1 uA sinks took about
+    4 us to bring them down to 1.3 V. The comparators held their faults
+    until then. From the operating point with PD high (the wake_settled
+    bench, PD and TRIM through sg13g2_buf_1, READY into sg13g2_inv_1, the
+    clock through 1 kOhm, the production code of each process) wake-up took 6.60 us at tt, 8.10 us
+    at ss, 3.0 V and 27 C, 8.90 us at slow_cold and 4.55 us at fast_hot
+    (``signoff sim signoff/incurveref.toml wake_settled --corner CORNER
+    --at code=CODE`` on commit 9fe6cc7's cells, with the Sparse solver of
+    that time). At slow_cold the operating point only came from ngspice's
+    transient fallback. With the clock through a sg13g2_buf_1 as well the
+    tt run gave the same wake-up but took 440 CPU-s in place of 76.
+
+    Attempt 1 held both tails, shift1 and shift2 at VDDA in power-down
+    through minimum PMOS switches on pd_n, so the pairs stay off and the
+    wake-up starts from one state. It met 8 us everywhere: 3.83, 4.85, 6.35
+    and 4.03 us. But the comparators now read inside the window as soon as
+    their second stages were biased, while the pair gates were still near
+    VDDA and the pairs carried no current. WIN rose 1.63 to 2.24 us after
+    release at tt, fast_hot and 27 C at ss, with VREF still 7 % low at
+    27 C, and READY rose with VREF 0.26, 0.24 and 0.38 % from its final
+    value there. That met the 0.5 % row only because VREF was close by the
+    time the count ended.
+
+    Attempt 2 keeps the switches and adds a check that both pairs carry
+    their tails: two 4u/1u PMOS in series, gated by the tails, against a
+    0.25 uA sink on nbias, which enters the NOR of the comparator faults.
+    Each tail sits 1.1 to 1.9 V below VDDA in service and at VDDA while its
+    pair is off. From the power-down operating point wake-up is now 4.60,
+    5.30, 5.65 and 4.03 us with READY errors of 0.0006, 0.008, 0.020 and
+    0.120 %. After the 1 us ramp the wake bench gives 4.60, 5.60 and
+    4.02 us at tt, slow_cold and fast_hot, so the wake-up no longer depends
+    on how long the macro sat in power-down. The remaining 0.12 % at
+    fast_hot is a dip of VREF that comes when the wake-up floor has decayed
+    and the error amplifier's mirror degeneration is switched back in, 1.5
+    to 3 us after CORE_OK at every corner. READY now rises about 1.7 us
+    after the comparators are valid, which can fall on that dip, and the
+    window holds WIN through it by design. In the whole run the worst case
+    is the wake bench at fast_hot, 3.0 V and the 50 us ramp, where the READY
+    error rose from 0.016 % to 0.350 % (limit 0.5 %).
+
+Solver time after the power-down holds
+    With the holds and the pair check in window_comp, the whole sign-off
+    run on the working copy stopped the ramp bench at slow_cold with the
+    50 us ramp after its 20-minute limit, and the wake bench at slow_cold
+    with the 1 us ramp took 343 CPU-s. The first 4 us of that ramp run
+    took 226 CPU-s against 70 on the cells before, with the same 5,500
+    Newton iterations, because ngspice's default solver, Sparse 1.3, spent
+    183 s factoring the matrix against 41 s. The holds alone gave 107 s
+    and the check alone 75 s. With KLU the same stretch took 22 s (26 s on
+    the cells before) and the wake run 81 s, with the same figures to the
+    fourth digit, so the configuration now selects KLU for every deck.
+
+    With KLU, most decks at slow_cold found their first operating point
+    only through ngspice's transient fallback, because at -40 C the
+    matrix was singular at FLOOR, a node that only gates touch while the
+    supplies are at zero, and dead_core stopped on a timestep too small
+    at 2 us. rshunt = 1e13, 1e13 Ohm from every node to VSS, removes both:
+    at 3.6 V it adds under 0.4 pA a node, and the sim bench at slow_cold
+    gives the same VREF (1.2060 V) and READY time (5.654 us) as before.
+    The leakage rows (iq_powerdown, core_late_absent_current) include it.
+    No deck runs .noise, which KLU does not support.
+
+    Two decks still differ under KLU. dead_core, where every npn saturates
+    against its held collector, stopped on a timestep too small at PD
+    release at tt and fast_hot, so that deck selects Sparse 1.3 again and
+    passes at every corner. vid_sweep at slow_cold, which gave no figure
+    before (a wrong zero crossing, review R28), now stops on a timestep
+    too small at VREF 1.101 V in its forced-VREF sweep; it is still on the
+    pending list.
+
+Convergence of the window_offset sweeps
+    The first whole run with the new cells, still on Sparse, lost two of
+    the 30 window_offset samples at slow_cold, each on a step of a DC
+    sweep far outside the window ("trouble with node pbias"). The cell's
+    edges were unchanged on every sample that converged. With KLU and
+    rshunt every sample of the three corners gives its edges, the same as
+    in the run on commit a89c190. Ten fast_hot samples reach one point of
+    a sweep only through ngspice's transient fallback, as some did with
+    Sparse.
+
 Cost of the ramp bench
     The clock runs through the whole ramp, so the 50 us ramp is the longest
     run: 173, 542 and 165 CPU s at tt, slow_cold and fast_hot, and the nine

@@ -16,7 +16,10 @@ row simulates the extracted core. While VDD_CORE is absent, core_sense holds
 every level shifter at PD, so the supplies may come up in either order.
 READY also waits until the follower's gate sits clear of VDDA, which holds
 it low below VDDA 2.71 to 2.78 V (DC sweeps at the three corners), also
-when PD is low while the supply ramps.
+when PD is low while the supply ramps, and until both window comparator
+pairs carry their tail current. In power-down the comparator inputs and
+tails are held at VDDA, so the wake-up starts from the same state however
+long the macro was powered down.
 
 The error amplifier departs from the specification's architecture, which
 names a two-stage Miller amplifier. It is one gain stage into an NMOS
@@ -46,7 +49,7 @@ the logic flow are still open (see `signoff/pending`).
                                    NMOS follower ──> VREF ──────────┘ (5 pF)
                                                      │
                        window_comp: |Vid| < Vwin, VREF off VSS, A1 off
-                       VDDA, CORE_OK, level-down ──> WIN
+                       VDDA, pairs biased, CORE_OK, level-down ──> WIN
                                                      │
                        CLK (20 MHz) ──> sequencer ──> READY (VDD_CORE)
 ```
