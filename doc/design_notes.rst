@@ -713,7 +713,10 @@ Wake-up after a settled power-down
     after the comparators are valid, which can fall on that dip, and the
     window holds WIN through it by design. In the whole run the worst case
     is the wake bench at fast_hot, 3.0 V and the 50 us ramp, where the READY
-    error rose from 0.016 % to 0.350 % (limit 0.5 %).
+    error rose from 0.016 % to 0.350 % (limit 0.5 %). The figures of this
+    paragraph come from signoff sim on the working copy with Sparse; the
+    whole run on commit 33eed64, with KLU and rshunt, gives the same to
+    within one clock cycle (4.65 us at tt).
 
 Solver time after the power-down holds
     With the holds and the pair check in window_comp, the whole sign-off
@@ -1506,3 +1509,8 @@ run that is well below it, and the present one is not. The next cuts are
 the ones listed above that remain (the wake rows that run twice at
 slow_cold, make sim repeating the slow_cold sim run), and a clocked stretch
 that ends sooner after READY in every clocked deck.
+
+With the KLU solver and the wake_settled bench, the whole .ci/run on a
+clean clone of commit 33eed64 took 129.5 CPU-minutes and 20 minutes on
+8 cores. wake took 1869 CPU-s against 3597, ramp 1323 against 1921, and
+supply_step 392 against 1042 on a89c190.

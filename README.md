@@ -70,51 +70,62 @@ the logic flow are still open (see `signoff/pending`).
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-a89c190 with an empty HOME, configuration signoff/incurveref.toml, with
+33eed64 with an empty HOME, configuration signoff/incurveref.toml, with
 bgr_core extracted (build/extracted/bgr_core_sim.spice) and every other
 block from its schematic. Limits are the specification's, and rows marked
 (own) are the project's. The run ended with SIGNOFF OPEN (everything that
-failed is on the pending list) and exit status 0, in 35 minutes on 8 cores
-and 201.6 CPU-minutes. That is over the 150 CPU-minute budget, and over the
-100 CPU-minutes and 25 minutes that this work aimed at (see "CPU time" below).
+failed is on the pending list), in 20 minutes on 8 cores and 129.5
+CPU-minutes. Every deck runs ngspice with the KLU solver and rshunt =
+1e13 (1e13 Ohm from each node to VSS), except dead_core, which runs on
+Sparse 1.3 (design notes, solver time after the power-down holds).
+
+Each wake-up row starts from a stated power-down state. The wake rows hold
+PD high while VDDA ramps and release it 1 us after the ramp. The
+wake_settled rows release PD from the power-down operating point, which a
+macro reaches after a long power-down, with TRIM at the production code
+of the process (16 at tt, 13 at slow_cold, 17 at fast_hot). pd_pulse
+releases PD after a 50 ns pulse with READY high, and core_late_wake keeps
+PD low and brings VDD_CORE up last.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | function_typical | 1.195 to 1.205 V at code 16 | 1.2011 | | | met |
 | function_corners | 1.1625 to 1.2375 V at code 16 | 1.2011 | 1.2060 | 1.1965 | met |
-| ready_rises | at most 8 us | 5.10 | 6.05 | 4.45 | met |
-| iq_active | at most 80 uA | 40.9 | | | met |
-| vref_trimmed, 30 samples a corner | 1.197 to 1.203 V | 1.199 to 1.201 | 1.1987 to 1.201 | 1.199 to 1.2013 | met |
+| ready_rises | at most 8 us | 4.65 | 5.65 | 4.00 | met |
+| iq_active | at most 80 uA | 41.2 | | | met |
+| vref_trimmed, 30 samples a corner | 1.197 to 1.203 V | 1.1988 to 1.2013 | 1.1987 to 1.2012 | 1.1989 to 1.2013 | met |
 | vref_untrimmed_sigma (reported) | | 11.2 mV | | | reported |
 | drift at 3.0 and 3.6 V | at most 25 ppm/C | 6.4, 5.7 | 13.8, 11.5 | 6.6, 8.6 | met |
 | drift_typical (stretch) | at most 10 ppm/C | 6.4, 5.7 | | | met |
-| wake, three ramps | at most 8 us | 5.05 | 6.25 | 4.65 | met |
-| wake_typical (stretch) | at most 3 us | 5.05 | | | missed |
-| ready_safe at 3.0 V, three ramps | at most 0.5 % | 0.0006 | 0.0028 | 0.0163 | met |
-| ready_safe_enabled, three ramps with PD low | at most 0.5 % | 0.045 | 0.047 | 0.151 | met |
-| ready_safe_mismatch, 10 samples | at most 0.5 % | sample 1 gives no figure, the other nine 0.0015 at most | | | missed |
-| wake_mismatch, 10 samples | at most 8 us | sample 1 never raises READY, the other nine 6.35 at most | | | missed |
+| wake, three ramps, PD released 1 us after the ramp | at most 8 us | 4.60 | 5.60 | 4.03 | met |
+| wake_typical (stretch) | at most 3 us | 4.60 | | | missed |
+| ready_safe at 3.0 V, three ramps, PD released 1 us after the ramp | at most 0.5 % | 0.0015 | 0.025 | 0.350 | met |
+| ready_safe_enabled, three ramps with PD low | at most 0.5 % | 0.045 | 0.047 | 0.150 | met |
+| ready_safe_mismatch, 10 samples, PD released 1 us after a 1 us ramp | at most 0.5 % | sample 1 gives no figure, the other nine 0.0047 at most | | | missed |
+| wake_mismatch, 10 samples, PD released 1 us after a 1 us ramp | at most 8 us | sample 1 never raises READY, the other nine 6.35 at most | | | missed |
+| wake_settled_typical, _slow, _fast (own), PD released from the power-down operating point | at most 8 us | 4.65 | 5.65 at -40 C, 5.30 at 27 C | 4.03 | met |
+| ready_safe_settled_typical, _slow, _fast (own), the same runs | at most 0.5 % | 0.0006 | 0.021 at -40 C, 0.008 at 27 C | 0.120 | met |
 | psrr, codes 0, 16 and 31 | at least 50 dB | 59.1 | 61.4 | 58.6 | met |
-| iq_powerdown | at most 0.5 uA | | | 0.026 | met |
+| iq_powerdown | at most 0.5 uA | | | 0.030 | met |
 | logic_leakage | reported | | | 0.85 uA | reported |
 | loop_phase_margin, 1 and 5 pF | at least 45 degrees | 66.6 | 69.8 | 62.2 | met |
 | loop_gain_margin, 1 and 5 pF | at least 10 dB | 14.0 | 15.1 | 12.8 | met |
 | startup, 100 ns and 50 us ramps | 1.1625 to 1.2375 V | 1.2011 | 1.2060 | 1.1965 | met |
-| trim_transient_agreement (own) | within 0.1 mV | -0.001 | 0.0 | 0.0 | met |
+| trim_transient_agreement (own) | within 0.1 mV | 0.0 | 0.0 | 0.0 | met |
 | local_loop_phase_margin (own) | at least 45 degrees | 79.9 | 82.4 | 78.7 | met |
 | local_loop_gain_margin (own) | at least 10 dB | 11.1 | 10.5 | 11.5 | met |
 | pd_pulse_drop (own) | at most 50 ns | 2.3 | 3.0 | 1.8 | met |
-| pd_pulse_rewake (own) | 1.6 to 8 us | 4.69 | 5.74 | 4.34 | met |
+| pd_pulse_rewake (own), after a 50 ns PD pulse | 1.6 to 8 us | 4.99 | 6.19 | 4.64 | met |
 | dead_core_ready (own) | READY within 0.1 V of 0 | 0 | 0 | 0 | met |
 | vdda_absent_ready (own) | READY within 0.1 V of 0 | 0 | 0 | 0 | met |
 | supply_step_ready_safe (own) | at most 0.5 % | 0.43 | 0.49 | 0.37 | met |
-| core_late_absent_current (own) | at most 0.5 uA | 0.0023 | 0.0012 | 0.023 | met |
+| core_late_absent_current (own) | at most 0.5 uA | 0.0020 | 0.0014 | 0.028 | met |
 | core_late_absent_vref (own) | at most 0.1 V | 0.002 | 0.002 | 0.002 | met |
 | core_late_ready (own) | READY within 0.1 V of 0 | 0.010 | 0.011 | 0.008 | met |
 | core_late_clear, core_late_cleared (own) | within 0.1 V of 0 | 0.002 | 0.002 | 0.002 | met |
-| core_late_wake (own) | at most 8 us | 5.10 | 6.10 | 4.45 | met |
-| core_late_ready_safe (own) | at most 0.5 % | 0.0005 | 0.0031 | 0.0164 | met |
-| gate_high_drop (own) | at most 1000 ns | 126 | | | met |
+| core_late_wake (own), PD low, VDD_CORE last | at most 8 us | 4.65 | 5.70 | 4.05 | met |
+| core_late_ready_safe (own) | at most 0.5 % | 0.0006 | 0.022 | 0.148 | met |
+| gate_high_drop (own) | at most 1000 ns | 125 | | | met |
 | amp_offset_budget (own), 3 sigma of 30 samples | -2.0 to 2.0 mV | -3.72 to 3.50 | -4.72 to 2.53 | -2.57 to 4.65 | missed |
 | comparator_upper_offset_budget (own) | 3.0 to 6.0 mV | -1.84 to 10.32 | -1.17 to 10.49 | -2.46 to 10.30 | missed |
 | comparator_lower_offset_budget (own) | -6.0 to -3.0 mV | -10.87 to 1.15 | -11.16 to 0.66 | -10.72 to 1.58 | missed |
@@ -127,8 +138,11 @@ bench also prints the rejection at 100 kHz and 1 MHz. ready_safe_enabled
 ramps VDDA to 3.0 V with PD held low and the clock running, and in the same
 run READY rose at VDDA 2.886, 2.853 and 2.964 V on the 50 us ramp (tt,
 slow_cold, fast_hot) and only once VDDA had arrived on the faster ramps.
-The window rows at slow_cold have no figure because the vid_sweep bench
-finds a wrong zero crossing there and now refuses it (review R28). The
+The ready_safe figure at fast_hot comes from the 50 us ramp, where READY
+rises while VREF dips as the amplifier's mirror degeneration is switched
+back in after the wake-up floor, and the window holds WIN through the dip.
+The window rows at slow_cold have no figure because the vid_sweep bench's
+forced-VREF sweep stops on a timestep too small there (review R28). The
 attempts at the open rows are in doc/design_notes.rst, the crossings of the
 specification's ranges in doc/crossings.rst and the wake-up across mismatch
 at slow_cold and fast_hot in doc/wake_mismatch.rst.
@@ -140,14 +154,12 @@ run with an area of 14453 um2. Its layout is in doc/bgr_core_layout.png.
 ### CPU time
 
 The same run printed each bench's CPU time. The largest are wake (28 runs,
-3597 CPU-s), ramp (9 runs, 1921), supply_step (1042), pd_pulse (974) and
-core_late_wake (569). The run before it, on commit 85d44f5 with the same
-benches, took 149.0 CPU-minutes and 25 minutes. Between the two, the same
-decks took 1.3 to 2 times the CPU time (supply_step at tt alone took 79 CPU-s
-afterwards, against 506 CPU-s for its three corners in the first run and
-1042 in the second), so the figure moves by a third from run to run on this
-machine, and the budget is not met with any margin. doc/design_notes.rst
-("CI time") has the measurements and the cuts made so far.
+1869 CPU-s), ramp (9 runs, 1323), window_offset (90 runs, 641), trim (93
+runs, 398) and supply_step (392); wake_settled took 286 CPU-s for its four
+runs. The whole run is within the 150 CPU-minute budget. The run on commit
+a89c190 took 201.6 CPU-minutes with the Sparse solver, and on the present
+cells Sparse took about four times as long as KLU on a clocked deck
+(design notes, solver time after the power-down holds).
 
 ## Use
 
@@ -158,7 +170,9 @@ make test                         # tcltest suites, then signoff run, then signo
 ```
 
 `make trim`, `make tc` and `make wake` run the production trim, the box drift
-and the supply ramps at every corner. `make wake-mismatch` runs the wake-up
+and the supply ramps at every corner; `signoff sim signoff/incurveref.toml
+wake_settled --corner CORNER --at code=CODE` runs the wake-up from the power-down
+operating point. `make wake-mismatch` runs the wake-up
 over 10 mismatch samples at slow_cold and fast_hot, outside CI, and
 doc/wake_mismatch.rst records its last run. `make schematics` types the leaf-cell
 schematics out again after a device list in `cells/` has changed.
@@ -166,8 +180,7 @@ schematics out again after a device list in `cells/` has changed.
 latch-up (LU.b) and wide-metal spacing checks; `make pex` matches and
 extracts it and writes the netlist that the rows simulate. `make model` is
 not built yet and fails with a message. `make sim` prints its CPU time
-(64 s at tt on commit cbe4a80, 290 s at slow_cold and -40 C in the CI
-run above). At slow_cold it exits
+(94 s at slow_cold and -40 C in the CI run above). At slow_cold it exits
 2, because signoff sim also judges function_typical, a tt-only row, there
 (listed in signoff/pending).
 
