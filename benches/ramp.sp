@@ -27,7 +27,10 @@ CLOAD VREF 0 5p
 .control
 set num_threads=1
 save v(vref) v(ready) v(vdda)
+* collector and emitter of each npn group of the core
+save v(xdut.c1) v(xdut.xcore.e1) v(xdut.c2) v(xdut.e) v(xdut.c3) v(xdut.c3s) v(xdut.c4) v(xdut.n4)
 run
 wrdata ramp.dat v(vref) v(ready) v(vdda)
+wrdata ramp_npn.dat v(xdut.c1) v(xdut.xcore.e1) v(xdut.c2) v(xdut.e) v(xdut.c3) v(xdut.c3s) v(xdut.c4) v(xdut.n4)
 .endc
 .end

@@ -11,6 +11,7 @@ namespace eval ramp {
 }
 source [file join $ramp::root scripts ngspice_read.tcl]
 source [file join $ramp::root scripts measure.tcl]
+source [file join $ramp::root scripts npn_vce.tcl]
 
 # Returns ready_error_pct, the worst VREF error while READY is high against
 # VREF at the end of the run, and ready_vdda_v, VDDA where READY first rises
@@ -58,6 +59,9 @@ proc ramp::main {arguments} {
     set result [figures $path [measure::core_supply]]
     puts [format "ready_error_pct = %.4f" [dict get $result ready_error_pct]]
     puts [format "ready_vdda_v = %.4f" [dict get $result ready_vdda_v]]
+    # the peak VCE of each npn group, from the table beside ramp.dat
+    set peaks [npn::peaks [file join [file dirname $path] ramp_npn.dat]]
+    puts [join [npn::figure_lines $peaks] \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

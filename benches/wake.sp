@@ -31,6 +31,8 @@ CLOAD VREF 0 5p
 .control
 set num_threads=1
 save v(vref) v(ready) v(pd) v(xdut.core_ok) v(xdut.win)
+* collector and emitter of each npn group of the core
+save v(xdut.c1) v(xdut.xcore.e1) v(xdut.c2) v(xdut.e) v(xdut.c3) v(xdut.c3s) v(xdut.c4) v(xdut.n4)
 
 * The run ends 2 us after READY first rises, which is long enough for the
 * final VREF that the figures are taken against. A READY that never rises
@@ -47,5 +49,6 @@ end
 
 wrdata wake.dat v(vref) v(ready) v(pd)
 wrdata wake_parts.dat v(xdut.core_ok) v(xdut.win)
+wrdata wake_npn.dat v(xdut.c1) v(xdut.xcore.e1) v(xdut.c2) v(xdut.e) v(xdut.c3) v(xdut.c3s) v(xdut.c4) v(xdut.n4)
 .endc
 .end

@@ -8,6 +8,7 @@ namespace eval wake {
 }
 source [file join $wake::root scripts ngspice_read.tcl]
 source [file join $wake::root scripts measure.tcl]
+source [file join $wake::root scripts npn_vce.tcl]
 
 # Returns wake_us and ready_error_pct for a table and the VDD_CORE level
 proc wake::figures {path vdd_core} {
@@ -103,14 +104,22 @@ proc wake::check_operating_point {path} {
     }
 }
 
+# -from-op: the run must start from the operating point (run.log beside
+# the table). -npn: the peak VCE of each npn group from wake_npn.dat beside
+# the table.
 proc wake::main {arguments} {
     set from_op 0
-    if {[lindex $arguments 0] eq "-from-op"} {
-        set from_op 1
+    set npn 0
+    while {[string match -* [lindex $arguments 0]]} {
+        switch -- [lindex $arguments 0] {
+            -from-op {set from_op 1}
+            -npn {set npn 1}
+            default {error "unknown option [lindex $arguments 0]"}
+        }
         set arguments [lrange $arguments 1 end]
     }
     if {[llength $arguments] > 1} {
-        error "usage: tclsh benches/wake_post.tcl ?-from-op? ?TABLE?"
+        error "usage: tclsh benches/wake_post.tcl ?-from-op? ?-npn? ?TABLE?"
     }
     set path [measure::run_file [lindex $arguments 0] wake.dat]
     if {$from_op} {
@@ -124,6 +133,10 @@ proc wake::main {arguments} {
     puts [format "ready_error_pct = %.4f" [dict get $result ready_error_pct]]
     foreach name {kick_us settle_us win_us count_us loop_us comparator_us} {
         puts [format "%s = %.4f" $name [dict get $parts $name]]
+    }
+    if {$npn} {
+        set peaks [npn::peaks [file join [file dirname $path] wake_npn.dat]]
+        puts [join [npn::figure_lines $peaks] \n]
     }
 }
 

@@ -5,6 +5,7 @@ XM1C LOAD1 VCAS C1 VSS sg13_hv_nmos w=4u l=1u ng=1 m=1 ; 4 uA at the replica den
 XM2C LOAD2 VCAS C2 VSS sg13_hv_nmos w=4u l=1u ng=1 m=1 ; matched to M1C
 XM3C PB VCAS C3 VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 ; 1 uA at the replica density
 XM3SC SENSE VCAS C3S VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 ; keeps Q3S out of saturation
+XM4C G4 VCAS C4 VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 ; 1 uA at the replica density holds Q4's collector at VREF, and below VCAS less a VGS while Q4 starves
 * PTAT diode and bias copies
 XMP0 PB PB VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; reference diode, 1 uA
 XMPR VCAS PB VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA into the replica
@@ -23,11 +24,11 @@ XCZ OZ VSS cap_cmim w=10u l=10u m=1 ; dominant pole of the V-I loop
 XMZ PZ OZ S4 VSS sg13_hv_nmos w=4u l=1u ng=1 m=1 ; follower into R4
 XR4 S4 VSS VSS rppd w=0.5u l=482u b=0 m=1 ; 4 uA from VB
 XMPZ PZ PZ VDDA VDDA sg13_hv_pmos w=8u l=4u ng=1 m=1 ; 4 uA diode
-XMP4 C4 PZ VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA into Q4
+XMP4 G4 PZ VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 m=1 ; 1 uA into Q4
 * stiff drive of the curvature node
-XMF N4 C4 VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1 ; about 1.15 V of VGS at 4 uA keeps VCE of Q4 from 0.7 to 1.0 V
+XMF N4 G4 VSS VSS sg13_hv_nmos w=1u l=12u ng=1 m=1 ; 1.7 to 2.1 V of VGS at 4 uA from -40 to 125 C leaves XM4C 0.5 V or more
 XMPF N4 PB VDDA VDDA sg13_hv_pmos w=6u l=4u ng=1 m=1 ; 3 uA PTAT into N4 holds the XMF current near 4 uA over temperature
-XCF C4 VSS cap_cmim w=5u l=5u m=1 ; settles the Q4 loop
+XCF G4 VSS cap_cmim w=5u l=5u m=1 ; settles the Q4 loop
 * power-down clamps
 XSPB PB PD_HVB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; mirrors off
 XSNB NB PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; NMOS bias off
@@ -35,5 +36,5 @@ XSCAS VCAS PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; cascode gate to VS
 XSPC PCAS PD_HVB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; DAC cascodes off
 XSPZ PZ PD_HVB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 m=1 ; zero-TC feed off
 XSOZ OZ PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; follower off
-XSC4 C4 PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; Q4 loop off
+XSC4 G4 PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; Q4 loop off
 .ends

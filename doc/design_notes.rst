@@ -758,6 +758,56 @@ Convergence of the window_offset sweeps
     a sweep only through ngspice's transient fallback, as some did with
     Sparse.
 
+npn collector-emitter voltage in start-up
+    The specification has sg13_hv cascodes keep every collector-emitter
+    voltage below 1.2 V, and no bench recorded an npn's VCE in a
+    transient. The wake and ramp decks now write each group's collector
+    and emitter, and rows npn_vce_wake_* and npn_vce_ramp_* judge the
+    highest VCE of Q1, Q2, Q3, Q3S and Q4 over the whole run at 1.2 V.
+
+    On the cells of commit 42e85ab the wake bench at slow_cold with the
+    100 ns ramp gave 0.893, 0.931, 1.298, 1.457 and 2.915 V for Q1, Q2, Q3,
+    Q3S and Q4, and the ramp bench at tt with the 50 us ramp, PD low,
+    0.719, 0.774, 1.228, 1.371 and 2.129 V (``signoff sim
+    signoff/incurveref.toml wake --corner slow_cold --at ramp=100n`` and
+    ``ramp --corner tt --at vdd=3.0 --at ramp=50u``). Q4 had no collector
+    cascode: its collector C4 was the gate of XMF, fed 1 uA by XMP4. While
+    VB was too low for Q4 to take that current, C4 rose to VDDA, XMF
+    pulled N4 to VSS, and through Rnl it pulled E down as well. In the
+    wake run this happened after the kick let go, when VREF fell back to
+    0.76 V and the kick started again. Q3 and Q3S followed C4 for another
+    reason: the extracted core couples C4 to C3 by 26 fF and to C3S by
+    31 fF, and with their npns starved those collectors are high-impedance
+    nodes. In the old run C3 rose from 0.96 to 1.33 V between 2.9 and
+    3.2 us, while C4 rose to 2.9 V and VCAS stayed between 1.64 and
+    1.79 V.
+
+    Attempt 1 gave Q4 a cascode XM4C on VCAS and fed the cascode replica
+    XMR from a copy of the Q3S current instead of PB, so that the kick's
+    pull on PB would no longer lift VCAS. At slow_cold READY never rose:
+    VCAS stayed at 5 mV, no cascode conducted, no Q3S current reached
+    SENSE and XMPR stayed off, the second zero-current state of review R2.
+
+    Attempt 2 kept XM4C and the PB feed of XMR. C4 now sits at VCAS less
+    a VGS, and the wide swing moved to G4, XMF's gate inside core_frame,
+    away from the core's wiring. The highest VCE of the 18 wake and ramp
+    runs (three corners, three ramps, the wake runs at the corner's supply
+    and at 3.0 V) was 0.980 V, Q3S in the wake bench at slow_cold. But
+    G4 sat at XMF's VGS, 1.18 to 1.24 V at 27 C, only 0.05 to 0.07 V above
+    C4, so XM4C was in triode in service.
+
+    Attempt 3 lengthens XMF from 4 to 12 um. Its VGS at 4 uA is now 1.66
+    to 2.12 V from -40 to 125 C at the three corners (the drift bench's
+    temperature sweeps with G4 and C4 written), which leaves XM4C 0.48 to
+    0.90 V, and Q4's VCE in service is 0.67 to 0.89 V. In the same 18 runs
+    the highest VCE is 0.980 V (Q3S, wake, slow_cold), and Q4's 0.976 V.
+    The Q4 loop's phase margin is 73.6 to 77.7 degrees and its gain margin
+    16.5 to 18.1 dB (local_loops at 1 and 5 pF), drift 14.2 ppm/C at
+    slow_cold and 3.0 V, wake-up 4.55, 5.80 and 4.03 us, and ready_safe at
+    fast_hot and 3.0 V 0.354 % (``signoff sim`` on the working copy,
+    without mismatch samples). The drawn core is unchanged; XM4C is in
+    core_frame.
+
 Cost of the ramp bench
     The clock runs through the whole ramp, so the 50 us ramp is the longest
     run: 173, 542 and 165 CPU s at tt, slow_cold and fast_hot, and the nine

@@ -16,12 +16,14 @@ file delete -force $scratch
 file mkdir $scratch
 
 # The post script as signoff runs it, on a copy of a case named ramp.dat
+# beside the npn table of tests/npn_vce.test named ramp_npn.dat
 proc run_post {table vdd_core} {
     global post cases scratch
     file delete -force [file join $scratch ramp.dat]
     if {$table ne ""} {
         file copy -force [file join $cases $table] [file join $scratch ramp.dat]
     }
+    file copy -force [file join $cases npn_vce.dat] [file join $scratch ramp_npn.dat]
     set saved [array get ::env SIGNOFF_*]
     array unset ::env SIGNOFF_*
     set ::env(SIGNOFF_DIR) $scratch
@@ -98,7 +100,12 @@ test ramp-12 {a VDD_CORE that is not a number fails} -body {
 test script-1 {figures from ramp.dat in SIGNOFF_DIR} -body {
     run_post ramp_glitch.dat 1.2
 } -result {0 {ready_error_pct = 10.0000
-ready_vdda_v = 1.0500}}
+ready_vdda_v = 1.0500
+vce_q1_v = 0.9000
+vce_q2_v = 1.1000
+vce_q3_v = 1.2000
+vce_q3s_v = 1.3500
+vce_q4_v = 2.9500}}
 
 test script-2 {a missing ramp.dat fails with a message} -body {
     run_post "" 1.2

@@ -8,7 +8,9 @@ a Brokaw cell of npn13G2 at an 8:1 emitter ratio with rppd resistors. A third
 and a fourth npn, one carrying a PTAT current and one a near-zero-TC current,
 give a VBE difference that follows T ln(T/T0), and that difference, turned
 into a current through Rnl, is injected into the top of R1 to cancel the
-nonlinear part of VBE.
+nonlinear part of VBE. An sg13_hv cascode on every npn collector, Q4's
+included, holds each collector-emitter voltage below 1.2 V from the supply
+ramp through the wake-up (rows npn_vce_wake_* and npn_vce_ramp_*).
 
 Every block is built at transistor level and bgr_core is drawn (npn array in
 common centroid, rppd network interdigitated, dummies around both), so every
