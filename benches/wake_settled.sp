@@ -38,6 +38,12 @@ XDUT VDDA VDD_CORE 0 VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY incurveref
 CLOAD VREF 0 5p
 XREADY_LOAD ready_load READY VDD_CORE 0 sg13g2_inv_1
 
+* ngspice's default of 100 Newton iterations for each DC solution ended
+* every homotopy of the power-down operating point at fast_hot (125 C,
+* 3.6 V) once Q4 had its cascode, and the run fell back to the transient
+* start, which the post script refuses. With 500 the first gmin stepping
+* converges.
+.options itl1=500
 .tran 10n {t_stop} 0 100n
 
 .control

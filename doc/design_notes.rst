@@ -808,6 +808,22 @@ npn collector-emitter voltage in start-up
     without mismatch samples). The drawn core is unchanged; XM4C is in
     core_frame.
 
+    The whole CI run on commit bc52c0b met every npn_vce row and found two
+    more things. The wake_settled run at fast_hot lost its power-down
+    operating point: gmin and source stepping failed and ngspice fell back
+    to the transient start, which the post script refuses. On the cells
+    before, that operating point already needed source stepping, so it was
+    close to failing. A power-down clamp on C4, which XM4C leaves floating,
+    made it fail outright and was dropped. The deck now allows 500 Newton
+    iterations for each DC solution (itl1, 100 by default), and all four
+    runs converge in the first gmin stepping, with wake-up 4.60, 5.85 at
+    -40 C, 5.25 at 27 C and 4.04 us. The planted cascode_clamp fault, which
+    shorts VCAS to VSS, no longer misses the startup row: its macro ends
+    the 100 ns ramp at tt at VREF 1.1642 V, inside 1.1625 to 1.2375 V,
+    where it ended at 1.2522 V before. That entry stays as a listed miss,
+    and a second entry, cascode_clamp_ready, catches the same patch in the
+    sim bench at tt, where READY never rises.
+
 Cost of the ramp bench
     The clock runs through the whole ramp, so the 50 us ramp is the longest
     run: 173, 542 and 165 CPU s at tt, slow_cold and fast_hot, and the nine
