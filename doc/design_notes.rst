@@ -824,6 +824,13 @@ npn collector-emitter voltage in start-up
     and a second entry, cascode_clamp_ready, catches the same patch in the
     sim bench at tt, where READY never rises.
 
+    XM4C also gives every mismatch sample new draws. In the whole run on
+    commit a0da38d all ten samples at tt raise READY, sample 1 in 4.70 us
+    and the slowest, sample 9, in 7.55 us, with READY errors of 0.0038 %
+    at most, so wake_mismatch and ready_safe_mismatch left the pending
+    list. Nothing was done for the window's offset budget, whose rows stay
+    missed (review R31), and sample 9 is 0.45 us inside the limit.
+
 Cost of the ramp bench
     The clock runs through the whole ramp, so the 50 us ramp is the longest
     run: 173, 542 and 165 CPU s at tt, slow_cold and fast_hot, and the nine
@@ -1580,3 +1587,7 @@ With the KLU solver and the wake_settled bench, the whole .ci/run on a
 clean clone of commit 33eed64 took 129.5 CPU-minutes and 20 minutes on
 8 cores. wake took 1869 CPU-s against 3597, ramp 1323 against 1921, and
 supply_step 392 against 1042 on a89c190.
+
+With Q4's cascode and the npn VCE rows, which add no runs, the whole
+.ci/run on a clean clone of commit a0da38d took 122.7 CPU-minutes and
+20 minutes on 8 cores.

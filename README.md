@@ -72,14 +72,16 @@ the logic flow are still open (see `signoff/pending`).
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-33eed64 with an empty HOME, configuration signoff/incurveref.toml, with
+a0da38d with an empty HOME, configuration signoff/incurveref.toml, with
 bgr_core extracted (build/extracted/bgr_core_sim.spice) and every other
 block from its schematic. Limits are the specification's, and rows marked
 (own) are the project's. The run ended with SIGNOFF OPEN (everything that
-failed is on the pending list), in 20 minutes on 8 cores and 129.5
+failed is on the pending list), in 20 minutes on 8 cores and 122.7
 CPU-minutes. Every deck runs ngspice with the KLU solver and rshunt =
 1e13 (1e13 Ohm from each node to VSS), except dead_core, which runs on
-Sparse 1.3 (design notes, solver time after the power-down holds).
+Sparse 1.3 (design notes, solver time after the power-down holds), and
+wake_settled allows 500 Newton iterations for each DC solution (design
+notes, npn collector-emitter voltage in start-up).
 
 Each wake-up row starts from a stated power-down state. The wake rows hold
 PD high while VDDA ramps and release it 1 us after the ramp. The
@@ -93,41 +95,43 @@ PD low and brings VDD_CORE up last.
 |---|---|---|---|---|---|
 | function_typical | 1.195 to 1.205 V at code 16 | 1.2011 | | | met |
 | function_corners | 1.1625 to 1.2375 V at code 16 | 1.2011 | 1.2060 | 1.1965 | met |
-| ready_rises | at most 8 us | 4.65 | 5.65 | 4.00 | met |
+| ready_rises | at most 8 us | 4.60 | 5.80 | 4.00 | met |
 | iq_active | at most 80 uA | 41.2 | | | met |
-| vref_trimmed, 30 samples a corner | 1.197 to 1.203 V | 1.1988 to 1.2013 | 1.1987 to 1.2012 | 1.1989 to 1.2013 | met |
-| vref_untrimmed_sigma (reported) | | 11.2 mV | | | reported |
-| drift at 3.0 and 3.6 V | at most 25 ppm/C | 6.4, 5.7 | 13.8, 11.5 | 6.6, 8.6 | met |
-| drift_typical (stretch) | at most 10 ppm/C | 6.4, 5.7 | | | met |
-| wake, three ramps, PD released 1 us after the ramp | at most 8 us | 4.60 | 5.60 | 4.03 | met |
-| wake_typical (stretch) | at most 3 us | 4.60 | | | missed |
-| ready_safe at 3.0 V, three ramps, PD released 1 us after the ramp | at most 0.5 % | 0.0015 | 0.025 | 0.350 | met |
-| ready_safe_enabled, three ramps with PD low | at most 0.5 % | 0.045 | 0.047 | 0.150 | met |
-| ready_safe_mismatch, 10 samples, PD released 1 us after a 1 us ramp | at most 0.5 % | sample 1 gives no figure, the other nine 0.0047 at most | | | missed |
-| wake_mismatch, 10 samples, PD released 1 us after a 1 us ramp | at most 8 us | sample 1 never raises READY, the other nine 6.35 at most | | | missed |
-| wake_settled_typical, _slow, _fast (own), PD released from the power-down operating point | at most 8 us | 4.65 | 5.65 at -40 C, 5.30 at 27 C | 4.03 | met |
-| ready_safe_settled_typical, _slow, _fast (own), the same runs | at most 0.5 % | 0.0006 | 0.021 at -40 C, 0.008 at 27 C | 0.120 | met |
-| psrr, codes 0, 16 and 31 | at least 50 dB | 59.1 | 61.4 | 58.6 | met |
+| vref_trimmed, 30 samples a corner | 1.197 to 1.203 V | 1.1988 to 1.2012 | 1.1989 to 1.2012 | 1.1988 to 1.2011 | met |
+| vref_untrimmed_sigma (reported) | | 11.7 mV | | | reported |
+| drift at 3.0 and 3.6 V | at most 25 ppm/C | 6.5, 5.7 | 14.2, 11.6 | 6.3, 8.4 | met |
+| drift_typical (stretch) | at most 10 ppm/C | 6.5, 5.7 | | | met |
+| wake, three ramps, PD released 1 us after the ramp | at most 8 us | 4.55 | 5.80 | 4.03 | met |
+| wake_typical (stretch) | at most 3 us | 4.55 | | | missed |
+| ready_safe at 3.0 V, three ramps, PD released 1 us after the ramp | at most 0.5 % | 0.0011 | 0.0048 | 0.354 | met |
+| ready_safe_enabled, three ramps with PD low | at most 0.5 % | 0.046 | 0.048 | 0.116 | met |
+| ready_safe_mismatch, 10 samples, PD released 1 us after a 1 us ramp | at most 0.5 % | 0.0038 | | | met |
+| wake_mismatch, 10 samples, PD released 1 us after a 1 us ramp | at most 8 us | 4.70 to 7.55 | | | met |
+| wake_settled_typical, _slow, _fast (own), PD released from the power-down operating point | at most 8 us | 4.60 | 5.85 at -40 C, 5.25 at 27 C | 4.04 | met |
+| ready_safe_settled_typical, _slow, _fast (own), the same runs | at most 0.5 % | 0.0006 | 0.003 at -40 C, 0.015 at 27 C | 0.128 | met |
+| npn_vce_wake_* (own), Q1, Q2, Q3, Q3S, Q4, the wake rows' runs | at most 1.2 V | 0.877 (Q3S) | 0.981 (Q3S) | 0.714 (Q3S) | met |
+| npn_vce_ramp_* (own), the same groups, the ready_safe_enabled runs | at most 1.2 V | 0.829 (Q3S) | 0.942 (Q3S) | 0.680 (Q3S) | met |
+| psrr, codes 0, 16 and 31 | at least 50 dB | 59.3 | 61.6 | 58.9 | met |
 | iq_powerdown | at most 0.5 uA | | | 0.030 | met |
 | logic_leakage | reported | | | 0.85 uA | reported |
-| loop_phase_margin, 1 and 5 pF | at least 45 degrees | 66.6 | 69.8 | 62.2 | met |
-| loop_gain_margin, 1 and 5 pF | at least 10 dB | 14.0 | 15.1 | 12.8 | met |
+| loop_phase_margin, 1 and 5 pF | at least 45 degrees | 67.0 | 70.2 | 62.6 | met |
+| loop_gain_margin, 1 and 5 pF | at least 10 dB | 14.5 | 15.5 | 13.3 | met |
 | startup, 100 ns and 50 us ramps | 1.1625 to 1.2375 V | 1.2011 | 1.2060 | 1.1965 | met |
 | trim_transient_agreement (own) | within 0.1 mV | 0.0 | 0.0 | 0.0 | met |
-| local_loop_phase_margin (own) | at least 45 degrees | 79.9 | 82.4 | 78.7 | met |
+| local_loop_phase_margin (own) | at least 45 degrees | 74.7 | 73.6 | 77.3 | met |
 | local_loop_gain_margin (own) | at least 10 dB | 11.1 | 10.5 | 11.5 | met |
 | pd_pulse_drop (own) | at most 50 ns | 2.3 | 3.0 | 1.8 | met |
 | pd_pulse_rewake (own), after a 50 ns PD pulse | 1.6 to 8 us | 4.99 | 6.19 | 4.64 | met |
 | dead_core_ready (own) | READY within 0.1 V of 0 | 0 | 0 | 0 | met |
 | vdda_absent_ready (own) | READY within 0.1 V of 0 | 0 | 0 | 0 | met |
-| supply_step_ready_safe (own) | at most 0.5 % | 0.43 | 0.49 | 0.37 | met |
+| supply_step_ready_safe (own) | at most 0.5 % | 0.43 | 0.49 | 0.38 | met |
 | core_late_absent_current (own) | at most 0.5 uA | 0.0020 | 0.0014 | 0.028 | met |
 | core_late_absent_vref (own) | at most 0.1 V | 0.002 | 0.002 | 0.002 | met |
 | core_late_ready (own) | READY within 0.1 V of 0 | 0.010 | 0.011 | 0.008 | met |
 | core_late_clear, core_late_cleared (own) | within 0.1 V of 0 | 0.002 | 0.002 | 0.002 | met |
-| core_late_wake (own), PD low, VDD_CORE last | at most 8 us | 4.65 | 5.70 | 4.05 | met |
-| core_late_ready_safe (own) | at most 0.5 % | 0.0006 | 0.022 | 0.148 | met |
-| gate_high_drop (own) | at most 1000 ns | 125 | | | met |
+| core_late_wake (own), PD low, VDD_CORE last | at most 8 us | 4.60 | 5.85 | 4.06 | met |
+| core_late_ready_safe (own) | at most 0.5 % | 0.0010 | 0.0054 | 0.155 | met |
+| gate_high_drop (own) | at most 1000 ns | 122 | | | met |
 | amp_offset_budget (own), 3 sigma of 30 samples | -2.0 to 2.0 mV | -3.72 to 3.50 | -4.72 to 2.53 | -2.57 to 4.65 | missed |
 | comparator_upper_offset_budget (own) | 3.0 to 6.0 mV | -1.84 to 10.32 | -1.17 to 10.49 | -2.46 to 10.30 | missed |
 | comparator_lower_offset_budget (own) | -6.0 to -3.0 mV | -10.87 to 1.15 | -11.16 to 0.66 | -10.72 to 1.58 | missed |
@@ -156,8 +160,8 @@ run with an area of 14453 um2. Its layout is in doc/bgr_core_layout.png.
 ### CPU time
 
 The same run printed each bench's CPU time. The largest are wake (28 runs,
-1869 CPU-s), ramp (9 runs, 1323), window_offset (90 runs, 641), trim (93
-runs, 398) and supply_step (392); wake_settled took 286 CPU-s for its four
+1744 CPU-s), ramp (9 runs, 1189), window_offset (90 runs, 537), trim (99
+runs, 477) and supply_step (328); wake_settled took 229 CPU-s for its four
 runs. The whole run is within the 150 CPU-minute budget. The run on commit
 a89c190 took 201.6 CPU-minutes with the Sparse solver, and on the present
 cells Sparse took about four times as long as KLU on a clocked deck
