@@ -800,7 +800,7 @@ npn collector-emitter voltage in start-up
     to 2.12 V from -40 to 125 C at the three corners (the drift bench's
     temperature sweeps with G4 and C4 written), which leaves XM4C 0.48 to
     0.90 V, and Q4's VCE in service is 0.67 to 0.89 V. In the same 18 runs
-    the highest VCE is 0.980 V (Q3S, wake, slow_cold), and Q4's 0.976 V.
+    the highest VCE is 0.9805 V (Q3S, wake, slow_cold), and Q4's 0.976 V.
     The Q4 loop's phase margin is 73.6 to 77.7 degrees and its gain margin
     16.5 to 18.1 dB (local_loops at 1 and 5 pF), drift 14.2 ppm/C at
     slow_cold and 3.0 V, wake-up 4.55, 5.80 and 4.03 us, and ready_safe at

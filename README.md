@@ -109,7 +109,7 @@ PD low and brings VDD_CORE up last.
 | wake_mismatch, 10 samples, PD released 1 us after a 1 us ramp | at most 8 us | 4.70 to 7.55 | | | met |
 | wake_settled_typical, _slow, _fast (own), PD released from the power-down operating point | at most 8 us | 4.60 | 5.85 at -40 C, 5.25 at 27 C | 4.04 | met |
 | ready_safe_settled_typical, _slow, _fast (own), the same runs | at most 0.5 % | 0.0006 | 0.003 at -40 C, 0.015 at 27 C | 0.128 | met |
-| npn_vce_wake_* (own), Q1, Q2, Q3, Q3S, Q4, the wake rows' runs | at most 1.2 V | 0.877 (Q3S) | 0.981 (Q3S) | 0.714 (Q3S) | met |
+| npn_vce_wake_* (own), Q1, Q2, Q3, Q3S, Q4, the wake rows' runs | at most 1.2 V | 0.877 (Q3S) | 0.9805 (Q3S) | 0.714 (Q3S) | met |
 | npn_vce_ramp_* (own), the same groups, the ready_safe_enabled runs | at most 1.2 V | 0.829 (Q3S) | 0.942 (Q3S) | 0.680 (Q3S) | met |
 | psrr, codes 0, 16 and 31 | at least 50 dB | 59.3 | 61.6 | 58.9 | met |
 | iq_powerdown | at most 0.5 uA | | | 0.030 | met |
