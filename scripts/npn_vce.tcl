@@ -38,20 +38,13 @@ proc npn::peaks {path} {
     variable groups
     set table [ngspice::vectors $path [vectors]]
     set times [dict get $table scale]
+    foreach name [vectors] {
+        measure::check_signal $times [dict get $table $name]
+    }
     set result [dict create]
     foreach {group collector emitter} $groups {
-        set collector_values [dict get $table $collector]
-        set emitter_values [dict get $table $emitter]
-        measure::check_signal $times $collector_values
-        measure::check_signal $times $emitter_values
-        set peak ""
-        foreach c $collector_values e $emitter_values {
-            set vce [expr {$c - $e}]
-            if {$peak eq "" || $vce > $peak} {
-                set peak $vce
-            }
-        }
-        dict set result $group $peak
+        set vce [lmap c [dict get $table $collector] e [dict get $table $emitter] {expr {$c - $e}}]
+        dict set result $group [tcl::mathfunc::max {*}$vce]
     }
     return $result
 }
