@@ -1,4 +1,4 @@
-* core_sense: NO_CORE on VDDA is high while VDD_CORE is absent
+* core_sense: NO_CORE on VDDA is high until VDD_CORE first comes up
 .subckt core_sense VDD_CORE NO_CORE VDDA VSS
 * presence pull-down
 XMsense SENSE VDD_CORE VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; overpowers XMkeep from 0.76 V of VDD_CORE at ss -40 C, well below 1.08 V

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {core_sense: typed out by scripts/typeout_sch.tcl from cells/core_sense.cir, edit the device list and type it out again} 0 -160 0 0 0.3 0.3 {}
-T {core_sense: NO_CORE on VDDA is high while VDD_CORE is absent} 0 -120 0 0 0.25 0.25 {}
+T {core_sense: NO_CORE on VDDA is high until VDD_CORE first comes up} 0 -120 0 0 0.25 0.25 {}
 T {presence pull-down} 0 -90 0 0 0.25 0.25 {}
 T {keeper and re-arm} 0 -60 0 0 0.25 0.25 {}
 T {skewed inverter} 0 -30 0 0 0.25 0.25 {}

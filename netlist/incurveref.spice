@@ -2,7 +2,8 @@
 
 .subckt incurveref VDDA VDD_CORE VSS VREF PD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY params: rw_vref=2
 
-* level shifters into the analog supply, held at PD while VDD_CORE is absent
+* level shifters into the analog supply, held at PD until VDD_CORE first comes up;
+* later they keep their last state without VDD_CORE, so PD is raised before it goes
 XSENSE VDD_CORE NO_CORE VDDA VSS core_sense
 XLPD PD PD_HV PD_HVB NO_CORE VDD_CORE VDDA VSS level_up
 XLT0 TRIM0 T0 TB0 NO_CORE VDD_CORE VDDA VSS level_up

@@ -14,8 +14,11 @@ ramp through the wake-up (rows npn_vce_wake_* and npn_vce_ramp_*).
 
 Every block is built at transistor level and bgr_core is drawn (npn array in
 common centroid, rppd network interdigitated, dummies around both), so every
-row simulates the extracted core. While VDD_CORE is absent, core_sense holds
-every level shifter at PD, so the supplies may come up in either order.
+row simulates the extracted core. Until VDD_CORE first comes up, core_sense
+holds every level shifter at PD, so the supplies may come up in either order.
+Removing VDD_CORE later does not power the macro down, because the level
+shifters keep their last state, so PD must be raised before VDD_CORE is
+removed.
 READY also waits until the follower's gate sits clear of VDDA, which holds
 it low below VDDA 2.71 to 2.78 V (DC sweeps at the three corners), also
 when PD is low while the supply ramps, and until both window comparator
